@@ -1,0 +1,93 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from capsiro.rawfile import RawFileError, read_raw
+from capsiro.twoport import TwoPortError, delta, rollett_k, z_matrix, z_to_s
+
+RAW_NAME = "sparam.raw"
+BAND_HZ = (2110e6, 2170e6)
+STABILITY_HZ = (0.1e9, 10e9)
+
+# Port 2 is the differential pair of transconductor gates, so it is referred to 100 ohm.
+PORT_IMPEDANCES = (50.0, 100.0)
+
+
+class SparamError(ValueError):
+    pass
+
+
+def _plot_with(plots, name):
+    matches = [plot for plot in plots if name in plot.vectors]
+    if len(matches) != 1:
+        raise SparamError(f"{len(matches)} plots hold vector {name!r}, expected one")
+    return matches[0]
+
+
+def _vector(plot, name):
+    if name not in plot.vectors:
+        raise SparamError(f"plot {plot.name!r} has no vector {name!r}")
+    values = np.asarray(plot.vectors[name], dtype=complex)
+    if not np.all(np.isfinite(values)):
+        raise SparamError(f"vector {name!r} holds NaN or infinite values")
+    return values
+
+
+def _frequency(plot):
+    frequency = np.real(np.asarray(plot.vectors[plot.scale]))
+    if plot.scale != "frequency" or len(frequency) < 2:
+        raise SparamError(f"plot {plot.name!r} is not a frequency sweep")
+    return frequency
+
+
+def _inside(frequency, span):
+    # Relative slack absorbs the rounding of the sweep's end points.
+    low, high = span
+    if frequency.min() > low * (1 + 1e-9) or frequency.max() < high * (1 - 1e-9):
+        raise SparamError(
+            f"sweep {frequency.min():.4g} to {frequency.max():.4g} Hz misses {low:.4g} to {high:.4g} Hz")
+    return (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+
+
+def worst_s11_db(frequency, s11):
+    inside = _inside(np.asarray(frequency, dtype=float), BAND_HZ)
+    return float(np.max(20 * np.log10(np.abs(np.asarray(s11)[inside]))))
+
+
+def stability(frequency, z11, z12, z21, z22):
+    inside = _inside(np.asarray(frequency, dtype=float), STABILITY_HZ)
+    s = z_to_s(z_matrix(z11, z12, z21, z22)[inside], PORT_IMPEDANCES)
+    return float(np.min(rollett_k(s))), float(np.max(np.abs(delta(s))))
+
+
+def figures(plots):
+    band = _plot_with(plots, "s11")
+    s11_db = worst_s11_db(_frequency(band), _vector(band, "s11"))
+
+    port1 = _plot_with(plots, "z11")
+    port2 = _plot_with(plots, "z22")
+    frequency = _frequency(port1)
+    if not np.array_equal(frequency, _frequency(port2)):
+        raise SparamError("the two injection sweeps use different frequencies")
+    k_min, delta_max = stability(frequency, _vector(port1, "z11"), _vector(port2, "z12"),
+                                 _vector(port1, "z21"), _vector(port2, "z22"))
+    return {"s11_db": s11_db, "k_min": k_min, "delta_max": delta_max}
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        values = figures(read_raw(folder / RAW_NAME))
+    except (RawFileError, SparamError, TwoPortError) as error:
+        print(f"sparam: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
