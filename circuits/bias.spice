@@ -1,49 +1,82 @@
-* Bias: mirrors from the 50 uA reference into replica diodes
+* Bias: cascoded mirrors from the 50 uA reference, and replicas for the mixer and LO buffer
 .subckt bias iref vbn vcas vbcs vbcg vbtc vbinj vbinjc vblo vbtail vdd vss
 
-* REFERENCE
-* 50 uA diode, L 2 for matching across the mirror tree
-xref iref iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-* PMOS master, 50 uA
-xsinkp pgate iref vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xpmaster pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+* NMOS REFERENCE
+* 5 kohm holds the cascode gate (iref) 0.25 V above the mirror gate, so every sink works down to about 0.35 V
+* L 2 mirror devices for matching, cascodes at L 0.5 with the lower threshold
+xrnref iref ngate vss sky130_fd_pr__res_high_po w=0.5 l=6.42
+xncref ngate iref nref vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xnmref nref ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* PMOS MASTER
+* 6 kohm on the PMOS side leaves 0.3 V across the mirror devices
+* Low-threshold PMOS keep pgate high enough for the cascoded sink below it at ss and -20 C.
+xnmpm npm ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xncpm vpc iref npm vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xrpm pgate vpc vss sky130_fd_pr__res_high_po w=0.5 l=7.92
+xpcpm pgate vpc ppm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpmpm ppm pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+
+* LNA AND BALUN OUTPUTS
+* 50 uA each, held from 0.4 V to VDD - 0.45 V
+xpmbn pbn pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xpcbn vbn vpc pbn vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpmcas pcas pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xpccas vcas vpc pcas vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpmbcs pbcs pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xpcbcs vbcs vpc pbcs vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xpmbcg pbcg pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xpcbcg vbcg vpc pbcg vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * TRANSCONDUCTOR REPLICA
-* 1/40 of a side, degeneration scaled to match
-xptc vbtc pgate vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=2 nf=3 ad=1.74 as=2.32 pd=13.74 ps=18.32
-xrtc vbtc vbtc rtcs vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrrtc rtcs vss sky130_fd_pr__res_generic_po w=0.5 l=61
+* one transconductor finger at 50 uA over six degeneration units in series, 1/30 of a side
+xpmtc ptc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xpctc vbtc vpc ptc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* 12 kohm drops the replica's drain to the 0.35 V that the transconductor sees, so DIBL does not skew the ratio
+xrtcs vbtc tcrd vss sky130_fd_pr__res_high_po w=0.5 l=16.89
+xtcr tcrd vbtc tcr1 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xrtcr1 tcr1 tcr2 sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcr2 tcr2 tcr3 sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcr3 tcr3 tcr4 sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcr4 tcr4 tcr5 sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcr5 tcr5 tcr6 sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcr6 tcr6 vss sky130_fd_pr__res_generic_po w=1 l=13.14
 
 * INJECTION REPLICA
-* 1/39 of a side, so the quad keeps 35% of the transconductor current
-xsinkinj vbinj iref vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrinj vbinj vbinj vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* cascode gate: a weak diode sets it low enough to leave the injection device saturated
-xsinkinjc vbinjc iref vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrinjc vbinjc vbinjc vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* a second finger on vbtc sets the injection replica's current, so the injection follows the transconductor
+* 4 kohm does the same for the second finger
+xrtccs vbinj tccd vss sky130_fd_pr__res_high_po w=0.5 l=4.93
+xtcc tccd vbtc tcc1 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+xrtcc1 tcc1 tcc2 sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcc2 tcc2 tcc3 sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcc3 tcc3 tcc4 sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcc4 tcc4 tcc5 sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcc5 tcc5 tcc6 sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcc6 tcc6 vss sky130_fd_pr__res_generic_po w=1 l=13.14
+* 2 of the injection's 39 fingers, so the quad keeps 35% of the transconductor current
+xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=1 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
+* cascode replica at the cascode's current density
+xpcinj vbinj vbinjc pinj pinj sky130_fd_pr__pfet_01v8_lvt w=6.2 l=0.35 ad=1.798 as=1.798 pd=12.98 ps=12.98
 
-* LO BIAS
-* tail replica at 1/50
-xptail vbtail pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-xrtail vbtail vbtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* pair gate level: replica VGS plus the tail's headroom
-xplo vblo pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xrlo vblo vblo lotop vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xrrlo lotop vss vss sky130_fd_pr__res_high_po w=0.5 l=4
+* INJECTION CASCODE GATE
+* 12 kohm puts the injection drain near VDD - 0.6 V, one cascode replica above vbinjc
+* The drop follows VDD, as the quad source node does through the LO common mode.
+xrinjc vdd pinjc vss sky130_fd_pr__res_high_po w=0.5 l=16.89
+xpinjc vbinjc vbinjc pinjc pinjc sky130_fd_pr__pfet_01v8_lvt w=6.2 l=0.35 ad=1.798 as=1.798 pd=12.98 ps=12.98
+xnminjc ninjc ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xncinjc vbinjc iref ninjc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
-* LNA BIAS
-* M1 replica at 1/60
-xpbn vbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
-xrbn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=3.33 l=0.15 ad=0.97 as=0.97 pd=7.24 ps=7.24
-* cascode gate, one VGS above a held-off M1 replica
-xpcas vcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xrcas vcas vcas castop vss sky130_fd_pr__nfet_01v8 w=1.66 l=0.15 ad=0.48 as=0.48 pd=3.98 ps=3.98
-xrcas2 castop castop vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* LO PAIR GATE
+* pair replica over 6 kohm, leaving about 0.3 V on the tail
+xpmlo plo pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xpclo vblo vpc plo vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xlor vblo vblo lor vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xrlor lor vss vss sky130_fd_pr__res_high_po w=0.5 l=7.92
 
-* BALUN BIAS
-xpbcs vbcs pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xrbcs vbcs vbcs vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpbcg vbcg pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-xrbcg vbcg vbcg bcgtop vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrbcg2 bcgtop bcgtop vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LO TAIL
+* tail replica at 1/50 under a pair replica on vblo, so its drain sits where the tail's does
+xpmtl ptl pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xpctl vbtail vpc ptl vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xtlp vbtail vblo tlr vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
+xtlr tlr vbtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends bias

@@ -1,31 +1,69 @@
-* Current-injection Gilbert core: degenerated transconductor, PMOS injection with cascodes, starved quad
+* Current-injection Gilbert core
 .subckt mixer_core rfp rfn lop lon ifp ifn vbinj vbinjc vdd vss
 
 * TRANSCONDUCTOR
-* 1.5 mA a side, overdrive near 0.2 V at W 40
-xtcp sp rfp degp vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=42.32 ps=50.784
-xtcn sn rfn degn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=42.32 ps=50.784
-* 150 ohm lifts IIP3 and sets Gm near 4 mS
-xrdegp degp vss sky130_fd_pr__res_generic_po w=2 l=5.6
-xrdegn degn vss sky130_fd_pr__res_generic_po w=2 l=5.6
+* 1.5 mA a side in 15 units of two 1.4 um fingers, 1/30 of a side per finger as in the bias replica
+* Units are kept under 3 um each because the models bin on total width, so the replica finger shares their bin.
+xtcp1 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcp2 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcp3 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcp4 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcp5 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcp6 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcp7 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcp8 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcp9 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcp10 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcp11 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcp12 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcp13 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcp14 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcp15 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcn1 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcn2 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcn3 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcn4 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcn5 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcn6 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcn7 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcn8 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcn9 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcn10 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcn11 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcn12 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcn13 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcn14 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcn15 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+
+* DEGENERATION
+* five 600 ohm units in parallel for 120 ohm a side, against six in series in the replica
+xrdp1 degp vss sky130_fd_pr__res_generic_po w=1 l=13.14
+xrdp2 degp vss sky130_fd_pr__res_generic_po w=1 l=13.14
+xrdp3 degp vss sky130_fd_pr__res_generic_po w=1 l=13.14
+xrdp4 degp vss sky130_fd_pr__res_generic_po w=1 l=13.14
+xrdp5 degp vss sky130_fd_pr__res_generic_po w=1 l=13.14
+xrdn1 degn vss sky130_fd_pr__res_generic_po w=1 l=13.14
+xrdn2 degn vss sky130_fd_pr__res_generic_po w=1 l=13.14
+xrdn3 degn vss sky130_fd_pr__res_generic_po w=1 l=13.14
+xrdn4 degn vss sky130_fd_pr__res_generic_po w=1 l=13.14
+xrdn5 degn vss sky130_fd_pr__res_generic_po w=1 l=13.14
 
 * INJECTION
-* 0.975 mA a side at VSG near 1.5 V, L 1 keeps gm near 4 mS
-xinjp injp vbinj vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=24 ad=17.4 as=20.88 pd=126.96 ps=152.35
-xinjn injn vbinj vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=1 nf=24 ad=17.4 as=20.88 pd=126.96 ps=152.35
-* short cascodes in their own well, so the big drains stay off the source nodes
-xcasp sp vbinjc injp injp sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=42.32 ps=50.784
-xcasn sn vbinjc injn injn sky130_fd_pr__pfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=6.96 pd=42.32 ps=50.784
+* 0.975 mA a side in 39 fingers against 2 in the replica, L 1 and 0.5 V overdrive for a gm near 4 mS
+xinjp injp vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140.4 l=1 nf=39 ad=20.88 as=20.88 pd=155.6 ps=155.6
+xinjn injn vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140.4 l=1 nf=39 ad=20.88 as=20.88 pd=155.6 ps=155.6
+* low-threshold cascode in its own well, so its gate bias stays above ground at ss and only its drain reaches the source node
+xcasp sp vbinjc injp injp sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.5
+xcasn sn vbinjc injn injn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.5
 
 * QUAD
-* 0.5 mA a side, overdrive near 0.1 V with one device on
-xq1 ifn lop sp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=21.16 ps=25.39
-xq2 ifp lon sp vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=21.16 ps=25.39
-xq3 ifp lop sn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=21.16 ps=25.39
-xq4 ifn lon sn vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.48 pd=21.16 ps=25.39
+* 0.5 mA a side at an overdrive near 0.1 V, sources on the inner diffusions to keep the source node small
+xq1 ifn lop sp vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
+xq2 ifp lon sp vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
+xq3 ifp lop sn vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
+xq4 ifn lon sn vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
 
 * WIRE LOADS
-* estimated routing before extraction
 cwsp sp vss 10f
 cwsn sn vss 10f
 cwifp ifp vss 15f
