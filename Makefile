@@ -1,7 +1,9 @@
 PYTHON = .venv/bin/python
 CONFIG = signoff/capsiro.toml
+TYPICAL = tt_027C_1v80
+CORNERS = tt_027C_1v80 ss_m20C_1v70 ss_085C_1v70 ff_m20C_1v90
 
-.PHONY: test venv tables sizing
+.PHONY: test venv tables sizing typ corners
 
 venv:
 	/usr/bin/python3 -m venv .venv
@@ -14,5 +16,16 @@ tables:
 sizing: tables
 	$(PYTHON) -m capsiro.sizing
 
+typ:
+	signoff sim $(CONFIG) chain --corner $(TYPICAL)
+
+corners:
+	for corner in $(CORNERS); do \
+		for bench in chain sparam noise; do \
+			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
+		done; \
+	done
+
 test:
+	$(PYTHON) -m pytest -q tests
 	signoff run $(CONFIG)
