@@ -5,8 +5,8 @@
 * 50 ohm AC termination at the pin, 10 pF so the MIM adds under 8 ohm of reactance
 xrterm lo term sky130_fd_pr__res_generic_po w=5 l=5.24
 xcterm term vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-* 3 kohm gate bias, under 2% of the termination's conductance
-xrbias lo vblo vss sky130_fd_pr__res_high_po w=0.5 l=3.4
+* 35 kohm gate bias, so a pin held through 50 ohm barely moves vblo
+xrbias lo vblo vss sky130_fd_pr__res_high_po w=0.5 l=40
 * reference gate held at AC ground
 xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xrref ref vblo vss sky130_fd_pr__res_high_po w=0.5 l=3.4

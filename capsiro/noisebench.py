@@ -1,0 +1,462 @@
+"""Noise bench of the I channel: F_fe at RF, the 1 MHz IF gain, 64 frozen LO phases and the quad's offset transfers."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from capsiro import gain, noise
+from capsiro.rawfile import RawFileError, find_plot, read_raw, vector
+
+LO_FREQUENCY = 2140e6
+LO_EMF = 0.632                 # 0 dBm available from 50 ohm
+IF_FREQUENCY = 1e6
+RF_POWER_DBM = -45.0
+RF_FREQUENCY = LO_FREQUENCY + IF_FREQUENCY
+RF_NOISE_FREQUENCY = 2140e6
+NOISE_SWEEP = "lin 20 100k 2meg"   # 100 kHz steps, holds 100 kHz, 1 MHz and 2 MHz
+OFFSET_LARGE = 10e-3
+OFFSET_SMALL = 5e-3
+KNOWN_CAPACITANCE = 50e-15
+SETTLE = 8e-9
+AVERAGE_PERIODS = 9
+IF_SETTLE = 60e-9
+WORKERS = 3
+
+MIXER, LOAD, LO_BUFFER = "mixer_core", "mixer_load", "lo_buffer"
+INSTANCES = {MIXER: "xmix", LOAD: "xload", LO_BUFFER: "xlo"}
+QUAD_GATES = ("lop", "lon")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# NETLIST
+
+def subcircuits(path):
+    """Devices of each subcircuit, as (instance, model, nodes), joined over continuation lines."""
+    lines = []
+    for raw in Path(path).read_text().splitlines():
+        text = raw.split("$")[0].rstrip()
+        if text.startswith("+") and lines:
+            lines[-1] += " " + text[1:]
+        elif text and not text.lstrip().startswith("*"):
+            lines.append(text.strip())
+
+    cells, current = {}, None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            current = words[1]
+            cells[current] = {"ports": [w for w in words[2:] if "=" not in w], "devices": []}
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword[0] in "xr":
+            nodes = [w for w in words[1:] if "=" not in w]
+            cells[current]["devices"].append((words[0].lower(), nodes[-1].lower(), nodes[:-1]))
+    return cells
+
+
+def classify(cells):
+    """Kinds by nets: a mixer device gated by the LO is quad, any other is on the commutated side."""
+    kinds = {}
+    for cell, kind in ((LOAD, "load"), (LO_BUFFER, "lo_buffer")):
+        for instance, model, _ in cells[cell]["devices"]:
+            if "fet" in model or "res" in model:
+                kinds[(cell, instance)] = kind
+    quad = []
+    for instance, model, nodes in cells[MIXER]["devices"]:
+        if "fet" in model:
+            drain, gate, source, _ = nodes
+            if gate.lower() in QUAD_GATES:
+                kinds[(MIXER, instance)] = "quad"
+                quad.append((instance, model, source.lower()))
+            elif "pfet" in model:
+                kinds[(MIXER, instance)] = "injection"
+            else:
+                kinds[(MIXER, instance)] = "transconductor"
+        elif "res" in model:
+            kinds[(MIXER, instance)] = "degeneration"
+    if len(quad) != 4:
+        raise BenchError(f"found {len(quad)} quad devices in {MIXER}, expected 4")
+    return kinds, quad
+
+
+def unique_subcircuits(source, target):
+    """Copy of the netlist with each subcircuit once, because a cell shared by two blocks is listed twice."""
+    kept, seen, skipping = [], set(), False
+    for line in Path(source).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            skipping = words[1].lower() in seen
+            seen.add(words[1].lower())
+        if not skipping:
+            kept.append(line)
+        if words and words[0].lower() == ".ends":
+            skipping = False
+    Path(target).write_text("\n".join(kept) + "\n")
+    return target
+
+
+def device_path(cell, instance, model):
+    return f"xdut.{INSTANCES[cell]}.{instance}.m{model}" if "fet" in model else None
+
+
+# DECKS
+
+class Bench:
+    def __init__(self, root, work, header, netlist, vdd, temp):
+        self.root, self.work = Path(root), Path(work)
+        self.header = header
+        self.netlist = unique_subcircuits(netlist, self.work / "netlist.spice")
+        self.vdd, self.temp = vdd, temp
+        (self.work / ".spiceinit").write_text(
+            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset filetype=binary\n")
+
+    def fixture(self, lo, rf="vrf rfsrc 0 dc 0 ac 1", extra=""):
+        return "\n".join([
+            f".include {self.header}",
+            f".include {self.netlist}",
+            f".include {self.root / 'circuits' / 'capsiro_i.spice'}",
+            f"vdd vdd 0 {self.vdd}",
+            f"vref vref 0 {self.vdd}",
+            "iref vref iref 50u",
+            f"vgain gain 0 {self.vdd}",
+            rf,
+            "rrf rfsrc rf 50",
+            lo,
+            "cifp ifp 0 1p",
+            "cifn ifn 0 1p",
+            "xdut rf lo iref gain ifp ifn vdd 0 capsiro_i",
+            extra,
+        ])
+
+    def frozen_lo(self, level=0.9):
+        return f"vlo losrc 0 dc {level}\nrlo losrc lo 50"
+
+    @staticmethod
+    def running_lo():
+        # bench DC block, as in the chain bench
+        return f"vlo losrc 0 dc 0 sin(0 {LO_EMF} {LO_FREQUENCY})\nrlo losrc lob 50\nclo lob lo 10p"
+
+    def run(self, name, body, control):
+        deck = self.work / f"{name}.sp"
+        deck.write_text(f"* noise bench {name}\n{body}\n.control\n{control}\n.endc\n.end\n")
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work,
+                                capture_output=True, text=True, timeout=1200)
+        log = result.stdout + result.stderr
+        (self.work / f"{name}.log").write_text(log)
+        if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small",
+                                               log, re.MULTILINE | re.IGNORECASE):
+            raise BenchError(f"ngspice failed in {name}, see {self.work / (name + '.log')}")
+        return log
+
+
+# STEPS
+
+def lo_sweep(bench):
+    control = f"dc vlo 0 {bench.vdd} 2m\nwrite lo_sweep.raw v(xdut.lop) v(xdut.lon)"
+    bench.run("lo_sweep", bench.fixture(bench.frozen_lo()), control)
+    plot = read_raw(bench.work / "lo_sweep.raw")[0]
+    level = np.real(vector(plot, plot.scale))
+    differential = np.real(vector(plot, "v(xdut.lop)") - vector(plot, "v(xdut.lon)"))
+    return level, differential
+
+
+def transient_control(name, stop, saves, tight=True):
+    options = "option reltol=1e-5 chgtol=1e-18\n" if tight else ""
+    return (f"{options}tran 0.5p {stop:.12g} 0 2p\n"
+            f"write {name}.raw {' '.join(saves)}")
+
+
+def average_output(bench, name, extra=""):
+    stop = SETTLE + AVERAGE_PERIODS / LO_FREQUENCY
+    control = transient_control(name, stop, ["v(ifp)", "v(ifn)", "v(xdut.lop)", "v(xdut.lon)"])
+    bench.run(name, bench.fixture(bench.running_lo(), extra=extra), control)
+    plot = read_raw(bench.work / f"{name}.raw")[0]
+    time = np.real(vector(plot, plot.scale))
+    output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
+    return gain.window_mean(time, output, SETTLE, stop, 1 / LO_FREQUENCY), plot
+
+
+def phase_targets(plot):
+    """Quad-gate differential voltage at 64 equal steps over the last LO period."""
+    time = np.real(vector(plot, plot.scale))
+    differential = np.real(vector(plot, "v(xdut.lop)") - vector(plot, "v(xdut.lon)"))
+    stop = time[-1]
+    instants = stop - (np.arange(noise.PHASE_COUNT)[::-1] + 0.5) / (noise.PHASE_COUNT * LO_FREQUENCY)
+    return np.interp(instants, time, differential)
+
+
+def pin_levels(level, differential, targets):
+    """Pin levels for the targets, on the rising branch of the DC sweep that holds the crossing."""
+    rising = np.diff(differential) > 0
+    crossing = int(np.argmin(np.abs(differential)))
+    low = crossing
+    while low > 0 and rising[low - 1]:
+        low -= 1
+    high = crossing
+    while high < len(rising) and rising[high]:
+        high += 1
+    if high - low < 2:
+        raise BenchError("the DC sweep of the LO pin has no rising branch through the crossing")
+    branch = slice(low, high + 1)
+    return np.interp(targets, differential[branch], level[branch])
+
+
+def frozen_phases(bench, levels):
+    """One .op and one .noise at each phase level, with the frozen quad-gate voltage echoed."""
+    steps = []
+    for index, level in enumerate(levels):
+        steps += [f"alter vlo dc = {level:.6f}",
+                  "op",
+                  "let gate = v(xdut.lop) - v(xdut.lon)",
+                  f"echo frozen {index} $&gate",
+                  f"noise v(ifp,ifn) vrf {NOISE_SWEEP} 1",
+                  "setplot noise1",
+                  f"write phase{index}.raw",
+                  "destroy all"]
+    log = bench.run("phases", bench.fixture(bench.frozen_lo(levels[0])), "\n".join(steps))
+    measured = {int(m.group(1)): float(m.group(2))
+                for m in re.finditer(r"^frozen (\d+) (\S+)", log, re.MULTILINE)}
+    if sorted(measured) != list(range(len(levels))):
+        raise BenchError("the phases run did not echo every frozen quad-gate voltage")
+    plots = [read_raw(bench.work / f"phase{index}.raw")[0] for index in range(len(levels))]
+    return np.array([measured[index] for index in range(len(levels))]), plots
+
+
+def noise_terms(plot, path):
+    """Thermal (white) and flicker output densities of one device, V^2/Hz at each frequency."""
+    names = [name for name in plot.vectors if name.startswith(f"onoise.m.{path}.")]
+    if not names:
+        raise BenchError(f"no noise terms for {path}")
+    flicker = np.real(vector(plot, f"onoise.m.{path}.1overf")) ** 2
+    thermal = sum(np.real(plot.vectors[name]) ** 2 for name in names if not name.endswith(".1overf"))
+    return thermal, flicker
+
+
+def resistor_terms(plot, cell, instance):
+    prefix = f"onoise_r.xdut.{INSTANCES[cell]}.{instance}."
+    names = [name for name in plot.vectors if name.startswith(prefix)
+             and name.endswith("thermal")]
+    if not names:
+        raise BenchError(f"no noise terms for resistor {prefix}")
+    return sum(np.real(plot.vectors[name]) ** 2 for name in names)
+
+
+def crossing_transfer(bench, level, quad):
+    """Output DC change per volt of threshold offset with the LO frozen at the crossing."""
+    steps = [f"alter vlo dc = {level:.6f}"]
+    for instance, model, _ in quad:
+        parameter = f"@m.{device_path(MIXER, instance, model)}[delvto]"
+        for sign, offset in (("plus", OFFSET_LARGE), ("minus", -OFFSET_LARGE)):
+            steps += [f"alter {parameter} = {offset}",
+                      "op",
+                      "let output = v(ifp) - v(ifn)",
+                      f"echo crossing {instance} {sign} $&output"]
+        steps.append(f"alter {parameter} = 0")
+    log = bench.run("crossing", bench.fixture(bench.frozen_lo(level)), "\n".join(steps))
+    levels = {(m.group(1), m.group(2)): float(m.group(3))
+              for m in re.finditer(r"^crossing (\S+) (plus|minus) (\S+)", log, re.MULTILINE)}
+    transfers = {}
+    for instance, _, _ in quad:
+        if (instance, "plus") not in levels or (instance, "minus") not in levels:
+            raise BenchError(f"crossing run did not echo both offsets of {instance}")
+        transfers[instance] = (levels[(instance, "plus")] - levels[(instance, "minus")]) / (2 * OFFSET_LARGE)
+    return transfers
+
+
+def offset_runs(bench, quad):
+    """LO transients with a threshold offset on one quad device each, and the two checks."""
+    jobs = {}
+    for instance, model, source in quad:
+        parameter = f"@m.{device_path(MIXER, instance, model)}[delvto]"
+        for tag, offset in (("p10", OFFSET_LARGE), ("m10", -OFFSET_LARGE)):
+            jobs[(instance, tag)] = (parameter, offset, "")
+    first, first_model, first_source = quad[0]
+    parameter = f"@m.{device_path(MIXER, first, first_model)}[delvto]"
+    for tag, offset in (("p5", OFFSET_SMALL), ("m5", -OFFSET_SMALL)):
+        jobs[(first, tag)] = (parameter, offset, "")
+    known = f"cknown xdut.xmix.{first_source} 0 {KNOWN_CAPACITANCE}"
+    for tag, offset in (("p10c", OFFSET_LARGE), ("m10c", -OFFSET_LARGE)):
+        jobs[(first, tag)] = (parameter, offset, known)
+
+    def one(key):
+        parameter, offset, extra = jobs[key]
+        name = f"offset_{key[0]}_{key[1]}"
+        stop = SETTLE + AVERAGE_PERIODS / LO_FREQUENCY
+        control = (f"alter {parameter} = {offset}\n"
+                   + transient_control(name, stop, ["v(ifp)", "v(ifn)"]))
+        bench.run(name, bench.fixture(bench.running_lo(), extra=extra), control)
+        plot = read_raw(bench.work / f"{name}.raw")[0]
+        time = np.real(vector(plot, plot.scale))
+        output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
+        return key, gain.window_mean(time, output, SETTLE, stop, 1 / LO_FREQUENCY)
+
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        levels = dict(pool.map(one, list(jobs)))
+
+    transfers = {}
+    for instance, _, _ in quad:
+        transfers[instance] = (levels[(instance, "p10")] - levels[(instance, "m10")]) / (2 * OFFSET_LARGE)
+    small = (levels[(first, "p5")] - levels[(first, "m5")]) / (2 * OFFSET_SMALL)
+    try:
+        noise.offset_transfer(levels[(first, "p10")], levels[(first, "m10")],
+                              levels[(first, "p5")], levels[(first, "m5")])
+    except noise.NoiseError as error:
+        print(f"noise bench: {error}", file=sys.stderr)
+    raised = (levels[(first, "p10c")] - levels[(first, "m10c")]) / (2 * OFFSET_LARGE)
+    return transfers, small, raised, first
+
+
+def load_resistance(bench, cells):
+    """Load resistance on ifp from the operating point, drop over the current of the resistors there."""
+    resistors = [instance for instance, model, nodes in cells[LOAD]["devices"]
+                 if "res" in model and "ifp" in [node.lower() for node in nodes[:2]]]
+    if not resistors:
+        raise BenchError(f"no load resistor on ifp in {LOAD}")
+    current = " + ".join(f"abs(@r.xdut.{INSTANCES[LOAD]}.{name}.rbody[i])" for name in resistors)
+    log = bench.run("load", bench.fixture(bench.frozen_lo()),
+                    f"op\nlet rload = (v(vdd) - v(ifp)) / ({current})\necho loadres $&rload")
+    match = re.search(r"^loadres (\S+)", log, re.MULTILINE)
+    if not match:
+        raise BenchError("load run did not echo the load resistance")
+    return float(match.group(1))
+
+
+def front_end(bench, level):
+    control = (f"noise v(xdut.rfp,xdut.rfn) vrf lin 1 {RF_NOISE_FREQUENCY} {RF_NOISE_FREQUENCY} 1\n"
+               "setplot noise1\nwrite front_end.raw")
+    bench.run("front_end", bench.fixture(bench.frozen_lo(level)), control)
+    plot = read_raw(bench.work / "front_end.raw")[0]
+    total = float(np.real(vector(plot, "onoise_spectrum"))[0]) ** 2
+    source = float(np.real(vector(plot, "onoise_rrf"))[0]) ** 2
+    return noise.front_end_factor(total, source, bench.temp)
+
+
+def if_gain(bench):
+    emf = 2 * gain.available_amplitude(RF_POWER_DBM)
+    rf = f"vrf rfsrc 0 dc 0 ac 1 sin(0 {emf:.6g} {RF_FREQUENCY})"
+    stop = IF_SETTLE + 1 / IF_FREQUENCY
+    saves = ["v(ifp)", "v(ifn)", "v(xdut.rfp)", "v(xdut.rfn)", "v(xdut.lop)", "v(xdut.lon)"]
+    control = f"tran 5p {stop:.12g} 0 20p\nwrite if_gain.raw {' '.join(saves)}"
+    bench.run("if_gain", bench.fixture(bench.running_lo(), rf=rf), control)
+    plot = read_raw(bench.work / "if_gain.raw")[0]
+    time = np.real(vector(plot, plot.scale))
+    output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
+    gates = np.real(vector(plot, "v(xdut.rfp)") - vector(plot, "v(xdut.rfn)"))
+    lo = np.real(vector(plot, "v(xdut.lop)") - vector(plot, "v(xdut.lon)"))
+    gain_db = gain.conversion_gain_db(time, output, IF_FREQUENCY, RF_POWER_DBM, IF_SETTLE, stop)
+    phase = gain.if_phase_deg(time, output, gates, lo, IF_FREQUENCY, IF_SETTLE, stop)
+    if gain.polarity_swapped(phase):
+        raise BenchError(f"IF output is {phase:.0f} degrees from the commutated gate signal")
+    return gain_db
+
+
+# ESTIMATE
+
+def write_breakdown(path, devices, frequencies, targets, gain_db):
+    """Each device's share of N_mix at 100 kHz, 1 MHz and 2 MHz, in units of the source floor."""
+    unit = noise.source_noise(gain_db)
+    columns = [noise._frequency_index(frequencies, f) for f in (noise.RISE_LOW, noise.SPOT, noise.RISE_HIGH)]
+    lines = ["device,kind,thermal,flicker_100k,flicker_1m,flicker_2m,plain_flicker_1m"]
+    for device in devices:
+        if device.kind == "quad":
+            coherent = device.gate_flicker * device.transfer ** 2
+        else:
+            sign = noise.signs(device.kind, targets)[:, None]
+            coherent = np.mean(sign * np.sqrt(device.flicker), axis=0) ** 2
+        plain = np.mean(device.flicker, axis=0)
+        values = [np.mean(device.thermal)] + [coherent[c] for c in columns] + [plain[columns[1]]]
+        lines.append(",".join([device.name, device.kind] + [f"{v / unit:.4g}" for v in values]))
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--root", default=os.getcwd())
+    args = parser.parse_args(argv)
+    try:
+        work = Path(os.environ["SIGNOFF_DIR"])
+        bench = Bench(args.root, work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                      float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+    except KeyError as missing:
+        sys.exit(f"noise bench: {missing} is not set")
+
+    try:
+        cells = subcircuits(bench.netlist)
+        for cell in (MIXER, LOAD, LO_BUFFER):
+            if cell not in cells:
+                raise BenchError(f"{cell} is not in {bench.netlist}")
+        kinds, quad = classify(cells)
+
+        # phase targets from the running LO
+        _, transient = average_output(bench, "lo_transient")
+        targets = phase_targets(transient)
+        level, differential = lo_sweep(bench)
+        levels = pin_levels(level, differential, targets)
+        measured, plots = frozen_phases(bench, levels)
+        phase_error = np.max(np.abs(measured - targets))
+
+        crossing = int(np.argmin(np.abs(targets)))
+        frozen_transfer = crossing_transfer(bench, levels[crossing], quad)
+        transfers, small, raised, first = offset_runs(bench, quad)
+        resistance = load_resistance(bench, cells)
+        rise = abs(raised) - abs(transfers[first])
+        expected_rise = 2 * KNOWN_CAPACITANCE * LO_FREQUENCY * resistance
+        f_fe = front_end(bench, levels[0])
+        gain_db = if_gain(bench)
+
+        frequencies = np.real(vector(plots[0], plots[0].scale))
+        devices = []
+        for (cell, instance), kind in sorted(kinds.items()):
+            model = next(m for i, m, _ in cells[cell]["devices"] if i == instance)
+            path = device_path(cell, instance, model)
+            if path:
+                terms = [noise_terms(plot, path) for plot in plots]
+                thermal = np.array([np.mean(t) for t, _ in terms])
+                flicker = np.array([f for _, f in terms])
+            else:
+                thermal = np.array([np.mean(resistor_terms(plot, cell, instance)) for plot in plots])
+                flicker = np.zeros((len(plots), len(frequencies)))
+            device = noise.Device(name=f"{cell}.{instance}", kind=kind, thermal=thermal, flicker=flicker)
+            if kind == "quad":
+                gate_referred = flicker[crossing] / frozen_transfer[instance] ** 2
+                device.gate_flicker = gate_referred
+                device.transfer = transfers[instance]
+            devices.append(device)
+
+        estimate = noise.noise_estimate(devices, frequencies, targets, measured, gain_db, f_fe)
+        write_breakdown(bench.work / "breakdown.csv", devices, frequencies, targets, gain_db)
+    except (BenchError, RawFileError, noise.NoiseError, gain.MeasurementError,
+            subprocess.TimeoutExpired) as error:
+        print(f"noise bench failed: {error}", file=sys.stderr)
+        return 1
+
+    # FIGURES
+    quad_names = [instance for instance, _, _ in quad]
+    print(f"nf_dsb_db = {estimate.nf_dsb_db:.4f}")
+    print(f"flicker_rise_db = {estimate.flicker_rise_db:.4f}")
+    print(f"nf_plain_db = {estimate.nf_plain_db:.4f}")
+    print(f"flicker_rise_plain_db = {estimate.flicker_rise_plain_db:.4f}")
+    print(f"nf_fe_db = {10 * np.log10(f_fe):.4f}")
+    print(f"if_gain_db = {gain_db:.4f}")
+    print(f"phase_error_mv = {phase_error * 1e3:.4f}")
+    print(f"quad_transfer = {np.mean([abs(transfers[n]) for n in quad_names]):.4f}")
+    print(f"quad_frozen_transfer = {np.mean([abs(frozen_transfer[n]) for n in quad_names]):.4f}")
+    print(f"transfer_linearity_pct = {100 * abs(small / transfers[first] - 1):.3f}")
+    print(f"known_rise = {rise:.4f}")
+    print(f"known_rise_expected = {expected_rise:.4f}")
+    print(f"known_rise_error_pct = {100 * abs(rise / expected_rise - 1):.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
