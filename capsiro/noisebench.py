@@ -27,6 +27,7 @@ SETTLE = 8e-9
 AVERAGE_PERIODS = 9
 IF_SETTLE = 60e-9
 WORKERS = 3
+PIN_OVERDRIVE = 0.8
 
 MIXER, LOAD, LO_BUFFER = "mixer_core", "mixer_load", "lo_buffer"
 INSTANCES = {MIXER: "xmix", LOAD: "xload", LO_BUFFER: "xlo"}
@@ -162,7 +163,9 @@ class Bench:
 # STEPS
 
 def lo_sweep(bench):
-    control = f"dc vlo 0 {bench.vdd} 2m\nwrite lo_sweep.raw v(xdut.lop) v(xdut.lon)"
+    # The sweep runs past the supply because a held pin drags vblo and the reference gate with
+    # it, so the pin must go further than its running peak to reach the same quad-gate voltage.
+    control = f"dc vlo 0 {bench.vdd + PIN_OVERDRIVE} 2m\nwrite lo_sweep.raw v(xdut.lop) v(xdut.lon)"
     bench.run("lo_sweep", bench.fixture(bench.frozen_lo()), control)
     plot = read_raw(bench.work / "lo_sweep.raw")[0]
     level = np.real(vector(plot, plot.scale))
