@@ -29,6 +29,8 @@ xdut rf lo iref gain ifp ifn vdd 0 capsiro_i
 .save @m.xdut.xmix.xtcp1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmix.xtcn1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xmix.xtcp1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmix.xtcn1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xmix.xinjp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmix.xinjn.msky130_fd_pr__pfet_01v8_lvt[id]
+.save @m.xdut.xmix.xinjp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xmix.xcasp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save v(xdut.xmix.injp)
 
 .control
 set num_threads=1
@@ -39,8 +41,8 @@ set num_threads=1
 op
 let c_tc = 15 * @m.xdut.xmix.xtcp1.msky130_fd_pr__nfet_01v8[capbd]
 let c_cas = @m.xdut.xmix.xcasp.msky130_fd_pr__pfet_01v8_lvt[capbd]
-let c_q1 = @m.xdut.xmix.xq1.msky130_fd_pr__nfet_01v8[capbs] + abs(@m.xdut.xmix.xq1.msky130_fd_pr__nfet_01v8[cgs])
-let c_q2 = @m.xdut.xmix.xq2.msky130_fd_pr__nfet_01v8[capbs] + abs(@m.xdut.xmix.xq2.msky130_fd_pr__nfet_01v8[cgs])
+let c_q1 = @m.xdut.xmix.xq1.msky130_fd_pr__nfet_01v8_lvt[capbs] + abs(@m.xdut.xmix.xq1.msky130_fd_pr__nfet_01v8_lvt[cgs])
+let c_q2 = @m.xdut.xmix.xq2.msky130_fd_pr__nfet_01v8_lvt[capbs] + abs(@m.xdut.xmix.xq2.msky130_fd_pr__nfet_01v8_lvt[cgs])
 let c_node = c_tc + c_cas + c_q1 + c_q2 + 10f
 set c_node_op = $&c_node
 
@@ -73,11 +75,13 @@ let tc_sat_margin_v = sat_p
 if sat_n < sat_p
   let tc_sat_margin_v = sat_n
 end
+let inj_sat_margin_v = vecmin(v(vdd) - v(xdut.xmix.injp) - abs(@m.xdut.xmix.xinjp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let cas_sat_margin_v = vecmin(v(xdut.xmix.injp) - v(xdut.xmix.sp) - abs(@m.xdut.xmix.xcasp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let lo_swing_v = (vecmax(v(xdut.lop) - v(xdut.lon)) - vecmin(v(xdut.lop) - v(xdut.lon))) / 2
 let out_cm_v = mean(v(ifp) + v(ifn)) / 2
 
 * FIGURES
-foreach figure power_mw quad_ma follow_margin tc_sat_margin_v tc_ma inj_ma lo_swing_v out_cm_v
+foreach figure power_mw quad_ma follow_margin tc_sat_margin_v inj_sat_margin_v cas_sat_margin_v tc_ma inj_ma lo_swing_v out_cm_v
   let value = $figure
   if abs(value) < 1e30
     echo "$figure = $&value"

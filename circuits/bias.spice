@@ -59,10 +59,10 @@ xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=1 nf=2 ad=1.044 as=
 xpcinj vbinj vbinjc pinj pinj sky130_fd_pr__pfet_01v8_lvt w=6.2 l=0.35 ad=1.798 as=1.798 pd=12.98 ps=12.98
 
 * INJECTION CASCODE GATE
-* 12 kohm puts the injection drain near VDD - 0.6 V, one cascode replica above vbinjc
-* The drop follows VDD, as the quad source node does through the LO common mode.
-xrinjc vdd pinjc vss sky130_fd_pr__res_high_po w=0.5 l=16.89
-xpinjc vbinjc vbinjc pinjc pinjc sky130_fd_pr__pfet_01v8_lvt w=6.2 l=0.35 ad=1.798 as=1.798 pd=12.98 ps=12.98
+* One injection finger at twice its density, so vbinjc sits an overdrive and a half under VDD
+* and the injection keeps its margin as its threshold moves. A resistor drop here followed the
+* poly corner instead and starved the injection at ff.
+xpinjc vbinjc vbinjc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
 xnminjc ninjc ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xncinjc vbinjc iref ninjc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 

@@ -15,9 +15,12 @@ xrref ref vblo vss sky130_fd_pr__res_high_po w=0.5 l=3.4
 * 1.25 mA a side, mostly steered by the 0.32 V peak at the pin
 xinp lon lo tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xinn lop ref tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* 170 ohm: near 0.35 V peak differential, common mode near VDD - 0.22 V
-xrlp vdd lop vdd sky130_fd_pr__res_high_po w=6 l=1.85
-xrln vdd lon vdd sky130_fd_pr__res_high_po w=6 l=1.85
+* 170 ohm: near 0.35 V peak differential
+xrlp ldd lop vdd sky130_fd_pr__res_high_po w=6 l=1.85
+xrln ldd lon vdd sky130_fd_pr__res_high_po w=6 l=1.85
+* 40 ohm shared by both loads lowers the quad-gate common mode by 0.1 V without touching the swing
+* The low-threshold quad sits 0.1 V higher on its gates than a standard one, and the injection cascode needs that back.
+xrcm vdd ldd sky130_fd_pr__res_generic_po w=10 l=8.4
 
 * TAIL
 * 2.5 mA at 50 times the bias replica, W trimmed to 86 because the replica sits in a narrower model bin

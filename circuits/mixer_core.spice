@@ -58,10 +58,12 @@ xcasn sn vbinjc injn injn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4
 
 * QUAD
 * 0.5 mA a side at an overdrive near 0.1 V, sources on the inner diffusions to keep the source node small
-xq1 ifn lop sp vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
-xq2 ifp lon sp vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
-xq3 ifp lop sn vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
-xq4 ifn lon sn vss sky130_fd_pr__nfet_01v8 w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
+* Low-threshold devices: the kit gives them about 20 dB less gate-referred flicker at 1 MHz than
+* nfet_01v8 at the same size and current, and the quad's flicker sets the noise rows.
+xq1 ifn lop sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
+xq2 ifp lon sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
+xq3 ifp lop sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
+xq4 ifn lon sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
 
 * WIRE LOADS
 cwsp sp vss 10f
