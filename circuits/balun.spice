@@ -2,28 +2,35 @@
 .subckt balun in outp outn vbcs vbcg vbtc vdd vss
 
 * COMMON SOURCE
-xccs in gcs sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF into a gate of about 0.1 pF
+xccs in gcs sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF, keeps the divider into the gate near 1 over the MIM corners
 xrgcs vbcs gcs vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm
-xmcs dcsin gcs vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38 $ 1 mA, 20 times the vbcs replica
-xmcscas dcs vbcg dcsin vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38 $ copies the CG device, so both halves see the same drain voltages
-xrlcs vdd dcs sky130_fd_pr__res_generic_po w=4 l=16 $ 193 ohm, the CS half lacks the CG body gain and the input divider
+xmcs dcsin gcs vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54 $ 1.25 mA, 25 times the vbcs replica, most of the current for a low input noise
+xmcscas dcs vbcg dcsin vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54 $ same density as the CG device, so both halves see the same drain voltages
+xrlcs vdd dcs sky130_fd_pr__res_generic_po w=4 l=11 $ about 135 ohm, balances the CS half against the CG half
 
 * COMMON GATE
-* The coupling capacitor works into about 90 ohm, so it must be large to keep the CG phase lead small.
+* The coupling capacitor works into about 80 ohm, so it must be large to keep the CG phase lead small.
 xccg in scg sky130_fd_pr__cap_mim_m3_1 w=72 l=72 $ 10.4 pF
-xmcg dcg vbcg scg vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38 $ 1 mA, its 1/gm loads the LNA output
-xmsink scg gsink vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=20 ad=8.7 as=9.57 pd=65.8 ps=72.38 $ copies the CS device
-xrgsink vbcs gsink vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm
-xcgsink gsink vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, sink gate held quiet
-xrlcg vdd dcg sky130_fd_pr__res_generic_po w=4 l=12 $ 145 ohm load
-xctrim dcg vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, lags the CG output to match the CS cascode node and its larger load
+xmcg dcg vbcg scg vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=15 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ 0.75 mA, 15 times the vbcg replica, its 1/gm sets most of the LNA load
+* A poly sink makes about a third of the drain noise of an NMOS sink at the same drop. Its
+* current is the replica's 50 uA times the unit ratio of 15, so it tracks the CG device.
+xrsink1 scg vss vss sky130_fd_pr__res_high_po w=1.41 l=3.6 $ sink unit
+xrsink2 scg vss vss sky130_fd_pr__res_high_po w=1.41 l=3.6 $ sink unit
+xrsink3 scg vss vss sky130_fd_pr__res_high_po w=1.41 l=3.6 $ sink unit
+xrlcg vdd dcg sky130_fd_pr__res_generic_po w=4 l=14 $ about 170 ohm load
+xctrim dcg vss sky130_fd_pr__cap_mim_m3_1 w=6.1 l=6.1 $ 0.08 pF, lags the CG output to match the CS cascode node
 xccgg vbcg vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF, gates at AC ground
 
 * REPLICAS
-xrepcs repmid vbcs vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of the CS device and the sink
+xrepcs repmid vbcs vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of the CS device
 xrepcscas vbcs vbcg repmid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of the cascode
 xrepcg vbcg vbcg cgdrop vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of the CG device
-xrcg cgdrop vss vss sky130_fd_pr__res_high_po w=0.69 l=8 $ about 4.6 kohm, leaves the sink near 0.25 V
+* five sink units in series put the CG source near 0.29 V
+xrcg1 cgdrop cg1 vss sky130_fd_pr__res_high_po w=1.41 l=3.6 $ same unit as the sink
+xrcg2 cg1 cg2 vss sky130_fd_pr__res_high_po w=1.41 l=3.6 $ same unit as the sink
+xrcg3 cg2 cg3 vss sky130_fd_pr__res_high_po w=1.41 l=3.6 $ same unit as the sink
+xrcg4 cg3 cg4 vss sky130_fd_pr__res_high_po w=1.41 l=3.6 $ same unit as the sink
+xrcg5 cg4 vss vss sky130_fd_pr__res_high_po w=1.41 l=3.6 $ same unit as the sink
 
 * OUTPUT COUPLING
 xcoutp dcg outp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF into the transconductor gate

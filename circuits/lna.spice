@@ -3,27 +3,27 @@
 
 * INPUT NETWORK
 xcblock in gin sky130_fd_pr__cap_mim_m3_1 w=72 l=72 $ 10.4 pF, large against the gate so it barely shifts the resonance
-xlg gin gate vss coil ind=7n $ with the 1.5 nH bondwire, resonates the gate in band
-xrgate vbn gate vss sky130_fd_pr__res_high_po w=0.69 l=40 $ about 20 kohm, kept well above the gate network impedance
-xcgs gate src sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pF beside the 0.14 pF of M1, sets the real part with Ls
-xls src vss vss coil ind=0.9n $ 50 ohm real part with the coil losses
+xlg gin gate vss coil ind=9n $ with the 1.5 nH bondwire, resonates the smaller gate capacitance in band
+xrgate vbn gate vss sky130_fd_pr__res_high_po w=0.69 l=80 $ about 40 kohm, so its noise at the gate stays under 1% of the source
+xcgs gate src sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF beside the 0.2 pF of M1, kept small because the noise of M1 grows with the square of Cgs over gm
+xls src vss vss coil ind=0.7n $ 50 ohm real part with the coil losses at the higher gm over Cgs
 
 * GAIN STAGE
-xm1 mid gate src vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=60 ad=26.1 as=26.97 pd=197.4 ps=204 $ 3 mA at gm/ID near 11.5
-xm2 out vcas mid vss sky130_fd_pr__nfet_01v8 w=180 l=0.15 nf=60 ad=26.1 as=26.97 pd=197.4 ps=204 $ matches M1 so one replica width serves both
+xm1 mid gate src vss sky130_fd_pr__nfet_01v8 w=270 l=0.15 nf=60 ad=39.15 as=40.45 pd=287.4 ps=297 $ 3 mA in 4.5 um fingers at gm/ID near 13.5
+xm2 out vcas mid vss sky130_fd_pr__nfet_01v8 w=270 l=0.15 nf=60 ad=39.15 as=40.45 pd=287.4 ps=297 $ matches M1 so one replica width serves both
 xld vdd out vss coil ind=10n $ resonates with the balun input near the band, where the CG input loads it to a Q near 1
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, cascode gate held at AC ground
 
 * LOW GAIN
-xm3 vdd steer mid vss sky130_fd_pr__nfet_01v8 w=90 l=0.15 nf=30 ad=13.05 as=13.92 pd=98.7 ps=105.3 $ half of M2, takes near a third of the current and 2 dB of gain
+xm3 vdd steer mid vss sky130_fd_pr__nfet_01v8 w=135 l=0.15 nf=30 ad=19.58 as=20.88 pd=143.7 ps=148.5 $ half of M2, takes near a third of the current and 2 dB of gain
 * The inverter runs from vcas, so the steering gate swings between 0 and the cascode bias.
 xinvn steer gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static logic
 xinvp steer gain vcas vcas sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, in its own well on vcas
 
 * REPLICAS
 * The M1 copy sits under its own cascode, so its drain voltage and current follow M1 over corners.
-xrepn repmid vbn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of M1, 1/60 of its current
-xrepncas vbn vcas repmid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of M2
-xrepcas vcas vcas casdrop vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ one finger of M2
+xrepn repmid vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ one finger of M1, 1/60 of its current
+xrepncas vbn vcas repmid vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ one finger of M2
+xrepcas vcas vcas casdrop vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ one finger of M2
 xrcas casdrop vss vss sky130_fd_pr__res_high_po w=0.69 l=10 $ about 5.5 kohm, sets M1 drain near 0.3 V
 .ends lna
