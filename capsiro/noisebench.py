@@ -276,28 +276,35 @@ def crossing_transfer(bench, level, quad):
     return transfers
 
 
-def offset_runs(bench, quad):
-    """LO transients with a threshold offset on one quad device each, and the two checks."""
+def offset_runs(bench, quad, crossing_level):
+    """LO transients with a threshold offset on one quad device each, and the three checks.
+
+    The frozen pair holds the LO at the crossing through the same transient, so its transfer
+    must equal the .op transfer there: a known answer for the averaging and the tolerances.
+    """
+    running = bench.running_lo()
     jobs = {}
     for instance, model, source in quad:
         parameter = f"@m.{device_path(MIXER, instance, model)}[delvto]"
         for tag, offset in (("p10", OFFSET_LARGE), ("m10", -OFFSET_LARGE)):
-            jobs[(instance, tag)] = (parameter, offset, "")
+            jobs[(instance, tag)] = (parameter, offset, "", running)
     first, first_model, first_source = quad[0]
     parameter = f"@m.{device_path(MIXER, first, first_model)}[delvto]"
     for tag, offset in (("p5", OFFSET_SMALL), ("m5", -OFFSET_SMALL)):
-        jobs[(first, tag)] = (parameter, offset, "")
+        jobs[(first, tag)] = (parameter, offset, "", running)
     known = f"cknown xdut.xmix.{first_source} 0 {KNOWN_CAPACITANCE}"
     for tag, offset in (("p10c", OFFSET_LARGE), ("m10c", -OFFSET_LARGE)):
-        jobs[(first, tag)] = (parameter, offset, known)
+        jobs[(first, tag)] = (parameter, offset, known, running)
+    for tag, offset in (("p10f", OFFSET_LARGE), ("m10f", -OFFSET_LARGE)):
+        jobs[(first, tag)] = (parameter, offset, "", bench.frozen_lo(crossing_level))
 
     def one(key):
-        parameter, offset, extra = jobs[key]
+        parameter, offset, extra, lo = jobs[key]
         name = f"offset_{key[0]}_{key[1]}"
         stop = SETTLE + AVERAGE_PERIODS / LO_FREQUENCY
         control = (f"alter {parameter} = {offset}\n"
                    + transient_control(name, stop, ["v(ifp)", "v(ifn)"]))
-        bench.run(name, bench.fixture(bench.running_lo(), extra=extra), control)
+        bench.run(name, bench.fixture(lo, extra=extra), control)
         plot = read_raw(bench.work / f"{name}.raw")[0]
         time = np.real(vector(plot, plot.scale))
         output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
@@ -316,7 +323,8 @@ def offset_runs(bench, quad):
     except noise.NoiseError as error:
         print(f"noise bench: {error}", file=sys.stderr)
     raised = (levels[(first, "p10c")] - levels[(first, "m10c")]) / (2 * OFFSET_LARGE)
-    return transfers, small, raised, first
+    frozen = (levels[(first, "p10f")] - levels[(first, "m10f")]) / (2 * OFFSET_LARGE)
+    return transfers, small, raised, frozen, first
 
 
 def load_resistance(bench, cells):
@@ -410,7 +418,7 @@ def main(argv=None):
 
         crossing = int(np.argmin(np.abs(targets)))
         frozen_transfer = crossing_transfer(bench, levels[crossing], quad)
-        transfers, small, raised, first = offset_runs(bench, quad)
+        transfers, small, raised, frozen, first = offset_runs(bench, quad, levels[crossing])
         resistance = load_resistance(bench, cells)
         rise = abs(raised) - abs(transfers[first])
         expected_rise = 2 * KNOWN_CAPACITANCE * LO_FREQUENCY * resistance
@@ -455,6 +463,7 @@ def main(argv=None):
     print(f"quad_transfer = {np.mean([abs(transfers[n]) for n in quad_names]):.4f}")
     print(f"quad_frozen_transfer = {np.mean([abs(frozen_transfer[n]) for n in quad_names]):.4f}")
     print(f"transfer_linearity_pct = {100 * abs(small / transfers[first] - 1):.3f}")
+    print(f"frozen_transfer_error_pct = {100 * abs(frozen / frozen_transfer[first] - 1):.3f}")
     print(f"known_rise = {rise:.4f}")
     print(f"known_rise_expected = {expected_rise:.4f}")
     print(f"known_rise_error_pct = {100 * abs(rise / expected_rise - 1):.3f}")

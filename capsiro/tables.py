@@ -11,12 +11,14 @@ import numpy as np
 
 from capsiro.rawfile import read_raw, vector
 
-LENGTHS_UM = [0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0]
 WIDTH_UM = 5.0
 VGS_STEP = 0.01
+# the low-threshold PMOS has no model below L 0.35
 DEVICES = {
-    "nfet_01v8": "sky130_fd_pr__nfet_01v8",
-    "pfet_01v8": "sky130_fd_pr__pfet_01v8",
+    "nfet_01v8": ("sky130_fd_pr__nfet_01v8", [0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0]),
+    "pfet_01v8": ("sky130_fd_pr__pfet_01v8", [0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0]),
+    "nfet_01v8_lvt": ("sky130_fd_pr__nfet_01v8_lvt", [0.15, 0.18, 0.25, 0.35, 0.5, 0.75, 1.0, 1.5, 2.0]),
+    "pfet_01v8_lvt": ("sky130_fd_pr__pfet_01v8_lvt", [0.35, 0.5, 0.75, 1.0, 1.5, 2.0]),
 }
 
 
@@ -28,7 +30,7 @@ def junctions(width):
 
 
 def deck(device, corner, pdk_root, vdd, vds, temp):
-    model = DEVICES[device]
+    model, lengths = DEVICES[device]
     pmos = device.startswith("p")
     lines = [f"* {device} sweep at {corner}",
              f".lib {pdk_root}/sky130A/libs.tech/combined/sky130.lib.spice {corner}",
@@ -39,7 +41,7 @@ def deck(device, corner, pdk_root, vdd, vds, temp):
     # GATE SWEEP
     # Each length has its own drain supply so that one sweep gives every device.
     saves = []
-    for index, length in enumerate(LENGTHS_UM):
+    for index, length in enumerate(lengths):
         name = f"xm{index}"
         if pmos:
             lines.append(f"vd{index} d{index} 0 {vdd - vds}")
@@ -73,9 +75,9 @@ def run(device, corner, out_dir, pdk_root, vdd=1.8, temp=27):
 
     plot = read_raw(work / "sweep.raw")[0]
     vgs = np.real(vector(plot, plot.scale))
-    model = DEVICES[device]
+    model, lengths = DEVICES[device]
     rows = []
-    for index, length in enumerate(LENGTHS_UM):
+    for index, length in enumerate(lengths):
         prefix = f"@m.xm{index}.m{model}"
         current = np.abs(np.real(vector(plot, f"i({prefix}[id])")))
         gm = np.real(vector(plot, f"{prefix}[gm]"))

@@ -4,14 +4,14 @@
 * COMMON SOURCE
 xccs in gcs sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ 3.3 pF, keeps the divider into the gate near 1 over the MIM corners
 xrgcs vbcs gcs vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm
-xmcs dcsin gcs vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54 $ 1.25 mA, 25 times the vbcs replica, most of the current for a low input noise
+xmcs dcsin gcs vss vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54 $ 1.25 mA, 25 times the vbcs replica, most of the current for a low input noise, gm/ID 12.5 (make sizing: 79 um)
 xmcscas dcs vbcg dcsin vss sky130_fd_pr__nfet_01v8 w=75 l=0.15 nf=25 ad=11.31 as=11.31 pd=85.54 ps=85.54 $ same density as the CG device, so both halves see the same drain voltages
 xrlcs vdd dcs sky130_fd_pr__res_generic_po w=4 l=11 $ about 135 ohm, balances the CS half against the CG half
 
 * COMMON GATE
 * The coupling capacitor works into about 80 ohm, so it must be large to keep the CG phase lead small.
 xccg in scg sky130_fd_pr__cap_mim_m3_1 w=72 l=72 $ 10.4 pF
-xmcg dcg vbcg scg vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=15 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ 0.75 mA, 15 times the vbcg replica, its 1/gm sets most of the LNA load
+xmcg dcg vbcg scg vss sky130_fd_pr__nfet_01v8 w=45 l=0.15 nf=15 ad=6.96 as=6.96 pd=52.64 ps=52.64 $ 0.75 mA, 15 times the vbcg replica, its 1/gm sets most of the LNA load, gm/ID 12.5 (make sizing: 47 um)
 * A poly sink makes about a third of the drain noise of an NMOS sink at the same drop. Its
 * current is the replica's 50 uA times the unit ratio of 15, so it tracks the CG device.
 xrsink1 scg vss vss sky130_fd_pr__res_high_po w=1.41 l=3.6 $ sink unit

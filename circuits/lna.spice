@@ -9,7 +9,7 @@ xcgs gate src sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5 $ 0.15 pF beside the 0.2 pF
 xls src vss vss coil ind=0.7n $ 50 ohm real part with the coil losses at the higher gm over Cgs
 
 * GAIN STAGE
-xm1 mid gate src vss sky130_fd_pr__nfet_01v8 w=270 l=0.15 nf=60 ad=39.15 as=40.45 pd=287.4 ps=297 $ 3 mA in 4.5 um fingers at gm/ID near 13.5
+xm1 mid gate src vss sky130_fd_pr__nfet_01v8 w=270 l=0.15 nf=60 ad=39.15 as=40.45 pd=287.4 ps=297 $ 3 mA in 4.5 um fingers at gm/ID near 14 (make sizing: 277 um)
 xm2 out vcas mid vss sky130_fd_pr__nfet_01v8 w=270 l=0.15 nf=60 ad=39.15 as=40.45 pd=287.4 ps=297 $ matches M1 so one replica width serves both
 xld vdd out vss coil ind=10n $ resonates with the balun input near the band, where the CG input loads it to a Q near 1
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, cascode gate held at AC ground

@@ -12,7 +12,7 @@ xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xrref ref vblo vss sky130_fd_pr__res_high_po w=0.5 l=3.4
 
 * PAIR
-* 1.25 mA a side, mostly steered by the 0.32 V peak at the pin
+* 1.25 mA a side, mostly steered by the 0.32 V peak at the pin, gm/ID 6.5 (make sizing: 21 um)
 xinp lon lo tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xinn lop ref tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * 170 ohm: near 0.35 V peak differential
@@ -24,6 +24,7 @@ xrcm vdd ldd sky130_fd_pr__res_generic_po w=10 l=8.4
 
 * TAIL
 * 2.5 mA at 50 times the bias replica, W trimmed to 86 because the replica sits in a narrower model bin
+* gm/ID 5.3 (make sizing: 86 um)
 xtail tail vbtail vss vss sky130_fd_pr__nfet_01v8 w=86 l=0.5 nf=20 ad=12.47 as=13.72 pd=92.62 ps=103.1
 
 * WIRE LOADS

@@ -2,7 +2,8 @@
 .subckt mixer_core rfp rfn lop lon ifp ifn vbinj vbinjc vdd vss
 
 * TRANSCONDUCTOR
-* 1.5 mA a side in 15 units of two 1.4 um fingers, 1/30 of a side per finger as in the bias replica
+* 1.5 mA a side in 15 units of two 1.4 um fingers, 1/30 of a side per finger as in the bias replica,
+* gm/ID 9 (make sizing: 43 um a side)
 * Units are kept under 3 um each because the models bin on total width, so the replica finger shares their bin.
 xtcp1 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
 xtcp2 sp rfp degp vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
@@ -49,7 +50,8 @@ xrdn4 degn vss sky130_fd_pr__res_generic_po w=1 l=13.14
 xrdn5 degn vss sky130_fd_pr__res_generic_po w=1 l=13.14
 
 * INJECTION
-* 0.975 mA a side in 39 fingers against 2 in the replica, L 1 and 0.5 V overdrive for a gm near 4 mS
+* 0.975 mA a side in 39 fingers against 2 in the replica, L 1 and 0.5 V overdrive for a gm near 4 mS,
+* gm/ID 4.4 (make sizing: 143 um)
 xinjp injp vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140.4 l=1 nf=39 ad=20.88 as=20.88 pd=155.6 ps=155.6
 xinjn injn vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140.4 l=1 nf=39 ad=20.88 as=20.88 pd=155.6 ps=155.6
 * low-threshold cascode in its own well, so its gate bias stays above ground at ss and only its drain reaches the source node
@@ -57,7 +59,8 @@ xcasp sp vbinjc injp injp sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4
 xcasn sn vbinjc injn injn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.5
 
 * QUAD
-* 0.5 mA a side at an overdrive near 0.1 V, sources on the inner diffusions to keep the source node small
+* 0.5 mA a side at an overdrive near 0.1 V, sources on the inner diffusions to keep the source node small,
+* gm/ID 14.5 at the crossing (make sizing: 23 um)
 * Low-threshold devices: the kit gives them about 20 dB less gate-referred flicker at 1 MHz than
 * nfet_01v8 at the same size and current, and the quad's flicker sets the noise rows.
 xq1 ifn lop sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
