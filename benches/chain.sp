@@ -26,10 +26,11 @@ xdut rf lo iref gain ifp ifn vdd 0 capsiro_i
 .save v(ifp) v(ifn) v(xdut.rfp) v(xdut.rfn) v(xdut.lop) v(xdut.lon) v(vdd)
 .save v(xdut.xmix.sp) v(xdut.xmix.sn) v(xdut.xmix.degp) v(xdut.xmix.degn)
 .save i(vdd) i(vref)
-.save @m.xdut.xmix.xtcp1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xmix.xtcn1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xmix.xtcp1.msky130_fd_pr__nfet_01v8[vdsat] @m.xdut.xmix.xtcn1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xmix.xinjp.msky130_fd_pr__pfet_01v8_lvt[id] @m.xdut.xmix.xinjn.msky130_fd_pr__pfet_01v8_lvt[id]
 .save @m.xdut.xmix.xinjp.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xmix.xcasp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+.save @m.xdut.xmix.xq1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmix.xq2.msky130_fd_pr__nfet_01v8_lvt[id]
+.save @m.xdut.xmix.xq3.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xmix.xq4.msky130_fd_pr__nfet_01v8_lvt[id]
 .save v(xdut.xmix.injp)
 
 .control
@@ -59,16 +60,26 @@ write chain.raw v(ifp) v(ifn) v(xdut.rfp) v(xdut.rfn) v(xdut.lop) v(xdut.lon)
 let power_mw = -1000 * mean(v(vdd) * (i(vdd) + i(vref)))
 
 * QUAD CURRENT AND SOURCE NODE
-let tc_ma = 15 * mean(@m.xdut.xmix.xtcp1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xmix.xtcn1.msky130_fd_pr__nfet_01v8[id]) / 2 * 1e3
 let inj_ma = mean(@m.xdut.xmix.xinjp.msky130_fd_pr__pfet_01v8_lvt[id] + @m.xdut.xmix.xinjn.msky130_fd_pr__pfet_01v8_lvt[id]) / 2 * 1e3
-let quad_ma = tc_ma - inj_ma
+* Each quad side's current is read from its own two devices, because one transconductor unit
+* times fifteen would carry that unit's own mismatch into the figure.
+let quad_p_ma = mean(@m.xdut.xmix.xq1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xmix.xq2.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e3
+let quad_n_ma = mean(@m.xdut.xmix.xq3.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xmix.xq4.msky130_fd_pr__nfet_01v8_lvt[id]) * 1e3
+let quad_ma = (quad_p_ma + quad_n_ma) / 2
+let quad_low_ma = quad_p_ma
+let quad_high_ma = quad_n_ma
+if quad_n_ma < quad_p_ma
+  let quad_low_ma = quad_n_ma
+  let quad_high_ma = quad_p_ma
+end
+let tc_ma = quad_ma + inj_ma
 let slope_p = vecmax(-deriv(v(xdut.lop)))
 let slope_n = vecmax(-deriv(v(xdut.lon)))
 let gate_slope = slope_p
 if slope_n > slope_p
   let gate_slope = slope_n
 end
-let follow_margin = quad_ma * 1e-3 / ($c_node_op * gate_slope)
+let follow_margin = quad_low_ma * 1e-3 / ($c_node_op * gate_slope)
 let sat_p = vecmin(v(xdut.xmix.sp) - v(xdut.xmix.degp) - @m.xdut.xmix.xtcp1.msky130_fd_pr__nfet_01v8[vdsat])
 let sat_n = vecmin(v(xdut.xmix.sn) - v(xdut.xmix.degn) - @m.xdut.xmix.xtcn1.msky130_fd_pr__nfet_01v8[vdsat])
 let tc_sat_margin_v = sat_p
@@ -81,7 +92,7 @@ let lo_swing_v = (vecmax(v(xdut.lop) - v(xdut.lon)) - vecmin(v(xdut.lop) - v(xdu
 let out_cm_v = mean(v(ifp) + v(ifn)) / 2
 
 * FIGURES
-foreach figure power_mw quad_ma follow_margin tc_sat_margin_v inj_sat_margin_v cas_sat_margin_v tc_ma inj_ma lo_swing_v out_cm_v
+foreach figure power_mw quad_ma quad_low_ma quad_high_ma follow_margin tc_sat_margin_v inj_sat_margin_v cas_sat_margin_v tc_ma inj_ma lo_swing_v out_cm_v
   let value = $figure
   if abs(value) < 1e30
     echo "$figure = $&value"

@@ -37,4 +37,11 @@ xcoutp dcg outp sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF into the transconduc
 xcoutn dcs outn sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ as outp
 xrbp vbtc outp vss sky130_fd_pr__res_high_po w=0.69 l=20 $ about 10 kohm bias feed
 xrbn vbtc outn vss sky130_fd_pr__res_high_po w=0.69 l=20 $ as outp
+
+* WIRE LOADS
+* estimated routing before layout, the outputs run to the mixer core
+cwdcs dcs vss 10f
+cwdcg dcg vss 10f
+cwoutp outp vss 20f
+cwoutn outn vss 20f
 .ends balun

@@ -26,4 +26,9 @@ xrepn repmid vbn vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 
 xrepncas vbn vcas repmid vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ one finger of M2
 xrepcas vcas vcas casdrop vss sky130_fd_pr__nfet_01v8 w=4.5 l=0.15 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ one finger of M2
 xrcas casdrop vss vss sky130_fd_pr__res_high_po w=0.69 l=10 $ about 5.5 kohm, sets M1 drain near 0.3 V
+
+* WIRE LOADS
+* estimated routing before layout
+cwgate gate vss 10f
+cwout out vss 20f
 .ends lna

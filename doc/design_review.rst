@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and hand calculation before any circuit existed. Each finding below is carried into the plan. None of the covering benches exists yet, so every row is still open and listed in ``signoff/pending``.
+The plan was reviewed three times by reading and hand calculation: before any circuit existed (R1 to R6), against the specification (S1, S2), and against the operating points of the first netlists (T1 to T5). Each finding was carried into the plan. The last column names the bench row or test that now covers the case. A row of the project's own configuration is named as ``bench.figure``.
 
 .. list-table::
    :header-rows: 1
@@ -14,40 +14,70 @@ The plan was reviewed by reading and hand calculation before any circuit existed
    * - R1
      - LNA input resonates near 2.5 GHz with under 5 nH on chip, S11 near -7 dB at tt
      - binding row s11
-     - about 7 nH of Lg with Ls near 0.8 nH, sized with pad, coil end capacitance and DC block
-     - sparam bench (not written yet)
+     - Lg and Ls sized with the pad, the coil end capacitance and the DC block (now 9 nH and 0.7 nH with a 0.15 pF gate-source MIM)
+     - sparam bench, s11 at every corner
    * - R2
-     - plain power average of frozen phases passes commutated flicker to the IF
+     - a plain power average of frozen phases passes commutated flicker to the IF
      - binding rows nf_dsb, flicker
      - signed flicker transfer averaged before squaring, plain averages printed beside
-     - noise bench and estimator tests (not written yet)
+     - noise bench (``nf_plain_db`` and ``flicker_rise_plain_db`` printed beside), ``tests/test_noise.py`` known-answer cases
    * - R3
-     - 16 phases undersample the quad crossing, a DC block stops the freeze
+     - 16 phases undersample the quad crossing, and a DC block stops the freeze
      - flicker
-     - 64 phases, no DC block in frozen runs, 5 mV phase-target check
-     - noise bench (not written yet)
+     - 64 phases, no DC block in the frozen runs, 5 mV phase-target check
+     - noise bench, row ``phase_freeze``
    * - R4
      - injection sources too noisy and too slow for the quad source node
      - nf_dsb at ss_085C_1v70
-     - injection overdrive near 0.5 V with a PMOS cascode, 0.45 V peak on quad gates, gain split +16/+5/+5 dB
-     - chain bench quad_ma and noise bench (not written yet)
+     - injection overdrive near 0.5 V with a PMOS cascode, more gain ahead of the mixer
+     - noise bench at every corner, chain bench row ``quad_current``
    * - R5
-     - model without device capacitance reads 1.9 to 2.6 dB high
+     - a model without device capacitance reads 1.9 to 2.6 dB high
      - model_agreement
      - linear response fitted from .ac, .op capacitances kept
-     - model_gain bench (not built yet)
+     - model_gain bench, not built yet (listed)
    * - R6
-     - model without balun nonlinearity and quad clipping is optimistic
+     - a model without the balun's nonlinearity and the quad's clipping is optimistic
      - iip3, p1db
      - balun gm law, quad current clipped at zero, 3:1 slope check
-     - model_iip3 and model_p1db benches (not built yet)
+     - model_iip3 and model_p1db benches, not built yet (listed)
    * - S1
-     - a starved quad cannot follow the gates beyond about 0.45 V peak, since 170 fF at 4 V/ns needs 0.69 mA, and a slow gate offset then moves charge C Vn each crossing (0.73 mS against 0.21 to 0.53 mS from frozen phases), so the frozen-phase estimate understates quad flicker by 3 to 11 dB
+     - a frozen phase is a DC point and misses the charge that a gate offset moves through the quad's source node, so quad flicker may read low
      - flicker
-     - scale each quad device's flicker by its transfer measured in the LO transient with a small DC gate offset, and set the swing bound and quad current floor from C dV/dt
-     - noise bench (not written yet)
+     - each quad device's flicker is scaled by its offset transfer measured in the LO transient
+     - noise bench, ``quad_transfer`` beside ``quad_frozen_transfer``
    * - S2
      - .noise holds the 50 ohm source at the die temperature, so at 85 C a printed 7.0 dB is really 7.7 dB
      - nf_dsb
-     - source terms referred to 290 K
-     - noise bench (not written yet)
+     - source terms referred to 290 K while the circuit stays at the corner temperature
+     - noise bench (``nf_fe_db``), ``tests/test_noise.py`` case at 85 C
+   * - T1
+     - at ss_085C_1v70 the 290 K referral and the mixer's flicker at 1 MHz together leave no room in the noise row
+     - nf_dsb
+     - quad sized for flicker, more gain ahead of the mixer
+     - noise bench at every corner
+   * - T2
+     - the transconductor leaves saturation at each LO crossing at ss_m20C_1v70
+     - conv_gain
+     - quad-gate common mode raised, least margin over the LO period printed
+     - chain bench row ``tc_saturation`` (50 mV or more)
+   * - T3
+     - the planned LO swing breaks the source node's follow condition, which the quad-current floor cannot see
+     - flicker, conv_gain
+     - LO load sized so the worst corner stays under 0.8 of the follow limit
+     - chain bench row ``follow_margin`` (1.2 or more), with ten mismatch seeds at tt
+   * - T4
+     - the quad current is a difference of two currents, so a transconductor error reaches it nearly three times larger
+     - flicker
+     - injection derived from the transconductor's own replica, quad current bounded on both sides
+     - chain bench row ``quad_current`` (0.49 to 0.63 mA), with ten mismatch seeds at tt
+   * - T5
+     - a 1 mV gate offset is below what the transient resolves
+     - flicker, nf_dsb
+     - offsets of plus and minus 10 mV with tight tolerances, a 5 mV linearity check and a known-answer case
+     - noise bench rows ``transfer_linearity``, ``transfer_frozen_answer`` and ``transfer_known_answer``
+
+Two of these cases did not hold as written once the benches ran:
+
+- The known answer of T5 expects 50 fF at a quad source node to raise the offset transfer by 2 C f_LO R_L, 0.19 V/V at tt. The noise bench measures 0.033 V/V at tt and misses by 78 to 84% at every corner. With 300 fF the rise is 0.40 V/V against 1.15 V/V. While the node follows the gates, both quad devices conduct at the crossing and share the moved charge, so the full 2 C f_LO per volt appears only once the node begins to slew. The row stays in as a listed miss. The frozen-LO case (``transfer_frozen_answer``) checks the offset and averaging path against .op instead.
+- S1 predicted that the source node's charge would dominate the quad's flicker transfer. The measured transfer in the running LO (0.78 to 0.97 V/V) is about a third of the frozen transfer at the crossing (2.5 to 3.3 V/V), and the charge term is the smaller share of it in this design.

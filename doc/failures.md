@@ -1,3 +1,35 @@
 # Design failures
 
-- The LO bias replica in `bias` listed its high-resistance poly resistor with two terminals. The kit's `res_high_po` has three (r0 r1 b), so the instance was wired wrongly. The body terminal now goes to vss. This was found by reading the netlist, and no bench has run the bias block yet.
+Each entry gives what failed, the cause and the fix. Figures are schematic simulations at the corner named.
+
+## Bias
+
+- The LO bias replica listed its `res_high_po` with two terminals. The kit's device has three (r0 r1 b), so the instance was wired wrongly. The body terminal now goes to vss. This was found by reading the netlist.
+- The injection cascode gate was set by a 12 kohm drop below VDD. The drop followed the poly corner, so the injection kept only 56 mV of saturation margin at ff_m20C_1v90 while the cascode kept 38 mV at ss_085C_1v70. A diode-connected injection finger (W 3.6, L 1) went too far the other way, leaving the injection 13 to 57 mV, and a wider one (W 4.7) left it negative, because a wider diode raises vbinjc. A narrower diode (W 2.7, L 1) now tracks the injection's threshold and keeps both devices at 92 mV or more at every corner.
+
+## LO buffer
+
+- The first noise bench could not freeze the LO. The pin's 3 kohm bias resistor dragged vblo and the reference gate with the pin, so the DC sweep of the pin was not monotonic and the frozen quad-gate voltage missed its target by 269 mV at tt. The bias resistor is now 35 kohm, and the bench inverts the sweep only on its rising branch through the crossing.
+- At ss the running LO reaches a larger quad-gate swing than the held pin does at VDD, because a held pin still pulls vblo by about 20% of its excursion. The frozen phases missed by 103 mV. The bench's pin sweep now runs 0.8 V past the supply.
+
+## Mixer core
+
+- With nfet_01v8 in the quad, the noise rows failed at every corner: DSB NF 8.8 dB at tt and 9.8 dB at ss_085C_1v70, flicker rise 7.5 dB at tt. The quad's flicker was 4.2 source-floor units at 1 MHz against 3.4 for everything else. Trading quad area against the source node's capacitance under the follow limit could win only about 2 dB, because the transfer grows with that capacitance. The kit's nfet_01v8_lvt has about 20 dB less gate-referred flicker at 1 MHz at the same size and current (1.1 against 16.9 nV per root hertz at 0.28 mA, W 24, L 0.18), and the low-threshold quad brought the rows to 5.4 dB and 0.3 dB at tt with the first front end. The estimate rests on the kit's flicker model of that device.
+- The low-threshold quad sits 0.11 V lower in gate-source voltage, which lifted the source node and left the injection cascode 46 mV short of saturation at ss_085C_1v70. A 40 ohm resistor shared by both LO loads lowers the quad-gate common mode by 0.1 V and restores it.
+- The models bin on total width, so narrow fingers with a large nf are extrapolated (30 fingers of 1.2 um drew 45 uA a finger against 34.6 uA for one finger). The transconductor is therefore built from units of two 1.4 um fingers that share the replica's bin.
+
+## Front end
+
+- The first front end had a noise factor of 5.08 dB at ss_085C_1v70 referred to 290 K, which left almost nothing of the 7 dB noise row for the mixer. The balun's NMOS sink and M1's added gate-source capacitance were the largest terms. A poly sink, a wider M1 with 0.15 pF added instead of 0.4 pF, and 9 nH of Lg brought it to 3.29 dB, with 3 dB more gain to the transconductor gates.
+- Attempts that did not survive:
+  - The common-gate half cut to 0.5 mA and then 0.35 mA. F_fe fell to 2.76 dB at tt, but the LNA's signal current exceeded the common-gate device's bias, and a -28 dBm two-tone showed 4.7 dB of gain expansion and an IIP3 of -19.9 dBm at the gates.
+  - One wide sink resistor, unlike the narrow unit that sets vbcg. The common-gate current ran 0.77 to 0.82 mA and the output imbalance spread 1.8 dB over the corners.
+  - The common-gate device and its replica at L 0.3. The current tracked within 3%, but the imbalance still spread 1.4 dB and vbcg kept only 0.457 V below VDD at ss_m20C_1v70.
+  - Sixteen common-gate fingers with a four-unit sink. The imbalance reached 2.0 dB and the phase error 11 degrees at ss_085C_1v70.
+  - A 0.25 pF gate-source MIM with 8.5 nH of Lg and 0.75 nH of Ls, which gave S11 of -18.0 dB at tt against -19.4 dB for the chosen network.
+
+## Benches
+
+- The chain bench's output began at 200.01 ns with `.options interp`, so a window from 200 ns lay outside the record. The saved record now starts at 199 ns.
+- A command bench receives a netlist that holds a cell twice when two listed blocks use it (`coil`), and ngspice then misread the coil's parameters. The noise bench keeps the first copy of each subcircuit.
+- The quad offset transfer's known answer (design review T5) does not hold. 50 fF at the source node raised the transfer by 0.033 V/V at tt against 0.19 V/V from 2 C f_LO R_L. The case stays in the noise bench as a listed miss.
