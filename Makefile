@@ -25,6 +25,7 @@ corners:
 			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
 		done; \
 	done
+	signoff sim $(CONFIG) chain --corner $(TYPICAL) --samples 10
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -29,34 +29,39 @@ xpmbcg pbcg pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6
 xpcbcg vbcg vpc pbcg vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 
 * TRANSCONDUCTOR REPLICA
-* one transconductor finger at 50 uA over six degeneration units in series, 1/30 of a side
-xpmtc ptc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xpctc vbtc vpc ptc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* 12 kohm drops the replica's drain to the 0.35 V that the transconductor sees, so DIBL does not skew the ratio
-xrtcs vbtc tcrd vss sky130_fd_pr__res_high_po w=0.5 l=16.89
-xtcr tcrd vbtc tcr1 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* four transconductor fingers at 200 uA over two strings of three degeneration units, 2/15 of a side
+* Four fingers rather than one, because the quad current is the difference of this replica's copy
+* and the injection, so the replica's own mismatch reaches the quad about three times larger.
+xpmtc ptc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+xpctc vbtc vpc ptc vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9
+* 3 kohm drops the replica's drain to the 0.35 V that the transconductor sees, so DIBL does not skew the ratio
+xrtcs vbtc tcrd vss sky130_fd_pr__res_high_po w=2 l=16.89
+* two units exactly like the transconductor's, so they share its model bin
+xtcr1 tcrd vbtc tcr1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcr2 tcrd vbtc tcr1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
 xrtcr1 tcr1 tcr2 sky130_fd_pr__res_generic_po w=1 l=13.14
 xrtcr2 tcr2 tcr3 sky130_fd_pr__res_generic_po w=1 l=13.14
-xrtcr3 tcr3 tcr4 sky130_fd_pr__res_generic_po w=1 l=13.14
-xrtcr4 tcr4 tcr5 sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcr3 tcr3 vss sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcr4 tcr1 tcr5 sky130_fd_pr__res_generic_po w=1 l=13.14
 xrtcr5 tcr5 tcr6 sky130_fd_pr__res_generic_po w=1 l=13.14
 xrtcr6 tcr6 vss sky130_fd_pr__res_generic_po w=1 l=13.14
 
 * INJECTION REPLICA
-* a second finger on vbtc sets the injection replica's current, so the injection follows the transconductor
-* 4 kohm does the same for the second finger
-xrtccs vbinj tccd vss sky130_fd_pr__res_high_po w=0.5 l=4.93
-xtcc tccd vbtc tcc1 vss sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* four more fingers on vbtc set the injection replica's current, so the injection follows the transconductor
+* 1 kohm does the same for them
+xrtccs vbinj tccd vss sky130_fd_pr__res_high_po w=2 l=4.93
+xtcc1 tccd vbtc tcc1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcc2 tccd vbtc tcc1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
 xrtcc1 tcc1 tcc2 sky130_fd_pr__res_generic_po w=1 l=13.14
 xrtcc2 tcc2 tcc3 sky130_fd_pr__res_generic_po w=1 l=13.14
-xrtcc3 tcc3 tcc4 sky130_fd_pr__res_generic_po w=1 l=13.14
-xrtcc4 tcc4 tcc5 sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcc3 tcc3 vss sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcc4 tcc1 tcc5 sky130_fd_pr__res_generic_po w=1 l=13.14
 xrtcc5 tcc5 tcc6 sky130_fd_pr__res_generic_po w=1 l=13.14
 xrtcc6 tcc6 vss sky130_fd_pr__res_generic_po w=1 l=13.14
-* 2 of the injection's 39 fingers, so the quad keeps 35% of the transconductor current
-xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=7.2 l=1 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56
+* 8 of the injection's 39 fingers, so the quad keeps 35% of the transconductor current
+xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.8 l=1 nf=8 ad=4.176 as=5.22 pd=31.1 ps=38.9
 * cascode replica at the cascode's current density
-xpcinj vbinj vbinjc pinj pinj sky130_fd_pr__pfet_01v8_lvt w=6.2 l=0.35 ad=1.798 as=1.798 pd=12.98 ps=12.98
+xpcinj vbinj vbinjc pinj pinj sky130_fd_pr__pfet_01v8_lvt w=24.8 l=0.35 nf=4 ad=3.6 as=5.4 pd=27.4 ps=39.6
 
 * INJECTION CASCODE GATE
 * One injection finger at twice its density, so vbinjc sits an overdrive and a half under VDD

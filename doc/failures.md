@@ -7,6 +7,8 @@ Each entry gives what failed, the cause and the fix. Figures are schematic simul
 - The LO bias replica listed its `res_high_po` with two terminals. The kit's device has three (r0 r1 b), so the instance was wired wrongly. The body terminal now goes to vss. This was found by reading the netlist.
 - The injection cascode gate was set by a 12 kohm drop below VDD. The drop followed the poly corner, so the injection kept only 56 mV of saturation margin at ff_m20C_1v90 while the cascode kept 38 mV at ss_085C_1v70. A diode-connected injection finger (W 3.6, L 1) went too far the other way, leaving the injection 13 to 57 mV, and a wider one (W 4.7) left it negative, because a wider diode raises vbinjc. A narrower diode (W 2.7, L 1) now tracks the injection's threshold and keeps both devices at 92 mV or more at every corner.
 
+- Ten mismatch seeds at tt spread the quad current from 0.45 to 0.66 mA a side, outside the 0.49 to 0.63 mA bounds. Both sides moved together, so the bias replicas set it: the transconductor replica and the finger that sets the injection were single 1.4 um fingers, and an error in either reaches the quad current about three times larger. Each is now two units exactly like the transconductor's (four fingers at 200 uA), which brought the spread to 0.53 to 0.61 mA for 0.3 mA more bias current.
+
 ## LO buffer
 
 - The first noise bench could not freeze the LO. The pin's 3 kohm bias resistor dragged vblo and the reference gate with the pin, so the DC sweep of the pin was not monotonic and the frozen quad-gate voltage missed its target by 269 mV at tt. The bias resistor is now 35 kohm, and the bench inverts the sweep only on its rising branch through the crossing.
