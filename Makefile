@@ -3,7 +3,7 @@ CONFIG = signoff/capsiro.toml
 TYPICAL = tt_027C_1v80
 CORNERS = tt_027C_1v80 ss_m20C_1v70 ss_085C_1v70 ff_m20C_1v90
 
-.PHONY: test venv tables sizing typ corners
+.PHONY: test venv tables sizing typ corners crossings
 
 venv:
 	/usr/bin/python3 -m venv .venv
@@ -17,7 +17,8 @@ sizing: tables
 	$(PYTHON) -m capsiro.sizing
 
 typ:
-	signoff sim $(CONFIG) chain --corner $(TYPICAL)
+	signoff sim $(CONFIG) chain --corner $(TYPICAL) --samples 0 --out build/typ
+	cat build/typ/spec/table.md
 
 corners:
 	for corner in $(CORNERS); do \
@@ -26,6 +27,13 @@ corners:
 		done; \
 	done
 	signoff sim $(CONFIG) chain --corner $(TYPICAL) --samples 10
+
+crossings:
+	for corner in ss_m20C_1v70_rclow ff_085C_1v70 ff_085C_1v70_rchigh ff_m20C_1v90_rchigh; do \
+		for bench in chain sparam noise; do \
+			signoff sim runs/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner || exit 1; \
+		done; \
+	done
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -17,7 +17,7 @@ POINTS = [
     ("balun", "common source", "nfet_01v8", 0.15, 1.25e-3, 12.5, r"xmcs"),
     ("balun", "common gate", "nfet_01v8", 0.15, 0.75e-3, 12.5, r"xmcg"),
     ("mixer_core", "transconductor, a side", "nfet_01v8", 0.15, 1.5e-3, 9.0, r"xtcp\d+"),
-    ("mixer_core", "injection", "pfet_01v8_lvt", 1.0, 0.975e-3, 4.4, r"xinjp"),
+    ("mixer_core", "injection", "pfet_01v8_lvt", 1.0, 1.0e-3, 5.0, r"xinjp"),
     ("mixer_core", "injection cascode", "pfet_01v8_lvt", 0.35, 0.975e-3, 6.0, r"xcasp"),
     ("mixer_core", "quad, at the crossing", "nfet_01v8_lvt", 0.18, 0.28e-3, 14.5, r"xq1"),
     ("lo_buffer", "pair, balanced", "nfet_01v8", 0.15, 1.25e-3, 6.5, r"xinp"),

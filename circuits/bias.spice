@@ -58,8 +58,8 @@ xrtcc3 tcc3 vss sky130_fd_pr__res_generic_po w=1 l=13.14
 xrtcc4 tcc1 tcc5 sky130_fd_pr__res_generic_po w=1 l=13.14
 xrtcc5 tcc5 tcc6 sky130_fd_pr__res_generic_po w=1 l=13.14
 xrtcc6 tcc6 vss sky130_fd_pr__res_generic_po w=1 l=13.14
-* 8 of the injection's 39 fingers, so the quad keeps 35% of the transconductor current
-xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=28.8 l=1 nf=8 ad=4.176 as=5.22 pd=31.1 ps=38.9
+* 12 of the injection's 58 fingers, so the quad keeps about 35% of the transconductor current
+xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=43.2 l=1 nf=12 ad=6.26 as=7.83 pd=46.7 ps=58.3
 * cascode replica at the cascode's current density
 xpcinj vbinj vbinjc pinj pinj sky130_fd_pr__pfet_01v8_lvt w=24.8 l=0.35 nf=4 ad=3.6 as=5.4 pd=27.4 ps=39.6
 
@@ -67,7 +67,7 @@ xpcinj vbinj vbinjc pinj pinj sky130_fd_pr__pfet_01v8_lvt w=24.8 l=0.35 nf=4 ad=
 * One injection finger at twice its density, so vbinjc sits an overdrive and a half under VDD
 * and the injection keeps its margin as its threshold moves. A resistor drop here followed the
 * poly corner instead and starved the injection at ff.
-xpinjc vbinjc vbinjc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.7 l=1 ad=0.783 as=0.783 pd=5.98 ps=5.98
+xpinjc vbinjc vbinjc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=1 ad=1.015 as=1.015 pd=7.58 ps=7.58
 xnminjc ninjc ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xncinjc vbinjc iref ninjc vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 

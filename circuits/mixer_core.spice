@@ -50,10 +50,11 @@ xrdn4 degn vss sky130_fd_pr__res_generic_po w=1 l=13.14
 xrdn5 degn vss sky130_fd_pr__res_generic_po w=1 l=13.14
 
 * INJECTION
-* 0.975 mA a side in 39 fingers against 2 in the replica, L 1 and 0.5 V overdrive for a gm near 4 mS,
-* gm/ID 4.4 (make sizing: 143 um)
-xinjp injp vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140.4 l=1 nf=39 ad=20.88 as=20.88 pd=155.6 ps=155.6
-xinjn injn vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=140.4 l=1 nf=39 ad=20.88 as=20.88 pd=155.6 ps=155.6
+* 1 mA a side in 58 fingers against 12 in the replica, L 1 and 0.4 V overdrive for a gm near 5 mS,
+* gm/ID 5 (make sizing: 206 um)
+* The overdrive is 0.1 V under the first choice to leave the cascode in saturation when fast and hot at 1.7 V.
+xinjp injp vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=208.8 l=1 nf=58 ad=31.0 as=31.0 pd=231.4 ps=231.4
+xinjn injn vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=208.8 l=1 nf=58 ad=31.0 as=31.0 pd=231.4 ps=231.4
 * low-threshold cascode in its own well, so its gate bias stays above ground at ss and only its drain reaches the source node
 xcasp sp vbinjc injp injp sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.5
 xcasn sn vbinjc injn injn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.5
