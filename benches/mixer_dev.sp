@@ -58,8 +58,8 @@ set num_threads=1
 op
 let c_tc = 15 * @m.xmix.xtcp1.msky130_fd_pr__nfet_01v8[capbd]
 let c_cas = @m.xmix.xcasp.msky130_fd_pr__pfet_01v8_lvt[capbd]
-let c_q1 = @m.xmix.xq1.msky130_fd_pr__nfet_01v8[capbs] + abs(@m.xmix.xq1.msky130_fd_pr__nfet_01v8[cgs])
-let c_q2 = @m.xmix.xq2.msky130_fd_pr__nfet_01v8[capbs] + abs(@m.xmix.xq2.msky130_fd_pr__nfet_01v8[cgs])
+let c_q1 = @m.xmix.xq1.msky130_fd_pr__nfet_01v8_lvt[capbs] + abs(@m.xmix.xq1.msky130_fd_pr__nfet_01v8_lvt[cgs])
+let c_q2 = @m.xmix.xq2.msky130_fd_pr__nfet_01v8_lvt[capbs] + abs(@m.xmix.xq2.msky130_fd_pr__nfet_01v8_lvt[cgs])
 let c_node = c_tc + c_cas + c_q1 + c_q2 + 10f
 set c_node_op = $&c_node
 

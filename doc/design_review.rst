@@ -30,7 +30,7 @@ The plan was reviewed three times by reading and hand calculation: before any ci
      - injection sources too noisy and too slow for the quad source node
      - nf_dsb at ss_085C_1v70
      - injection overdrive near 0.5 V with a PMOS cascode, more gain ahead of the mixer
-     - noise bench at every corner, chain bench row ``quad_current``
+     - noise bench at every corner, chain bench rows ``quad_current_low`` and ``quad_current_high``
    * - R5
      - a model without device capacitance reads 1.9 to 2.6 dB high
      - model_agreement
@@ -60,17 +60,17 @@ The plan was reviewed three times by reading and hand calculation: before any ci
      - the transconductor leaves saturation at each LO crossing at ss_m20C_1v70
      - conv_gain
      - quad-gate common mode raised, least margin over the LO period printed
-     - chain bench row ``tc_saturation`` (50 mV or more)
+     - chain bench row ``tc_saturation`` (50 mV or more) at every corner, and ``tc_saturation_mismatch`` over ten seeds at tt
    * - T3
      - the planned LO swing breaks the source node's follow condition, which the quad-current floor cannot see
      - flicker, conv_gain
      - LO load sized so the worst corner stays under 0.8 of the follow limit
-     - chain bench row ``follow_margin`` (1.2 or more), with ten mismatch seeds at tt
+     - chain bench row ``follow_margin`` (1.2 or more) at every corner, and ``follow_margin_mismatch`` over ten seeds at tt
    * - T4
      - the quad current is a difference of two currents, so a transconductor error reaches it nearly three times larger
      - flicker
      - injection derived from the transconductor's own replica, quad current bounded on both sides
-     - chain bench row ``quad_current`` (0.49 to 0.63 mA), with ten mismatch seeds at tt
+     - chain bench rows ``quad_current_low`` and ``quad_current_high`` (0.49 to 0.63 mA a side) at every corner, and their mismatch rows over ten seeds at tt
    * - T5
      - a 1 mV gate offset is below what the transient resolves
      - flicker, nf_dsb

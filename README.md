@@ -1,29 +1,83 @@
 # Capsiro
 
-Capsiro is the I channel of a direct-conversion receive front end for UMTS band I (2110 to 2170 MHz) on SKY130. An LNA, an active balun and a current-injection Gilbert mixer convert the 50 ohm RF input to a differential zero-IF output, with a resistively loaded LO buffer driving the quad and cascode bias mirrors fed from a 50 uA reference. PMOS injection sources starve the quad of DC current to lower its flicker noise.
+Capsiro is the I channel of a direct-conversion receive front end for UMTS band I (2110 to 2170 MHz) on SKY130. A cascode LNA, an active balun and a current-injection Gilbert mixer convert the 50 ohm RF input to a differential zero-IF output for the baseband filter. PMOS injection sources starve the switching quad of DC current, so the quad's flicker noise stays low while the transconductor keeps its gm. A resistively loaded LO buffer drives the quad, and cascoded mirrors fed from a 50 uA reference bias every block. Every device is 1.8 V MOS, with the kit's poly resistors and MIM capacitors. The Q channel is a second copy of the same netlist with its own LO.
 
 ```
-rf o--[pad, bondwire]--[LNA]--[balun]--[transconductor + PMOS injection + quad]--[loads]--o ifp, ifn
-lo o--[LO buffer]-------------------------------------^
-iref o--[bias]
+rf o--[bondwire, pad]--[LNA]--[CS + CG balun]--[transconductor + PMOS injection + quad]--[loads]--o ifp, ifn
+                                                                    ^
+lo o--[50 ohm termination]--[LO buffer]-----------------------------+
+iref o--[bias: cascoded mirrors and replicas]
+gain o--[LNA low-gain steering, static]
 ```
-
-## Status
-
-The mixer core, mixer load, LO buffer, bias and top netlists exist as first cuts in `circuits/`. The LNA, balun, pad and coil models, the benches, the measurement code and the model are not written yet, so no figure has been measured. CI runs `signoff run`, which ends open because every row still lacks its bench. `signoff/pending` lists every row and part still open.
 
 ## Results
 
-No bench exists yet, so the table has no figures.
+Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, ss_085C_1v70, ff_m20C_1v90) from `signoff run signoff/capsiro.toml`, the run that CI makes. They come from the schematic with estimated wire loads, since no block is drawn yet. The noise rows are estimates from .noise over 64 frozen LO phases, as ngspice has no periodic noise analysis.
 
-| Row | Limit | Figure | Run |
+| Row | Limit | Figure | Where | Source |
+|---|---|---|---|---|
+| Conversion gain at a 10 MHz IF, typical | 18 dB or more | 30.9 dB | tt_027C_1v80 | schematic |
+| Conversion gain at a 10 MHz IF | 18 dB or more | 30.4 dB | ff_m20C_1v90 | schematic (the mixer core is not extracted yet) |
+| S11, 2110 to 2170 MHz | -10 dB or less | -15.5 dB | ss_085C_1v70 | schematic |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1169 | ss_m20C_1v70 | schematic |
+| \|delta\|, 0.1 to 10 GHz | below 1 | 0.982 | tt_027C_1v80 | schematic |
+| DSB noise figure at a 1 MHz IF | 7 dB or less | 4.47 dB | ss_085C_1v70 | schematic, estimate |
+| Noise at 100 kHz over noise at 2 MHz | 6 dB or less | 0.24 dB | ss_085C_1v70 | schematic, estimate |
+| Power at 1.8 V and 27 C | 40 mW or less | 20.7 mW | tt_027C_1v80 | schematic |
+| IIP3, tones at LO+1.0 and LO+1.2 MHz | -22 dBm or more | not measured | | the model is not built |
+| Model gain against transistors | within 1 dB | not measured | | the model is not built |
+
+The chain bench also holds the mixer's own operating rows, with ten fixed mismatch seeds at tt:
+
+| Row | Bound | Figure |
+|---|---|---|
+| Quad current a side | 0.49 to 0.63 mA | 0.522 to 0.601 mA |
+| Follow margin of the quad's source node | 1.2 or more | 1.62 |
+| Transconductor saturation margin over the LO period | 50 mV or more | 102 mV (ss_085C_1v70) |
+
+The flicker estimate rests on the kit's flicker model of nfet_01v8_lvt, which the quad uses. That model gives about 20 dB less gate-referred flicker at 1 MHz than nfet_01v8 of the same size and current. With nfet_01v8 in the quad the noise figure estimate was 9.8 dB at ss_085C_1v70 and the flicker rise 7.5 dB at tt (see `doc/failures.md`).
+
+## Blocks
+
+| Block | Ports | Function | Current |
 |---|---|---|---|
-| conversion gain | 18 dB or more | not measured | none |
+| `coil` | a b vss | lumped coil, series R for a Q of 8 at 2.14 GHz, 10 fF per nH at each end | |
+| `rf_pad` | pin die vss | 1.5 nH bondwire and 150 fF pad, both at a Q of 8 | |
+| `lna` | in out gain vbn vcas vdd vss | inductively degenerated cascode, 9 nH Lg and 0.7 nH Ls, low-gain steering cascode | 3.0 mA |
+| `balun` | in outp outn vbcs vbcg vbtc vdd vss | cascoded common-source and common-gate halves, MIM-coupled to the transconductor gates | 2.1 mA |
+| `mixer_core` | rfp rfn lop lon ifp ifn vbinj vbinjc vdd vss | degenerated transconductor, cascoded PMOS injection, low-threshold quad | 3.1 mA |
+| `mixer_load` | ifp ifn vdd | two 900 ohm poly loads | |
+| `lo_buffer` | lo lop lon vblo vbtail vdd vss | NMOS pair with poly loads, one gate AC-grounded, 50 ohm termination | 2.5 mA |
+| `bias` | iref vbn vcas vbcs vbcg vbtc vbinj vbinjc vblo vbtail vdd vss | cascoded mirrors, transconductor and injection replicas | 0.8 mA |
+| `capsiro_i` | rf lo iref gain ifp ifn vdd vss | the top level | |
+
+The gain pin at VDD selects high gain, in which every row is measured. The LO input is DC-coupled to the buffer, so the application must AC-couple it. The outputs expect the baseband filter's 1 pF.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command. Only a run whose last line is SIGNOFF PASS is signed off.
+The project needs `signoff`, the sign-off command, which is installed with the machine. Only a run whose last line is SIGNOFF PASS is signed off. While the rows and parts in `signoff/pending` stay open, the run ends SIGNOFF OPEN.
 
 ## Set-up
 
-`make venv` builds the Python environment and `make test` runs the sign-off. `make typ` is not written yet.
+`make venv` builds the Python environment (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest). The other targets are:
+
+| Target | What it does |
+|---|---|
+| `make tables` | sweeps nfet_01v8, pfet_01v8 and their low-threshold versions in ngspice and writes gm/ID, fT and current-density tables under `build/tables` |
+| `make sizing` | prints each device group's width from its operating point beside the netlist's width |
+| `make typ` | runs the chain bench at typical and prints its rows |
+| `make corners` | runs the chain, sparam and noise benches at the four corners, and the chain over ten mismatch seeds |
+| `make crossings` | runs the same benches at four further corners, outside CI (`runs/crossings.md`) |
+| `make test` | runs the pytest cases, then `signoff run signoff/capsiro.toml` |
+
+CI runs `.ci/run`, which installs what it needs, builds the tables and runs `make test`.
+
+## Open items
+
+`signoff/pending` lists what is still open: the Verilog-A model and its benches, the mixer core layout and its extracted netlist, the datasheet, the model and layout faults, and one listed miss of the noise bench. That miss is the known-answer case of the quad's offset transfer, whose premise does not hold while the source node follows the LO (`doc/design_review.rst`).
+
+## Documents
+
+- `doc/design_review.rst`: the review of the plan and the bench or row that covers each case
+- `doc/failures.md`: each design failure, its cause and its fix
+- `runs/crossings.md`: the crossing runs
