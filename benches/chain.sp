@@ -88,11 +88,26 @@ if sat_n < sat_p
 end
 let inj_sat_margin_v = vecmin(v(vdd) - v(xdut.xmix.injp) - abs(@m.xdut.xmix.xinjp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
 let cas_sat_margin_v = vecmin(v(xdut.xmix.injp) - v(xdut.xmix.sp) - abs(@m.xdut.xmix.xcasp.msky130_fd_pr__pfet_01v8_lvt[vdsat]))
+let vds_1 = vecmin(v(ifn) - v(xdut.xmix.sp))
+let vds_2 = vecmin(v(ifp) - v(xdut.xmix.sp))
+let vds_3 = vecmin(v(ifp) - v(xdut.xmix.sn))
+let vds_4 = vecmin(v(ifn) - v(xdut.xmix.sn))
+let quad_vds_min_v = vds_1
+if vds_2 < quad_vds_min_v
+  let quad_vds_min_v = vds_2
+end
+if vds_3 < quad_vds_min_v
+  let quad_vds_min_v = vds_3
+end
+if vds_4 < quad_vds_min_v
+  let quad_vds_min_v = vds_4
+end
+echo "quad drain-source minima $&vds_1 $&vds_2 $&vds_3 $&vds_4"
 let lo_swing_v = (vecmax(v(xdut.lop) - v(xdut.lon)) - vecmin(v(xdut.lop) - v(xdut.lon))) / 2
 let out_cm_v = mean(v(ifp) + v(ifn)) / 2
 
 * FIGURES
-foreach figure power_mw quad_ma quad_low_ma quad_high_ma follow_margin tc_sat_margin_v inj_sat_margin_v cas_sat_margin_v tc_ma inj_ma lo_swing_v out_cm_v
+foreach figure power_mw quad_ma quad_low_ma quad_high_ma follow_margin tc_sat_margin_v inj_sat_margin_v cas_sat_margin_v quad_vds_min_v tc_ma inj_ma lo_swing_v out_cm_v
   let value = $figure
   if abs(value) < 1e30
     echo "$figure = $&value"
