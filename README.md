@@ -14,26 +14,26 @@ gain o--[LNA low-gain steering, static]
 
 Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, ss_085C_1v70, ff_m20C_1v90) from `signoff run signoff/capsiro.toml`, the run that CI makes. They come from the schematic with estimated wire loads, since no block is drawn yet. The noise rows are estimates from .noise over 64 frozen LO phases, as ngspice has no periodic noise analysis.
 
-| Row | Limit | Figure | Where | Source |
-|---|---|---|---|---|
-| Conversion gain at a 10 MHz IF, typical | 18 dB or more | 30.9 dB | tt_027C_1v80 | schematic |
-| Conversion gain at a 10 MHz IF | 18 dB or more | 30.4 dB | ff_m20C_1v90 | schematic (the mixer core is not extracted yet) |
-| S11, 2110 to 2170 MHz | -10 dB or less | -15.5 dB | ss_085C_1v70 | schematic |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1169 | ss_m20C_1v70 | schematic |
-| \|delta\|, 0.1 to 10 GHz | below 1 | 0.982 | tt_027C_1v80 | schematic |
-| DSB noise figure at a 1 MHz IF | 7 dB or less | 4.47 dB | ss_085C_1v70 | schematic, estimate |
-| Noise at 100 kHz over noise at 2 MHz | 6 dB or less | 0.24 dB | ss_085C_1v70 | schematic, estimate |
-| Power at 1.8 V and 27 C | 40 mW or less | 20.7 mW | tt_027C_1v80 | schematic |
-| IIP3, tones at LO+1.0 and LO+1.2 MHz | -22 dBm or more | not measured | | the model is not built |
-| Model gain against transistors | within 1 dB | not measured | | the model is not built |
+| Row | Limit | Figure | Where | Bench | Source |
+|---|---|---|---|---|---|
+| Conversion gain at a 10 MHz IF, typical | 18 dB or more | 30.9 dB | tt_027C_1v80 | chain | schematic |
+| Conversion gain at a 10 MHz IF | 18 dB or more | 30.4 dB | ff_m20C_1v90 | chain | schematic (the mixer core is not extracted yet) |
+| S11, 2110 to 2170 MHz | -10 dB or less | -15.5 dB | ss_085C_1v70 | sparam | schematic |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1169 | ss_m20C_1v70 | sparam | schematic |
+| \|delta\|, 0.1 to 10 GHz | below 1 | 0.982 | tt_027C_1v80 | sparam | schematic |
+| DSB noise figure at a 1 MHz IF | 7 dB or less | 4.47 dB | ss_085C_1v70 | noise | schematic, estimate |
+| Noise at 100 kHz over noise at 2 MHz | 6 dB or less | 0.24 dB | ss_085C_1v70 | noise | schematic, estimate |
+| Power at 1.8 V and 27 C | 40 mW or less | 20.7 mW | tt_027C_1v80 | chain | schematic |
+| IIP3, tones at LO+1.0 and LO+1.2 MHz | -22 dBm or more | not measured | | model_iip3 | the model is not built |
+| Model gain against transistors | within 1 dB | not measured | | model_gain | the model is not built |
 
-The chain bench also holds the mixer's own operating rows, with ten fixed mismatch seeds at tt:
+The chain bench also holds the mixer's own operating rows, at the four corners and over ten fixed mismatch seeds at tt (same run, schematic):
 
-| Row | Bound | Figure |
-|---|---|---|
-| Quad current a side | 0.49 to 0.63 mA | 0.522 to 0.601 mA |
-| Follow margin of the quad's source node | 1.2 or more | 1.62 |
-| Transconductor saturation margin over the LO period | 50 mV or more | 102 mV (ss_085C_1v70) |
+| Row | Bound | Worst over the corners | Worst over the seeds |
+|---|---|---|---|
+| Quad current a side | 0.49 to 0.63 mA | 0.527 mA (ss_085C_1v70), 0.591 mA (ff_m20C_1v90) | 0.522 mA, 0.601 mA |
+| Follow margin of the quad's source node | 1.2 or more | 1.27 (ss_085C_1v70) | 1.62 |
+| Transconductor saturation margin over the LO period | 50 mV or more | 102 mV (ss_085C_1v70) | 314 mV |
 
 The flicker estimate rests on the kit's flicker model of nfet_01v8_lvt, which the quad uses. That model gives about 20 dB less gate-referred flicker at 1 MHz than nfet_01v8 of the same size and current. With nfet_01v8 in the quad the noise figure estimate was 9.8 dB at ss_085C_1v70 and the flicker rise 7.5 dB at tt (see `doc/failures.md`).
 
