@@ -35,7 +35,7 @@ The chain bench also holds the mixer's own operating rows, at the four corners a
 | Follow margin of the quad's source node | 1.2 or more | 1.27 (ss_085C_1v70) | 1.62 |
 | Transconductor saturation margin over the LO period | 50 mV or more | 102 mV (ss_085C_1v70) | 314 mV |
 
-The flicker estimate rests on the kit's flicker model of nfet_01v8_lvt, which the quad uses. That model gives about 20 dB less gate-referred flicker at 1 MHz than nfet_01v8 of the same size and current. With nfet_01v8 in the quad the noise figure estimate was 9.8 dB at ss_085C_1v70 and the flicker rise 7.5 dB at tt (see `doc/failures.md`).
+The flicker estimate rests on the kit's flicker model of nfet_01v8_lvt, which the quad uses. That model gives about 20 dB less gate-referred flicker at 1 MHz than nfet_01v8 of the same size and current. With nfet_01v8 in the quad and the first front end, the noise figure estimate was 9.8 dB at ss_085C_1v70 and the flicker rise 7.5 dB at tt (see `doc/failures.md`).
 
 ## Blocks
 
