@@ -173,9 +173,9 @@ def lo_sweep(bench):
     return level, differential
 
 
-def transient_control(name, stop, saves, tight=True):
-    options = "option reltol=1e-5 chgtol=1e-18\n" if tight else ""
-    return (f"{options}tran 0.5p {stop:.12g} 0 2p\n"
+def transient_control(name, stop, saves):
+    """Offset transients move the output by millivolts, so they run at tight tolerances."""
+    return (f"option reltol=1e-5 chgtol=1e-18\ntran 0.5p {stop:.12g} 0 2p\n"
             f"write {name}.raw {' '.join(saves)}")
 
 
