@@ -70,7 +70,7 @@ def check_phases(target, measured, tolerance=GATE_TOLERANCE, count=PHASE_COUNT):
     return target
 
 
-def _frequency_index(frequencies, frequency):
+def frequency_index(frequencies, frequency):
     match = np.flatnonzero(np.abs(frequencies / frequency - 1) < 1e-6)
     if len(match) == 0:
         raise NoiseError(f"no noise point at {frequency:.6g} Hz")
@@ -154,23 +154,30 @@ def signs(kind, gate_target):
     return np.ones_like(gate_target)
 
 
+def device_terms(device, frequencies, gate_target):
+    """One device's thermal power averaged over the phases and its flicker at each frequency.
+
+    The flicker transfer is averaged with its sign before squaring, and a quad device takes its
+    gate flicker times the square of its offset transfer instead.
+    """
+    gate_target = np.asarray(gate_target, dtype=float)
+    thermal, flicker, gate_flicker, transfer = _check_device(device, len(gate_target), frequencies)
+    if device.kind == "quad":
+        return np.mean(thermal), gate_flicker * transfer**2
+    sign = signs(device.kind, gate_target)[:, None]
+    return np.mean(thermal), np.mean(sign * np.sqrt(flicker), axis=0) ** 2
+
+
 def mixer_noise(devices, frequencies, gate_target):
     """N_mix at each frequency: thermal power averaged, signed flicker transfer averaged before squaring."""
     frequencies = _finite("frequencies", frequencies, least=0)
-    gate_target = np.asarray(gate_target, dtype=float)
     if not devices:
         raise NoiseError("no mixer device given")
 
     total = np.zeros(len(frequencies))
     for device in devices:
-        thermal, flicker, gate_flicker, transfer = _check_device(
-            device, len(gate_target), frequencies)
-        total += np.mean(thermal)
-        if device.kind == "quad":
-            total += gate_flicker * transfer**2
-            continue
-        sign = signs(device.kind, gate_target)[:, None]
-        total += np.mean(sign * np.sqrt(flicker), axis=0) ** 2
+        thermal, flicker = device_terms(device, frequencies, gate_target)
+        total += thermal + flicker
     return total
 
 
@@ -195,7 +202,7 @@ def source_noise(gain_db):
 
 def _figures(noise, frequencies, gain_db, f_fe):
     unit = source_noise(gain_db)
-    low, spot, high = (_frequency_index(frequencies, frequency)
+    low, spot, high = (frequency_index(frequencies, frequency)
                        for frequency in (RISE_LOW, SPOT, RISE_HIGH))
     f_dsb = f_fe + noise[spot] / unit
     rise = 10 * np.log10((unit * f_fe + noise[low]) / (unit * f_fe + noise[high]))

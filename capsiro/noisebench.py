@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from capsiro import gain, noise
-from capsiro.rawfile import RawFileError, find_plot, read_raw, vector
+from capsiro import chain, gain, noise
+from capsiro.rawfile import RawFileError, read_raw, vector
 
 LO_FREQUENCY = 2140e6
 LO_EMF = 0.632                 # 0 dBm available from 50 ohm
@@ -56,7 +56,7 @@ def subcircuits(path):
         keyword = words[0].lower()
         if keyword == ".subckt":
             current = words[1]
-            cells[current] = {"ports": [w for w in words[2:] if "=" not in w], "devices": []}
+            cells[current] = {"devices": []}
         elif keyword == ".ends":
             current = None
         elif current and keyword[0] in "xr":
@@ -179,10 +179,11 @@ def transient_control(name, stop, saves):
             f"write {name}.raw {' '.join(saves)}")
 
 
-def average_output(bench, name, extra=""):
+def output_level(bench, name, lo, before="", extra=""):
+    """Differential output averaged over whole LO periods after settling, and the raw plot."""
     stop = SETTLE + AVERAGE_PERIODS / LO_FREQUENCY
-    control = transient_control(name, stop, ["v(ifp)", "v(ifn)", "v(xdut.lop)", "v(xdut.lon)"])
-    bench.run(name, bench.fixture(bench.running_lo(), extra=extra), control)
+    saves = ["v(ifp)", "v(ifn)", "v(xdut.lop)", "v(xdut.lon)"]
+    bench.run(name, bench.fixture(lo, extra=extra), before + transient_control(name, stop, saves))
     plot = read_raw(bench.work / f"{name}.raw")[0]
     time = np.real(vector(plot, plot.scale))
     output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
@@ -300,15 +301,9 @@ def offset_runs(bench, quad, crossing_level):
 
     def one(key):
         parameter, offset, extra, lo = jobs[key]
-        name = f"offset_{key[0]}_{key[1]}"
-        stop = SETTLE + AVERAGE_PERIODS / LO_FREQUENCY
-        control = (f"alter {parameter} = {offset}\n"
-                   + transient_control(name, stop, ["v(ifp)", "v(ifn)"]))
-        bench.run(name, bench.fixture(lo, extra=extra), control)
-        plot = read_raw(bench.work / f"{name}.raw")[0]
-        time = np.real(vector(plot, plot.scale))
-        output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
-        return key, gain.window_mean(time, output, SETTLE, stop, 1 / LO_FREQUENCY)
+        level, _ = output_level(bench, f"offset_{key[0]}_{key[1]}", lo,
+                                before=f"alter {parameter} = {offset}\n", extra=extra)
+        return key, level
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         levels = dict(pool.map(one, list(jobs)))
@@ -359,13 +354,8 @@ def if_gain(bench):
     saves = ["v(ifp)", "v(ifn)", "v(xdut.rfp)", "v(xdut.rfn)", "v(xdut.lop)", "v(xdut.lon)"]
     control = f"tran 5p {stop:.12g} 0 20p\nwrite if_gain.raw {' '.join(saves)}"
     bench.run("if_gain", bench.fixture(bench.running_lo(), rf=rf), control)
-    plot = read_raw(bench.work / "if_gain.raw")[0]
-    time = np.real(vector(plot, plot.scale))
-    output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
-    gates = np.real(vector(plot, "v(xdut.rfp)") - vector(plot, "v(xdut.rfn)"))
-    lo = np.real(vector(plot, "v(xdut.lop)") - vector(plot, "v(xdut.lon)"))
-    gain_db = gain.conversion_gain_db(time, output, IF_FREQUENCY, RF_POWER_DBM, IF_SETTLE, stop)
-    phase = gain.if_phase_deg(time, output, gates, lo, IF_FREQUENCY, IF_SETTLE, stop)
+    gain_db, phase = chain.measure(bench.work / "if_gain.raw", RF_POWER_DBM, RF_FREQUENCY / 1e6,
+                                   LO_FREQUENCY / 1e6, IF_SETTLE * 1e9, stop * 1e9)
     if gain.polarity_swapped(phase):
         raise BenchError(f"IF output is {phase:.0f} degrees from the commutated gate signal")
     return gain_db
@@ -376,16 +366,12 @@ def if_gain(bench):
 def write_breakdown(path, devices, frequencies, targets, gain_db):
     """Each device's share of N_mix at 100 kHz, 1 MHz and 2 MHz, in units of the source floor."""
     unit = noise.source_noise(gain_db)
-    columns = [noise._frequency_index(frequencies, f) for f in (noise.RISE_LOW, noise.SPOT, noise.RISE_HIGH)]
+    columns = [noise.frequency_index(frequencies, f) for f in (noise.RISE_LOW, noise.SPOT, noise.RISE_HIGH)]
     lines = ["device,kind,thermal,flicker_100k,flicker_1m,flicker_2m,plain_flicker_1m"]
     for device in devices:
-        if device.kind == "quad":
-            coherent = device.gate_flicker * device.transfer ** 2
-        else:
-            sign = noise.signs(device.kind, targets)[:, None]
-            coherent = np.mean(sign * np.sqrt(device.flicker), axis=0) ** 2
+        thermal, coherent = noise.device_terms(device, frequencies, targets)
         plain = np.mean(device.flicker, axis=0)
-        values = [np.mean(device.thermal)] + [coherent[c] for c in columns] + [plain[columns[1]]]
+        values = [thermal] + [coherent[c] for c in columns] + [plain[columns[1]]]
         lines.append(",".join([device.name, device.kind] + [f"{v / unit:.4g}" for v in values]))
     Path(path).write_text("\n".join(lines) + "\n")
 
@@ -409,7 +395,7 @@ def main(argv=None):
         kinds, quad = classify(cells)
 
         # phase targets from the running LO
-        _, transient = average_output(bench, "lo_transient")
+        _, transient = output_level(bench, "lo_transient", bench.running_lo())
         targets = phase_targets(transient)
         level, differential = lo_sweep(bench)
         levels = pin_levels(level, differential, targets)
