@@ -7,7 +7,7 @@ CORNERS = tt_027C_1v80 ss_m20C_1v70 ss_085C_1v70 ff_m20C_1v90
 
 venv:
 	/usr/bin/python3 -m venv .venv
-	.venv/bin/pip install -q numpy scipy scikit-rf spicelib matplotlib pytest
+	.venv/bin/pip install -q numpy scipy scikit-rf pytest
 	.venv/bin/pip install -q -e .
 
 tables:

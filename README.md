@@ -59,7 +59,7 @@ The project needs `signoff`, the sign-off command, which is installed with the m
 
 ## Set-up
 
-`make venv` builds the Python environment (numpy, scipy, scikit-rf, spicelib, matplotlib, pytest). The other targets are:
+`make venv` builds the Python environment (numpy, scipy, scikit-rf, pytest). The other targets are:
 
 | Target | What it does |
 |---|---|
