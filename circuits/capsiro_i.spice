@@ -13,4 +13,9 @@ xload ifp ifn vdd mixer_load
 * LO AND BIAS
 xlo lo lop lon vblo vbtail vdd vss lo_buffer
 xbias iref vbn vcas vbcs vbcg vbtc vbinj vbinjc vblo vbtail vdd vss bias
+
+* WIRE LOADS
+* estimate for the strap from the drawn core's outputs to the loads, about 60 um of metal 2 a side
+cwifp ifp vss 10f
+cwifn ifn vss 10f
 .ends capsiro_i

@@ -69,9 +69,5 @@ xq2 ifp lon sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=4 ad=5.22 as=3.48 
 xq3 ifp lop sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
 xq4 ifn lon sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
 
-* WIRE LOADS
-cwsp sp vss 10f
-cwsn sn vss 10f
-cwifp ifp vss 15f
-cwifn ifn vss 15f
+* No wire loads here: the drawn core's extraction gives them.
 .ends mixer_core
