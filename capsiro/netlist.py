@@ -1,0 +1,167 @@
+"""Devices of a simulated netlist, found by their nets, so benches hold for schematic and extracted cells alike."""
+
+import re
+from dataclasses import dataclass, field
+from pathlib import Path
+
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
+            "f": 1e-15, "a": 1e-18}
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*$")
+
+MIXER = "mixer_core"
+
+
+class NetlistError(RuntimeError):
+    pass
+
+
+def value(text):
+    """SPICE number with its scale suffix; trailing unit letters are ignored (10fF, 1.2u)."""
+    match = NUMBER.match(text.strip().lower())
+    if not match:
+        raise NetlistError(f"not a number: {text}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2), 1.0)
+
+
+def is_number(text):
+    return bool(NUMBER.match(text.strip().lower()))
+
+
+@dataclass
+class Element:
+    name: str
+    model: str
+    nodes: list
+    parameters: dict = field(default_factory=dict)
+
+    @property
+    def is_mos(self):
+        return "fet" in self.model
+
+    @property
+    def is_resistor(self):
+        return "res" in self.model or self.name[0] == "r"
+
+    @property
+    def is_capacitor(self):
+        return self.name[0] == "c"
+
+    @property
+    def terminals(self):
+        """Drain, gate, source and body of a MOS."""
+        if not self.is_mos or len(self.nodes) < 4:
+            raise NetlistError(f"{self.name} is not a four-terminal MOS")
+        return tuple(self.nodes[:4])
+
+    @property
+    def is_dummy(self):
+        drain, gate, source, _ = self.terminals
+        return drain == gate == source
+
+    @property
+    def width(self):
+        return value(self.parameters.get("w", "0")) * max(1.0, value(self.parameters.get("m", "1")))
+
+    def path(self, instance):
+        """ngspice name of the device inside a kit subcircuit, or of a plain element."""
+        if self.name[0] == "x":
+            return f"{instance}.{self.name}.m{self.model}" if self.is_mos else f"{instance}.{self.name}"
+        return f"{instance}.{self.name}"
+
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    return lines
+
+
+def subcircuits(path):
+    """Elements of each subcircuit by name; a subcircuit listed twice keeps its first copy."""
+    cells, current = {}, None
+    for line in logical_lines(Path(path).read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            name = words[1].lower()
+            current = None if name in cells else name
+            if current:
+                cells[current] = []
+        elif keyword == ".ends":
+            current = None
+        elif current and keyword[0] in "xrcm":
+            positional = [w.lower() for w in words[1:] if "=" not in w]
+            parameters = dict(w.lower().split("=", 1) for w in words[1:] if "=" in w)
+            if keyword[0] in "cr" and len(positional) == 3 and is_number(positional[2]):
+                nodes, model = positional[:2], keyword[0]
+                parameters.setdefault("value", positional[2])
+            else:
+                nodes, model = positional[:-1], positional[-1]
+            cells[current].append(Element(keyword, model, nodes, parameters))
+    return cells
+
+
+def unique_subcircuits(source, target):
+    """Copy of the netlist with each subcircuit once, because a cell shared by two blocks is listed twice."""
+    kept, seen, skipping = [], set(), False
+    for line in Path(source).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            skipping = words[1].lower() in seen
+            seen.add(words[1].lower())
+        if not skipping:
+            kept.append(line)
+        if words and words[0].lower() == ".ends":
+            skipping = False
+    Path(target).write_text("\n".join(kept) + "\n")
+    return target
+
+
+# MIXER CORE GROUPS
+
+def mixer_groups(cells):
+    """Active devices of the mixer core by their nets, each group as a list of elements (fingers summed by the caller).
+
+    quad q1..q4 by gate lop or lon and source sp or sn, transconductor by gate rfp or rfn,
+    injection by gate vbinj, cascode by gate vbinjc, degeneration by the resistors on degp or degn.
+    """
+    if MIXER not in cells:
+        raise NetlistError(f"{MIXER} is not in the netlist")
+    rules = {
+        "q1": ("lop", "sp"), "q2": ("lon", "sp"), "q3": ("lop", "sn"), "q4": ("lon", "sn"),
+        "tcp": ("rfp", None), "tcn": ("rfn", None),
+        "injp": ("vbinj", None), "injn": ("vbinj", None),
+        "casp": ("vbinjc", None), "casn": ("vbinjc", None),
+    }
+    groups = {name: [] for name in list(rules) + ["degp", "degn"]}
+    for element in cells[MIXER]:
+        if element.is_mos:
+            if element.is_dummy:
+                continue
+            drain, gate, source, _ = element.terminals
+            for name, (wanted_gate, wanted_source) in rules.items():
+                if gate != wanted_gate or (wanted_source and source != wanted_source):
+                    continue
+                if name.startswith("inj") and drain != name:
+                    continue
+                if name.startswith("cas") and drain != ("sp" if name == "casp" else "sn"):
+                    continue
+                groups[name].append(element)
+        elif element.is_resistor and not element.is_capacitor:
+            for side in ("degp", "degn"):
+                if side in element.nodes[:2]:
+                    groups[side].append(element)
+    empty = [name for name, members in groups.items() if not members]
+    if empty:
+        raise NetlistError(f"no devices found in {MIXER} for {', '.join(empty)}")
+    return groups
+
+
+def capacitance_on(cells, cell, net):
+    """Sum of the capacitors with a terminal on the net (extracted wiring; zero on a schematic)."""
+    return sum(value(element.parameters["value"]) for element in cells[cell]
+               if element.is_capacitor and net in element.nodes[:2])
