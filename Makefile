@@ -3,14 +3,14 @@ CONFIG = signoff/capsiro.toml
 TYPICAL = tt_027C_1v80
 CORNERS = tt_027C_1v80 ss_m20C_1v70 ss_085C_1v70 ff_m20C_1v90
 
-.PHONY: test venv tables sizing typ corners crossings
+.PHONY: test venv tables sizing layout typ corners crossings
 
 # The environment is built on first use, so make typ and make test work on a fresh clone.
 venv: $(PYTHON)
 
 $(PYTHON):
 	/usr/bin/python3 -m venv .venv
-	.venv/bin/pip install -q numpy scipy scikit-rf pytest
+	.venv/bin/pip install -q numpy scipy scikit-rf pytest gdstk matplotlib
 	.venv/bin/pip install -q -e .
 
 tables: $(PYTHON)
@@ -18,6 +18,9 @@ tables: $(PYTHON)
 
 sizing: tables
 	$(PYTHON) -m capsiro.sizing
+
+layout: $(PYTHON)
+	$(PYTHON) layout/mixer_core.py
 
 typ: $(PYTHON)
 	signoff sim $(CONFIG) chain --corner $(TYPICAL) --samples 0 --out build/typ
@@ -30,6 +33,12 @@ corners: $(PYTHON)
 		done; \
 	done
 	signoff sim $(CONFIG) chain --corner $(TYPICAL) --samples 10
+	# The record is written from whatever ran, failed seeds included, before a failed sim stops make.
+	signoff sim $(CONFIG) mismatch --corner $(TYPICAL) --samples 10 --out build/mismatch; mismatch=$$?; \
+	signoff sim $(CONFIG) twotone --corner $(TYPICAL) --samples 10 --out build/twotone; twotone=$$?; \
+	$(PYTHON) -m capsiro.mismatchrecord --mismatch build/mismatch/spec --twotone build/twotone/spec \
+		--out runs/mismatch || exit 1; \
+	test $$mismatch -eq 0 && test $$twotone -eq 0
 
 crossings: $(PYTHON)
 	for corner in ss_m20C_1v70_rclow ff_085C_1v70 ff_085C_1v70_rchigh ff_m20C_1v90_rchigh; do \
