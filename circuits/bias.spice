@@ -59,7 +59,8 @@ xrtcc4 tcc1 tcc5 sky130_fd_pr__res_generic_po w=1 l=13.14
 xrtcc5 tcc5 tcc6 sky130_fd_pr__res_generic_po w=1 l=13.14
 xrtcc6 tcc6 vss sky130_fd_pr__res_generic_po w=1 l=13.14
 * 12 of the injection's 58 fingers, so the quad keeps about 35% of the transconductor current
-xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=43.2 l=1 nf=12 ad=6.26 as=7.83 pd=46.7 ps=58.3
+* Fingers 2% wider than the core's lift the quad current by 20 uA, which the drawn core's source node and the LO edge capacitor took away.
+xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44.1 l=1 nf=12 ad=6.39 as=7.99 pd=47.6 ps=59.5
 * cascode replica at the cascode's current density
 xpcinj vbinj vbinjc pinj pinj sky130_fd_pr__pfet_01v8_lvt w=24.8 l=0.35 nf=4 ad=3.6 as=5.4 pd=27.4 ps=39.6
 

@@ -27,6 +27,10 @@ xrcm vdd ldd sky130_fd_pr__res_generic_po w=10 l=8.4
 * gm/ID 5.3 (make sizing: 86 um)
 xtail tail vbtail vss vss sky130_fd_pr__nfet_01v8 w=86 l=0.5 nf=20 ad=12.47 as=13.72 pd=92.62 ps=103.1
 
+* EDGE CAPACITOR
+* about 0.1 pF across the quad gates slows the LO edges, so the drawn core's larger source node still follows them
+xcedge lop lon sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
 * WIRE LOADS
 cwlop lop vss 20f
 cwlon lon vss 20f
