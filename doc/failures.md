@@ -19,6 +19,7 @@ Each entry gives what failed, the cause and the fix. Figures are schematic simul
 - With nfet_01v8 in the quad, the noise rows failed at every corner: DSB NF 8.8 dB at tt and 9.8 dB at ss_085C_1v70, flicker rise 7.5 dB at tt. The quad's flicker was 4.2 source-floor units at 1 MHz against 3.4 for everything else. Trading quad area against the source node's capacitance under the follow limit could win only about 2 dB, because the transfer grows with that capacitance. The kit's nfet_01v8_lvt has about 20 dB less gate-referred flicker at 1 MHz at the same size and current (1.1 against 16.9 nV per root hertz at 0.28 mA, W 24, L 0.18), and the low-threshold quad brought the rows to 5.4 dB and 0.3 dB at tt with the first front end. The estimate rests on the kit's flicker model of that device.
 - The low-threshold quad sits 0.11 V lower in gate-source voltage, which lifted the source node and left the injection cascode 46 mV short of saturation at ss_085C_1v70. A 40 ohm resistor shared by both LO loads lowers the quad-gate common mode by 0.1 V and restores it.
 - The first crossing runs (fast and hot at 1.7 V) left the injection cascode 44 mV out of saturation with low R and C, with the injection keeping only 50 mV. The low-threshold quad's source node is highest there. A first try at 0.4 V of injection overdrive (60 fingers, replica 12) drew 3% more injection than its ratio, so the quad current fell to 0.50 mA and the follow margin to 1.199 at ss_085C_1v70. With 58 fingers and a slightly wider cascode-gate diode (W 3.5) every device keeps at least 29 mV at all eight corners.
+- The first drawn core left 33.9 fF of wiring on `sp` and 33.3 fF on `sn` against a 12 fF budget. Most of it is coupling between the straps inside the wide devices: the cascode's source to its drain (9.7 fF), the quad drains (5 to 6 fF), `sp` to `sn` (5.4 fF) and the transconductor sources (2.8 fF). Local-interconnect straps, degeneration taken out on the gate side and a reversed track order had already brought it down from 62 fF. With the extracted core the source node reached 130 fF at ss_085C_1v70 and the follow margin fell to 1.03. A lower LO load (145 and 135 ohm, common mode held) cut the swing by 8 and 12% but raised the margin only to 1.06 and 1.08, because the steepest edge comes from the harmonics. A 0.1 pF MIM across the quad gates slows the edges instead and gives 1.32 for 0.8 dB of gain, and the injection replica's fingers, made 2% wider, return the 15 uA of quad current that the capacitor and the larger node took. Margin 1.36, quad current 0.526 to 0.620 mA (ss_085C_1v70 to ff_m20C_1v90, chain bench on the extracted core).
 - The models bin on total width, so narrow fingers with a large nf are extrapolated (30 fingers of 1.2 um drew 45 uA a finger against 34.6 uA for one finger). The transconductor is therefore built from units of two 1.4 um fingers that share the replica's bin.
 
 ## Front end
