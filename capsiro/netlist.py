@@ -105,6 +105,22 @@ def subcircuits(path):
     return cells
 
 
+def check_parsed(path, cell):
+    """Fail on a line of the subcircuit that subcircuits() would pass over, such as a diode or a source."""
+    inside, strays = False, []
+    for line in logical_lines(Path(path).read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = words[1].lower() == cell
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword[0] not in "xrcm" and keyword != ".param":
+            strays.append(line)
+    if strays:
+        raise NetlistError(f"{len(strays)} lines of {cell} are not read, the first: {strays[0][:80]}")
+
+
 def unique_subcircuits(source, target):
     """Copy of the netlist with each subcircuit once, because a cell shared by two blocks is listed twice."""
     kept, seen, skipping = [], set(), False
@@ -123,38 +139,72 @@ def unique_subcircuits(source, target):
 
 # MIXER CORE GROUPS
 
+# Each group by its gate and one net of its channel. Extraction may swap drain and source,
+# so a channel net is matched on either side.
+GROUP_NETS = {
+    "q1": ("lop", "sp"), "q2": ("lon", "sp"), "q3": ("lop", "sn"), "q4": ("lon", "sn"),
+    "tcp": ("rfp", "sp"), "tcn": ("rfn", "sn"),
+    "injp": ("vbinj", "injp"), "injn": ("vbinj", "injn"),
+    "casp": ("vbinjc", "sp"), "casn": ("vbinjc", "sn"),
+}
+DEGENERATION = ("degp", "degn")
+QUADS = ("q1", "q2", "q3", "q4")
+
+
+def channel(element):
+    drain, _, source, _ = element.terminals
+    return drain, source
+
+
+def across(element, net):
+    """The channel terminal opposite the net."""
+    drain, source = channel(element)
+    if net == drain:
+        return source
+    if net == source:
+        return drain
+    raise NetlistError(f"{element.name} has no channel terminal on {net}")
+
+
+def junction(element, net):
+    """ngspice parameter of the junction capacitance on a channel net."""
+    drain, source = channel(element)
+    if net == drain:
+        return "capbd"
+    if net == source:
+        return "capbs"
+    raise NetlistError(f"{element.name} has no channel terminal on {net}")
+
+
 def mixer_groups(cells):
     """Active devices of the mixer core by their nets, each group as a list of elements (fingers summed by the caller).
 
-    quad q1..q4 by gate lop or lon and source sp or sn, transconductor by gate rfp or rfn,
-    injection by gate vbinj, cascode by gate vbinjc, degeneration by the resistors on degp or degn.
+    q1..q4, tcp, tcn, injp, injn, casp and casn by gate and a channel net, degp and degn by the
+    resistors on those nets. Tied dummies are dropped, and any other device that fits no group fails.
     """
     if MIXER not in cells:
         raise NetlistError(f"{MIXER} is not in the netlist")
-    rules = {
-        "q1": ("lop", "sp"), "q2": ("lon", "sp"), "q3": ("lop", "sn"), "q4": ("lon", "sn"),
-        "tcp": ("rfp", None), "tcn": ("rfn", None),
-        "injp": ("vbinj", None), "injn": ("vbinj", None),
-        "casp": ("vbinjc", None), "casn": ("vbinjc", None),
-    }
-    groups = {name: [] for name in list(rules) + ["degp", "degn"]}
+    groups = {name: [] for name in list(GROUP_NETS) + list(DEGENERATION)}
+    strays = []
     for element in cells[MIXER]:
         if element.is_mos:
             if element.is_dummy:
                 continue
-            drain, gate, source, _ = element.terminals
-            for name, (wanted_gate, wanted_source) in rules.items():
-                if gate != wanted_gate or (wanted_source and source != wanted_source):
-                    continue
-                if name.startswith("inj") and drain != name:
-                    continue
-                if name.startswith("cas") and drain != ("sp" if name == "casp" else "sn"):
-                    continue
-                groups[name].append(element)
+            _, gate, _, _ = element.terminals
+            found = [name for name, (wanted_gate, net) in GROUP_NETS.items()
+                     if gate == wanted_gate and net in channel(element)]
+            if len(found) != 1:
+                strays.append(element.name)
+                continue
+            groups[found[0]].append(element)
         elif element.is_resistor and not element.is_capacitor:
-            for side in ("degp", "degn"):
-                if side in element.nodes[:2]:
-                    groups[side].append(element)
+            sides = [side for side in DEGENERATION if side in element.nodes[:2]]
+            if len(sides) != 1:
+                strays.append(element.name)
+                continue
+            groups[sides[0]].append(element)
+    if strays:
+        raise NetlistError(f"devices of {MIXER} that fit no group: {', '.join(strays)}")
     empty = [name for name, members in groups.items() if not members]
     if empty:
         raise NetlistError(f"no devices found in {MIXER} for {', '.join(empty)}")

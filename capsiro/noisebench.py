@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from capsiro import chain, gain, noise
+from capsiro import chain, gain, netlist, noise
 from capsiro.rawfile import RawFileError, read_raw, vector
 
 LO_FREQUENCY = 2140e6
@@ -31,7 +31,6 @@ PIN_OVERDRIVE = 0.8
 
 MIXER, LOAD, LO_BUFFER = "mixer_core", "mixer_load", "lo_buffer"
 INSTANCES = {MIXER: "xmix", LOAD: "xload", LO_BUFFER: "xlo"}
-QUAD_GATES = ("lop", "lon")
 
 
 class BenchError(RuntimeError):
@@ -40,83 +39,36 @@ class BenchError(RuntimeError):
 
 # NETLIST
 
-def subcircuits(path):
-    """Devices of each subcircuit, as (instance, model, nodes), joined over continuation lines."""
-    lines = []
-    for raw in Path(path).read_text().splitlines():
-        text = raw.split("$")[0].rstrip()
-        if text.startswith("+") and lines:
-            lines[-1] += " " + text[1:]
-        elif text and not text.lstrip().startswith("*"):
-            lines.append(text.strip())
-
-    cells, current = {}, None
-    for line in lines:
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            current = words[1]
-            cells[current] = {"devices": []}
-        elif keyword == ".ends":
-            current = None
-        elif current and keyword[0] in "xr":
-            nodes = [w for w in words[1:] if "=" not in w]
-            cells[current]["devices"].append((words[0].lower(), nodes[-1].lower(), nodes[:-1]))
-    return cells
+MIXER_KINDS = {"tcp": "transconductor", "tcn": "transconductor", "injp": "injection", "injn": "injection",
+               "casp": "injection", "casn": "injection", "degp": "degeneration", "degn": "degeneration"}
 
 
 def classify(cells):
-    """Kinds by nets: a mixer device gated by the LO is quad, any other is on the commutated side."""
-    kinds = {}
+    """Quad groups q1..q4, and every other noise source as (cell, element, kind), all found by their nets."""
+    groups = netlist.mixer_groups(cells)
+    quads = {name: groups[name] for name in netlist.QUADS}
+    others = [(MIXER, element, kind) for name, kind in MIXER_KINDS.items() for element in groups[name]]
     for cell, kind in ((LOAD, "load"), (LO_BUFFER, "lo_buffer")):
-        for instance, model, _ in cells[cell]["devices"]:
-            if "fet" in model or "res" in model:
-                kinds[(cell, instance)] = kind
-    quad = []
-    for instance, model, nodes in cells[MIXER]["devices"]:
-        if "fet" in model:
-            drain, gate, source, _ = nodes
-            if gate.lower() in QUAD_GATES:
-                kinds[(MIXER, instance)] = "quad"
-                quad.append((instance, model, source.lower()))
-            elif "pfet" in model:
-                kinds[(MIXER, instance)] = "injection"
-            else:
-                kinds[(MIXER, instance)] = "transconductor"
-        elif "res" in model:
-            kinds[(MIXER, instance)] = "degeneration"
-    if len(quad) != 4:
-        raise BenchError(f"found {len(quad)} quad devices in {MIXER}, expected 4")
-    return kinds, quad
+        others += [(cell, element, kind) for element in cells[cell] if element.is_mos or "res" in element.model]
+    return quads, others
 
 
-def unique_subcircuits(source, target):
-    """Copy of the netlist with each subcircuit once, because a cell shared by two blocks is listed twice."""
-    kept, seen, skipping = [], set(), False
-    for line in Path(source).read_text().splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            skipping = words[1].lower() in seen
-            seen.add(words[1].lower())
-        if not skipping:
-            kept.append(line)
-        if words and words[0].lower() == ".ends":
-            skipping = False
-    Path(target).write_text("\n".join(kept) + "\n")
-    return target
+def device_path(cell, element):
+    return element.path(f"xdut.{INSTANCES[cell]}")
 
 
-def device_path(cell, instance, model):
-    return f"xdut.{INSTANCES[cell]}.{instance}.m{model}" if "fet" in model else None
+def offset_lines(fingers, offset):
+    """Threshold offset on every finger of a quad group."""
+    return [f"alter @m.{device_path(MIXER, element)}[delvto] = {offset}" for element in fingers]
 
 
 # DECKS
 
 class Bench:
-    def __init__(self, root, work, header, netlist, vdd, temp):
-        self.root, self.work = Path(root), Path(work)
+    def __init__(self, root, work, header, cells_path, vdd, temp):
+        self.root, self.work = Path(root).resolve(), Path(work)
         self.header = header
-        self.netlist = unique_subcircuits(netlist, self.work / "netlist.spice")
+        self.netlist = netlist.unique_subcircuits(cells_path, self.work / "netlist.spice")
         self.vdd, self.temp = vdd, temp
         (self.work / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset filetype=binary\n")
@@ -246,8 +198,8 @@ def noise_terms(plot, path):
     return thermal, flicker
 
 
-def resistor_terms(plot, cell, instance):
-    prefix = f"onoise_r.xdut.{INSTANCES[cell]}.{instance}."
+def resistor_terms(plot, path):
+    prefix = f"onoise_r.{path}."
     names = [name for name in plot.vectors if name.startswith(prefix)
              and name.endswith("thermal")]
     if not names:
@@ -255,62 +207,59 @@ def resistor_terms(plot, cell, instance):
     return sum(np.real(plot.vectors[name]) ** 2 for name in names)
 
 
-def crossing_transfer(bench, level, quad):
-    """Output DC change per volt of threshold offset with the LO frozen at the crossing."""
+def crossing_transfer(bench, level, quads):
+    """Output DC change per volt of threshold offset on a quad group with the LO frozen at the crossing."""
     steps = [f"alter vlo dc = {level:.6f}"]
-    for instance, model, _ in quad:
-        parameter = f"@m.{device_path(MIXER, instance, model)}[delvto]"
+    for name, fingers in quads.items():
         for sign, offset in (("plus", OFFSET_LARGE), ("minus", -OFFSET_LARGE)):
-            steps += [f"alter {parameter} = {offset}",
+            steps += [*offset_lines(fingers, offset),
                       "op",
                       "let output = v(ifp) - v(ifn)",
-                      f"echo crossing {instance} {sign} $&output"]
-        steps.append(f"alter {parameter} = 0")
+                      f"echo crossing {name} {sign} $&output"]
+        steps += offset_lines(fingers, 0)
     log = bench.run("crossing", bench.fixture(bench.frozen_lo(level)), "\n".join(steps))
     levels = {(m.group(1), m.group(2)): float(m.group(3))
               for m in re.finditer(r"^crossing (\S+) (plus|minus) (\S+)", log, re.MULTILINE)}
     transfers = {}
-    for instance, _, _ in quad:
-        if (instance, "plus") not in levels or (instance, "minus") not in levels:
-            raise BenchError(f"crossing run did not echo both offsets of {instance}")
-        transfers[instance] = (levels[(instance, "plus")] - levels[(instance, "minus")]) / (2 * OFFSET_LARGE)
+    for name in quads:
+        if (name, "plus") not in levels or (name, "minus") not in levels:
+            raise BenchError(f"crossing run did not echo both offsets of {name}")
+        transfers[name] = (levels[(name, "plus")] - levels[(name, "minus")]) / (2 * OFFSET_LARGE)
     return transfers
 
 
-def offset_runs(bench, quad, crossing_level):
-    """LO transients with a threshold offset on one quad device each, and the three checks.
+def offset_runs(bench, quads, crossing_level):
+    """LO transients with a threshold offset on one quad group each, and the three checks.
 
     The frozen pair holds the LO at the crossing through the same transient, so its transfer
     must equal the .op transfer there: a known answer for the averaging and the tolerances.
     """
     running = bench.running_lo()
     jobs = {}
-    for instance, model, source in quad:
-        parameter = f"@m.{device_path(MIXER, instance, model)}[delvto]"
+    for name in quads:
         for tag, offset in (("p10", OFFSET_LARGE), ("m10", -OFFSET_LARGE)):
-            jobs[(instance, tag)] = (parameter, offset, "", running)
-    first, first_model, first_source = quad[0]
-    parameter = f"@m.{device_path(MIXER, first, first_model)}[delvto]"
+            jobs[(name, tag)] = (offset, "", running)
+    first = netlist.QUADS[0]
     for tag, offset in (("p5", OFFSET_SMALL), ("m5", -OFFSET_SMALL)):
-        jobs[(first, tag)] = (parameter, offset, "", running)
-    known = f"cknown xdut.xmix.{first_source} 0 {KNOWN_CAPACITANCE}"
+        jobs[(first, tag)] = (offset, "", running)
+    known = f"cknown xdut.{INSTANCES[MIXER]}.{netlist.GROUP_NETS[first][1]} 0 {KNOWN_CAPACITANCE}"
     for tag, offset in (("p10c", OFFSET_LARGE), ("m10c", -OFFSET_LARGE)):
-        jobs[(first, tag)] = (parameter, offset, known, running)
+        jobs[(first, tag)] = (offset, known, running)
     for tag, offset in (("p10f", OFFSET_LARGE), ("m10f", -OFFSET_LARGE)):
-        jobs[(first, tag)] = (parameter, offset, "", bench.frozen_lo(crossing_level))
+        jobs[(first, tag)] = (offset, "", bench.frozen_lo(crossing_level))
 
     def one(key):
-        parameter, offset, extra, lo = jobs[key]
-        level, _ = output_level(bench, f"offset_{key[0]}_{key[1]}", lo,
-                                before=f"alter {parameter} = {offset}\n", extra=extra)
+        offset, extra, lo = jobs[key]
+        before = "\n".join(offset_lines(quads[key[0]], offset)) + "\n"
+        level, _ = output_level(bench, f"offset_{key[0]}_{key[1]}", lo, before=before, extra=extra)
         return key, level
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         levels = dict(pool.map(one, list(jobs)))
 
     transfers = {}
-    for instance, _, _ in quad:
-        transfers[instance] = (levels[(instance, "p10")] - levels[(instance, "m10")]) / (2 * OFFSET_LARGE)
+    for name in quads:
+        transfers[name] = (levels[(name, "p10")] - levels[(name, "m10")]) / (2 * OFFSET_LARGE)
     small = (levels[(first, "p5")] - levels[(first, "m5")]) / (2 * OFFSET_SMALL)
     try:
         noise.offset_transfer(levels[(first, "p10")], levels[(first, "m10")],
@@ -324,11 +273,10 @@ def offset_runs(bench, quad, crossing_level):
 
 def load_resistance(bench, cells):
     """Load resistance on ifp from the operating point, drop over the current of the resistors there."""
-    resistors = [instance for instance, model, nodes in cells[LOAD]["devices"]
-                 if "res" in model and "ifp" in [node.lower() for node in nodes[:2]]]
+    resistors = [element for element in cells[LOAD] if "res" in element.model and "ifp" in element.nodes[:2]]
     if not resistors:
         raise BenchError(f"no load resistor on ifp in {LOAD}")
-    current = " + ".join(f"abs(@r.xdut.{INSTANCES[LOAD]}.{name}.rbody[i])" for name in resistors)
+    current = " + ".join(f"abs(@r.{device_path(LOAD, element)}.rbody[i])" for element in resistors)
     log = bench.run("load", bench.fixture(bench.frozen_lo()),
                     f"op\nlet rload = (v(vdd) - v(ifp)) / ({current})\necho loadres $&rload")
     match = re.search(r"^loadres (\S+)", log, re.MULTILINE)
@@ -388,11 +336,12 @@ def main(argv=None):
         sys.exit(f"noise bench: {missing} is not set")
 
     try:
-        cells = subcircuits(bench.netlist)
+        netlist.check_parsed(bench.netlist, MIXER)
+        cells = netlist.subcircuits(bench.netlist)
         for cell in (MIXER, LOAD, LO_BUFFER):
             if cell not in cells:
                 raise BenchError(f"{cell} is not in {bench.netlist}")
-        kinds, quad = classify(cells)
+        quads, others = classify(cells)
 
         # phase targets from the running LO
         _, transient = output_level(bench, "lo_transient", bench.running_lo())
@@ -403,8 +352,8 @@ def main(argv=None):
         phase_error = np.max(np.abs(measured - targets))
 
         crossing = int(np.argmin(np.abs(targets)))
-        frozen_transfer = crossing_transfer(bench, levels[crossing], quad)
-        transfers, small, raised, frozen, first = offset_runs(bench, quad, levels[crossing])
+        frozen_transfer = crossing_transfer(bench, levels[crossing], quads)
+        transfers, small, raised, frozen, first = offset_runs(bench, quads, levels[crossing])
         resistance = load_resistance(bench, cells)
         rise = abs(raised) - abs(transfers[first])
         expected_rise = 2 * KNOWN_CAPACITANCE * LO_FREQUENCY * resistance
@@ -413,32 +362,35 @@ def main(argv=None):
 
         frequencies = np.real(vector(plots[0], plots[0].scale))
         devices = []
-        for (cell, instance), kind in sorted(kinds.items()):
-            model = next(m for i, m, _ in cells[cell]["devices"] if i == instance)
-            path = device_path(cell, instance, model)
-            if path:
+        for cell, element, kind in others:
+            path = device_path(cell, element)
+            if element.is_mos:
                 terms = [noise_terms(plot, path) for plot in plots]
                 thermal = np.array([np.mean(t) for t, _ in terms])
                 flicker = np.array([f for _, f in terms])
             else:
-                thermal = np.array([np.mean(resistor_terms(plot, cell, instance)) for plot in plots])
+                thermal = np.array([np.mean(resistor_terms(plot, path)) for plot in plots])
                 flicker = np.zeros((len(plots), len(frequencies)))
-            device = noise.Device(name=f"{cell}.{instance}", kind=kind, thermal=thermal, flicker=flicker)
-            if kind == "quad":
-                gate_referred = flicker[crossing] / frozen_transfer[instance] ** 2
-                device.gate_flicker = gate_referred
-                device.transfer = transfers[instance]
-            devices.append(device)
+            devices.append(noise.Device(name=f"{cell}.{element.name}", kind=kind, thermal=thermal, flicker=flicker))
+
+        # Fingers flicker independently, so a group's powers add and its own transfer refers them to the gate.
+        for name, fingers in quads.items():
+            terms = [[noise_terms(plot, device_path(MIXER, element)) for element in fingers] for plot in plots]
+            thermal = np.array([sum(np.mean(t) for t, _ in phase) for phase in terms])
+            flicker = np.array([sum(f for _, f in phase) for phase in terms])
+            devices.append(noise.Device(name=f"{MIXER}.{name}", kind="quad", thermal=thermal, flicker=flicker,
+                                        gate_flicker=flicker[crossing] / frozen_transfer[name] ** 2,
+                                        transfer=transfers[name]))
 
         estimate = noise.noise_estimate(devices, frequencies, targets, measured, gain_db, f_fe)
         write_breakdown(bench.work / "breakdown.csv", devices, frequencies, targets, gain_db)
-    except (BenchError, RawFileError, noise.NoiseError, gain.MeasurementError,
+    except (BenchError, netlist.NetlistError, RawFileError, noise.NoiseError, gain.MeasurementError,
             subprocess.TimeoutExpired) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         return 1
 
     # FIGURES
-    quad_names = [instance for instance, _, _ in quad]
+    quad_names = list(quads)
     print(f"nf_dsb_db = {estimate.nf_dsb_db:.4f}")
     print(f"flicker_rise_db = {estimate.flicker_rise_db:.4f}")
     print(f"nf_plain_db = {estimate.nf_plain_db:.4f}")

@@ -1,0 +1,253 @@
+"""Chain bench of the I channel: gain, power and the mixer core's operating figures, its devices found by their nets."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from capsiro import chain, gain, netlist
+from capsiro.rawfile import RawFileError, find_plot, read_raw, vector
+
+CORE = "xdut.xmix"
+STIMULUS = Path(__file__).resolve().parents[1] / "benches" / "chain.sp"
+TOP = Path("circuits") / "capsiro_i.spice"
+RAW_NAME = "chain.raw"
+NODE_RAW = "source_node.raw"
+SETTLED_POINTS = 20090         # 200 ns at 10 ps, less a few points
+FIGURES = ("power_mw", "quad_ma", "quad_low_ma", "quad_high_ma", "follow_margin", "tc_sat_margin_v",
+           "inj_sat_margin_v", "cas_sat_margin_v", "quad_vds_min_v", "tc_ma", "inj_ma", "lo_swing_v",
+           "out_cm_v", "c_node_ff", "gain_db", "if_phase_deg")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def parameter(element, name):
+    return f"@m.{element.path(CORE)}[{name}]"
+
+
+def node(net):
+    return f"v({CORE}.{net})"
+
+
+# SOURCE NODE
+
+def source_node_terms(groups, net):
+    """Capacitances on a quad source net from .op, as ngspice expressions.
+
+    The transconductor and cascode junctions on the net, and the junction and gate-source
+    capacitance of each quad finger whose channel ends there. ngspice gives capbd and capbs by
+    the netlist's terminals but cgs by the conducting direction, so a finger that extraction
+    wrote with drain and source swapped still reads cgs on the source node.
+    """
+    transconductor, cascode = ("tcp", "casp") if net == "sp" else ("tcn", "casn")
+    terms = [parameter(element, netlist.junction(element, net))
+             for name in (transconductor, cascode) for element in groups[name]]
+    for name in netlist.QUADS:
+        for element in groups[name]:
+            if net in netlist.channel(element):
+                terms.append(parameter(element, netlist.junction(element, net)))
+                terms.append(f"abs({parameter(element, 'cgs')})")
+    return terms
+
+
+# DECK
+
+def saves(groups):
+    lines = [".save v(ifp) v(ifn) v(xdut.rfp) v(xdut.rfn) v(xdut.lop) v(xdut.lon) v(vdd)",
+             ".save " + " ".join(node(net) for net in ("sp", "sn", "degp", "degn", "injp", "injn")),
+             ".save i(vdd) i(vref)"]
+    wanted = [(name, "id") for name in netlist.QUADS + ("injp", "injn")]
+    wanted += [(name, "vdsat") for name in ("tcp", "tcn", "injp", "injn", "casp", "casn")]
+    for name, quantity in wanted:
+        lines += [f".save {parameter(element, quantity)}" for element in groups[name]]
+    return lines
+
+
+def deck(root, header, cells_path, groups):
+    node_vectors, node_lines = {}, []
+    for net in ("sp", "sn"):
+        names = []
+        for index, term in enumerate(source_node_terms(groups, net)):
+            names.append(f"c_{net}_{index}")
+            node_lines.append(f"let {names[-1]} = {term}")
+        node_vectors[net] = names
+    every = [name for names in node_vectors.values() for name in names]
+
+    lines = ["* chain bench",
+             f".include {header}",
+             f".include {cells_path}",
+             f".include {root / TOP}",
+             f".include {STIMULUS}",
+             *saves(groups),
+             ".control",
+             "set num_threads=1",
+             "op",
+             *node_lines,
+             f"write {NODE_RAW} {' '.join(every)}",
+             "* 200 ns to settle, then 200 ns for the FFT (2 IF and 428 LO periods)",
+             "tran 10p 400n 199n 10p",
+             f"write {RAW_NAME}",
+             "let slope_p = vecmax(-deriv(v(xdut.lop)))",
+             "let slope_n = vecmax(-deriv(v(xdut.lon)))",
+             "echo gate slopes $&slope_p $&slope_n",
+             ".endc",
+             ".end"]
+    return "\n".join(lines) + "\n", node_vectors
+
+
+def simulate(work, text):
+    path = work / "chain.sp"
+    path.write_text(text)
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (work / "chain.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^\s*(Error|Warning: can't)|simulation\(s\) aborted|Timestep too small"
+                                           r"|no such vector|not found|could not find",
+                                           log, re.MULTILINE | re.IGNORECASE):
+        raise BenchError(f"ngspice failed, see {work / 'chain.log'}")
+    return log
+
+
+# FIGURES
+
+def trace(plot, name):
+    # ngspice writes a saved device quantity as i(@m...[id]) or v(@m...[vdsat])
+    if name.startswith("@"):
+        wrapped = [f"{kind}({name})" for kind in "iv" if f"{kind}({name})" in plot.vectors]
+        name = wrapped[0] if wrapped else name
+    values = np.real(vector(plot, name))
+    if not np.all(np.isfinite(values)):
+        raise BenchError(f"{name} holds NaN or infinite values")
+    return values
+
+
+def group_sum(plot, groups, name, quantity):
+    return sum(trace(plot, parameter(element, quantity)) for element in groups[name])
+
+
+def least_margin(plot, groups, names, high, low):
+    """Least over the fingers and the transient of v(high) - v(low) - |vdsat|."""
+    margins = []
+    for name, (high_net, low_net) in zip(names, zip(high, low)):
+        headroom = trace(plot, high_net) - trace(plot, low_net)
+        margins += [np.min(headroom - np.abs(trace(plot, parameter(element, "vdsat")))) for element in groups[name]]
+    return min(margins)
+
+
+def gate_slope(log):
+    """Steepest falling quad-gate slope, from ngspice's own deriv, which the follow margin's limit was set with."""
+    match = re.search(r"^gate slopes (\S+) (\S+)\s*$", log, re.MULTILINE)
+    if not match:
+        raise BenchError("the transient did not echo the quad-gate slopes")
+    try:
+        slopes = [float(match.group(1)), float(match.group(2))]
+    except ValueError:
+        raise BenchError(f"quad-gate slopes are not numbers: {match.group(0)}") from None
+    if not all(np.isfinite(slopes)) or max(slopes) <= 0:
+        raise BenchError(f"quad-gate slopes are {slopes}")
+    return max(slopes)
+
+
+def figures(work, groups, node_vectors, wiring, slope):
+    node_plot = read_raw(work / NODE_RAW)[0]
+    capacitance = {net: sum(float(np.real(vector(node_plot, name))[0]) for name in names) + wiring[net]
+                   for net, names in node_vectors.items()}
+    c_node = max(capacitance.values())
+
+    plot = find_plot(read_raw(work / RAW_NAME), "transient")
+    time = trace(plot, plot.scale)
+    if len(time) < SETTLED_POINTS:
+        raise BenchError(f"transient window holds {len(time)} points, fewer than {SETTLED_POINTS}")
+
+    result = {}
+    result["power_mw"] = -1000 * np.mean(trace(plot, "v(vdd)") * (trace(plot, "i(vdd)") + trace(plot, "i(vref)")))
+
+    # QUAD CURRENT AND SOURCE NODE
+    # [id] is positive in the conducting direction, also on a finger with drain and source swapped.
+    result["inj_ma"] = np.mean(group_sum(plot, groups, "injp", "id") + group_sum(plot, groups, "injn", "id")) / 2 * 1e3
+    quad_p = np.mean(group_sum(plot, groups, "q1", "id") + group_sum(plot, groups, "q2", "id")) * 1e3
+    quad_n = np.mean(group_sum(plot, groups, "q3", "id") + group_sum(plot, groups, "q4", "id")) * 1e3
+    result["quad_ma"] = (quad_p + quad_n) / 2
+    result["quad_low_ma"], result["quad_high_ma"] = min(quad_p, quad_n), max(quad_p, quad_n)
+    result["tc_ma"] = result["quad_ma"] + result["inj_ma"]
+
+    result["c_node_ff"] = c_node * 1e15
+    result["follow_margin"] = result["quad_low_ma"] * 1e-3 / (c_node * slope)
+
+    result["tc_sat_margin_v"] = least_margin(plot, groups, ("tcp", "tcn"), (node("sp"), node("sn")),
+                                             (node("degp"), node("degn")))
+    result["inj_sat_margin_v"] = least_margin(plot, groups, ("injp", "injn"), ("v(vdd)", "v(vdd)"),
+                                              (node("injp"), node("injn")))
+    result["cas_sat_margin_v"] = least_margin(plot, groups, ("casp", "casn"), (node("injp"), node("injn")),
+                                              (node("sp"), node("sn")))
+
+    minima = []
+    for name in netlist.QUADS:
+        source = netlist.GROUP_NETS[name][1]
+        drains = {netlist.across(element, source) for element in groups[name]}
+        if len(drains) != 1:
+            raise BenchError(f"{name} fingers reach {', '.join(sorted(drains))} from {source}")
+        drain = drains.pop()
+        drain_trace = trace(plot, f"v({drain})" if drain in ("ifp", "ifn") else node(drain))
+        minima.append(np.min(drain_trace - trace(plot, node(source))))
+    print("quad drain-source minima " + " ".join(f"{value:.6g}" for value in minima))
+    result["quad_vds_min_v"] = min(minima)
+
+    lo = trace(plot, "v(xdut.lop)") - trace(plot, "v(xdut.lon)")
+    result["lo_swing_v"] = (np.max(lo) - np.min(lo)) / 2
+    result["out_cm_v"] = np.mean(trace(plot, "v(ifp)") + trace(plot, "v(ifn)")) / 2
+
+    gain_db, phase = chain.measure(work / RAW_NAME, chain.RF_POWER_DBM, chain.RF_MHZ, chain.LO_MHZ,
+                                   chain.WINDOW_START_NS, chain.WINDOW_STOP_NS)
+    # A swapped output prints no figure, so that its gain cannot pass.
+    if gain.polarity_swapped(phase):
+        raise BenchError(f"IF output is {phase:.1f} degrees from the commutated gate signal, "
+                         "so ifp and ifn or lop and lon are swapped")
+    result["gain_db"], result["if_phase_deg"] = gain_db, phase
+    return result
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--root", default=os.getcwd(), help="folder that holds circuits/capsiro_i.spice")
+    arguments = parser.parse_args(argv)
+    try:
+        work = Path(os.environ["SIGNOFF_DIR"])
+        header, source = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        print(f"chain bench: {missing} is not set", file=sys.stderr)
+        return 1
+
+    root = Path(arguments.root).resolve()
+    try:
+        cells_path = netlist.unique_subcircuits(source, work / "netlist.spice")
+        netlist.check_parsed(cells_path, netlist.MIXER)
+        cells = netlist.subcircuits(cells_path)
+        groups = netlist.mixer_groups(cells)
+        wiring = {net: netlist.capacitance_on(cells, netlist.MIXER, net) for net in ("sp", "sn")}
+        (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        text, node_vectors = deck(root, header, cells_path, groups)
+        log = simulate(work, text)
+        result = figures(work, groups, node_vectors, wiring, gate_slope(log))
+    except (BenchError, netlist.NetlistError, RawFileError, gain.MeasurementError, OSError) as error:
+        print(f"chain bench failed: {error}", file=sys.stderr)
+        return 1
+
+    # FIGURES
+    for name in FIGURES:
+        value = float(result[name])
+        if not np.isfinite(value):
+            print(f"chain bench: no value for {name}", file=sys.stderr)
+            return 1
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

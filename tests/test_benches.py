@@ -1,0 +1,121 @@
+from pathlib import Path
+
+import pytest
+
+from capsiro import chainbench, netlist, noisebench
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture
+def core():
+    return netlist.subcircuits(CASES / "extracted_core.spice")
+
+
+def test_swapped_fingers_join_their_group():
+    cells = {"mixer_core": [
+        netlist.Element("x0", "sky130_fd_pr__nfet_01v8_lvt", ["sp", "lop", "ifn", "vss"]),
+        netlist.Element("x1", "sky130_fd_pr__nfet_01v8_lvt", ["ifn", "lop", "sp", "vss"]),
+        netlist.Element("x2", "sky130_fd_pr__nfet_01v8_lvt", ["ifp", "lon", "sp", "vss"]),
+        netlist.Element("x3", "sky130_fd_pr__nfet_01v8_lvt", ["sn", "lop", "ifp", "vss"]),
+        netlist.Element("x4", "sky130_fd_pr__nfet_01v8_lvt", ["ifn", "lon", "sn", "vss"]),
+        netlist.Element("x5", "sky130_fd_pr__nfet_01v8", ["degp", "rfp", "sp", "vss"]),
+        netlist.Element("x6", "sky130_fd_pr__nfet_01v8", ["sn", "rfn", "degn", "vss"]),
+        netlist.Element("x7", "sky130_fd_pr__pfet_01v8_lvt", ["vdd", "vbinj", "injp", "vdd"]),
+        netlist.Element("x8", "sky130_fd_pr__pfet_01v8_lvt", ["injn", "vbinj", "vdd", "vdd"]),
+        netlist.Element("x9", "sky130_fd_pr__pfet_01v8_lvt", ["injp", "vbinjc", "sp", "injp"]),
+        netlist.Element("x10", "sky130_fd_pr__pfet_01v8_lvt", ["sn", "vbinjc", "injn", "injn"]),
+        netlist.Element("x11", "sky130_fd_pr__res_generic_po", ["degp", "vss"]),
+        netlist.Element("x12", "sky130_fd_pr__res_generic_po", ["degn", "vss"]),
+    ]}
+    groups = netlist.mixer_groups(cells)
+    assert [element.name for element in groups["q1"]] == ["x0", "x1"]
+    assert [element.name for element in groups["q3"]] == ["x3"]
+    assert [element.name for element in groups["injp"]] == ["x7"]
+    assert [element.name for element in groups["casp"]] == ["x9"]
+    first, second = groups["q1"]
+    assert netlist.junction(first, "sp") == "capbd" and netlist.junction(second, "sp") == "capbs"
+    assert netlist.across(first, "sp") == "ifn" and netlist.across(second, "sp") == "ifn"
+    with pytest.raises(netlist.NetlistError):
+        netlist.junction(first, "ifp")
+
+
+def test_device_that_fits_no_group_fails(core):
+    core["mixer_core"].append(netlist.Element("x99", "sky130_fd_pr__nfet_01v8", ["sp", "vbinj", "vss", "vss"]))
+    with pytest.raises(netlist.NetlistError, match="x99"):
+        netlist.mixer_groups(core)
+
+
+def test_unread_line_in_the_core_fails(tmp_path):
+    path = tmp_path / "core.spice"
+    path.write_text((CASES / "extracted_core.spice").read_text().replace(".ends", "D0 vss sp diode\n.ends"))
+    netlist.check_parsed(CASES / "extracted_core.spice", "mixer_core")
+    with pytest.raises(netlist.NetlistError, match="D0"):
+        netlist.check_parsed(path, "mixer_core")
+
+
+def test_source_node_terms_follow_the_fingers(core):
+    groups = netlist.mixer_groups(core)
+    terms = chainbench.source_node_terms(groups, "sp")
+    assert "@m.xdut.xmix.x6.msky130_fd_pr__nfet_01v8[capbd]" in terms
+    assert "@m.xdut.xmix.x10.msky130_fd_pr__pfet_01v8_lvt[capbd]" in terms
+    # two fingers of q1 and one of q2 end on sp, each with a junction and a gate-source term
+    quad = [term for term in terms if "lvt" in term and "x10" not in term]
+    assert len(quad) == 6
+    assert not any("x3." in term or "x4." in term for term in terms)
+
+
+def test_deck_saves_every_finger(core):
+    groups = netlist.mixer_groups(core)
+    text, vectors = chainbench.deck(Path("/root"), "header.spice", "cells.spice", groups)
+    for name in ("x0", "x1", "x2", "x3", "x4", "x8", "x9"):
+        assert f"@m.xdut.xmix.{name}.msky130_fd_pr__" in text
+    assert "x5." not in text
+    assert len(vectors["sp"]) == 8 and len(vectors["sn"]) == 6
+    assert "tran 10p 400n 199n 10p" in text
+
+
+def test_gate_slope_must_be_echoed():
+    assert chainbench.gate_slope("gate slopes 1.5e9 1.6e9\n") == pytest.approx(1.6e9)
+    with pytest.raises(chainbench.BenchError):
+        chainbench.gate_slope("no slopes here\n")
+    with pytest.raises(chainbench.BenchError):
+        chainbench.gate_slope("gate slopes nan 1e9\n")
+
+
+def test_chain_bench_fails_without_its_environment(monkeypatch):
+    for name in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        monkeypatch.delenv(name, raising=False)
+    assert chainbench.main([]) == 1
+
+
+def test_chain_bench_fails_on_a_missing_group(tmp_path, monkeypatch):
+    text = (CASES / "extracted_core.spice").read_text()
+    cut = "\n".join(line for line in text.splitlines() if not line.startswith(("X8 ", "X9 ")))
+    (tmp_path / "cells.spice").write_text(cut + "\n")
+    (tmp_path / "header.spice").write_text("* empty\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    assert chainbench.main([]) == 1
+    assert not (tmp_path / "chain.sp").exists()
+
+
+def test_noise_sources_by_group(core):
+    cells = dict(core)
+    cells["mixer_load"] = [netlist.Element("xrlp", "sky130_fd_pr__res_high_po", ["vdd", "ifp", "vdd"])]
+    cells["lo_buffer"] = [netlist.Element("xtail", "sky130_fd_pr__nfet_01v8", ["tail", "vbtail", "vss", "vss"]),
+                          netlist.Element("xcterm", "sky130_fd_pr__cap_mim_m3_1", ["term", "vss"])]
+    quads, others = noisebench.classify(cells)
+    assert list(quads) == ["q1", "q2", "q3", "q4"]
+    assert [element.name for element in quads["q1"]] == ["x0", "x1"]
+    kinds = {(cell, element.name): kind for cell, element, kind in others}
+    assert kinds[("mixer_core", "x6")] == "transconductor"
+    assert kinds[("mixer_core", "x10")] == "injection"
+    assert kinds[("mixer_core", "r0")] == "degeneration"
+    assert kinds[("mixer_load", "xrlp")] == "load"
+    assert ("lo_buffer", "xcterm") not in kinds
+    assert not any(element.name == "x5" for _, element, _ in others)
+    lines = noisebench.offset_lines(quads["q1"], 0.01)
+    assert lines == ["alter @m.xdut.xmix.x0.msky130_fd_pr__nfet_01v8_lvt[delvto] = 0.01",
+                     "alter @m.xdut.xmix.x1.msky130_fd_pr__nfet_01v8_lvt[delvto] = 0.01"]
