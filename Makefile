@@ -22,11 +22,11 @@ sizing: tables
 layout: $(PYTHON)
 	$(PYTHON) layout/mixer_core.py
 
-typ: $(PYTHON)
+typ: $(PYTHON) layout
 	signoff sim $(CONFIG) chain --corner $(TYPICAL) --samples 0 --out build/typ
 	cat build/typ/spec/table.md
 
-corners: $(PYTHON)
+corners: $(PYTHON) layout
 	for corner in $(CORNERS); do \
 		for bench in chain sparam noise; do \
 			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
@@ -40,13 +40,16 @@ corners: $(PYTHON)
 		--out runs/mismatch || exit 1; \
 	test $$mismatch -eq 0 && test $$twotone -eq 0
 
-crossings: $(PYTHON)
+crossings: $(PYTHON) layout
 	for corner in ss_m20C_1v70_rclow ff_085C_1v70 ff_085C_1v70_rchigh ff_m20C_1v90_rchigh; do \
 		for bench in chain sparam noise; do \
 			signoff sim runs/crossings.toml $$bench --corner $$corner --out build/crossings/$$bench-$$corner || exit 1; \
 		done; \
 	done
 
-test: $(PYTHON)
+test: $(PYTHON) layout
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	status=0; \
+	signoff run signoff/mixer_core.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status

@@ -117,7 +117,7 @@ class Bench:
 def lo_sweep(bench):
     # The sweep runs past the supply because a held pin drags vblo and the reference gate with
     # it, so the pin must go further than its running peak to reach the same quad-gate voltage.
-    control = f"dc vlo 0 {bench.vdd + PIN_OVERDRIVE} 2m\nwrite lo_sweep.raw v(xdut.lop) v(xdut.lon)"
+    control = f"dc vlo 0 {bench.vdd + PIN_OVERDRIVE} 5m\nwrite lo_sweep.raw v(xdut.lop) v(xdut.lon)"
     bench.run("lo_sweep", bench.fixture(bench.frozen_lo()), control)
     plot = read_raw(bench.work / "lo_sweep.raw")[0]
     level = np.real(vector(plot, plot.scale))

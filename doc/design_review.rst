@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed three times by reading and hand calculation: before any circuit existed (R1 to R6), against the specification (S1, S2), and against the operating points of the first netlists (T1 to T5). Each finding was carried into the plan. The last column names the bench row or test that now covers the case. A row of the project's own configuration is named as ``bench.figure``.
+The plan was reviewed four times by reading and hand calculation: before any circuit existed (R1 to R6), against the specification (S1, S2), against the operating points of the first netlists (T1 to T5), and before the core was drawn and the model built (U1 to U8). Each finding was carried into the plan. The last column names the bench row or test that now covers the case. A row of the project's own configuration is named as ``bench.figure``.
 
 .. list-table::
    :header-rows: 1
@@ -60,22 +60,62 @@ The plan was reviewed three times by reading and hand calculation: before any ci
      - the transconductor leaves saturation at each LO crossing at ss_m20C_1v70
      - conv_gain
      - quad-gate common mode raised, least margin over the LO period printed
-     - chain bench row ``tc_saturation`` (50 mV or more) at every corner, and ``tc_saturation_mismatch`` over ten seeds at tt
+     - chain bench row ``tc_saturation`` (50 mV or more) at every corner, and ``tc_saturation_mismatch`` over ten seeds at tt and ss_085C_1v70
    * - T3
      - the planned LO swing breaks the source node's follow condition, which the quad-current floor cannot see
      - flicker, conv_gain
      - LO load sized so the worst corner stays under 0.8 of the follow limit
-     - chain bench row ``follow_margin`` (1.2 or more) at every corner, and ``follow_margin_mismatch`` over ten seeds at tt
+     - chain bench row ``follow_margin`` (1.2 or more) at every corner, and ``follow_margin_mismatch`` over ten seeds at tt and ss_085C_1v70
    * - T4
      - the quad current is a difference of two currents, so a transconductor error reaches it nearly three times larger
      - flicker
      - injection derived from the transconductor's own replica, quad current bounded on both sides
-     - chain bench rows ``quad_current_low`` and ``quad_current_high`` (0.49 to 0.63 mA a side) at every corner, and their mismatch rows over ten seeds at tt
+     - chain bench rows ``quad_current_low`` and ``quad_current_high`` (0.49 to 0.63 mA a side) at every corner, and their mismatch rows over ten seeds at tt and ss_085C_1v70
    * - T5
      - a 1 mV gate offset is below what the transient resolves
      - flicker, nf_dsb
      - offsets of plus and minus 10 mV with tight tolerances, a 5 mV linearity check and a known-answer case
      - noise bench rows ``transfer_linearity``, ``transfer_frozen_answer`` and ``transfer_known_answer``
+   * - U1
+     - extraction renumbers devices and splits fingers, so benches that name core devices by instance break
+     - every row on the extracted core
+     - benches find core devices by their nets in ``$SIGNOFF_NETLIST`` and sum each group's fingers (``capsiro/netlist.py``)
+     - chain and noise command benches, ``tests/test_netlist.py`` and ``tests/test_benches.py``; on the schematic before the layout the new benches gave the old figures at tt (noise identical, chain within 0.3%)
+   * - U2
+     - model IIP3 tones at -40 and -34 dBm lie past the cubic region
+     - iip3
+     - two levels of -50 dBm or less, 6 dB apart, with the 3 dB per dB check
+     - model_iip3, not built yet (listed)
+   * - U3
+     - one n-well for every PMOS shorts each injection device through its cascode's body
+     - LVS of the core
+     - the injection pair in a well on vdd, each cascode in its own well tied to its source, mirrored
+     - LVS in ``signoff/mixer_core.toml``
+   * - U4
+     - the drawn source node's wiring eats the follow margin at ss_085C_1v70
+     - follow_margin on the extracted core
+     - quad between the transconductor row and the cascodes, ``c_node_ff`` printed, seeds at ss_085C_1v70 too; the drawn wiring came to 34 fF against a 12 fF budget, so a 0.1 pF capacitor across the quad gates slows the LO edges and the injection replica returns the quad current
+     - chain bench rows ``follow_margin`` and ``quad_current_low`` at every corner, and their mismatch rows at tt and ss_085C_1v70, on the extracted core
+   * - U5
+     - a block deck at a seed is another die than the chain at that seed
+     - iip2
+     - every per-seed figure from decks of the whole ``capsiro_i``
+     - mismatch and two-tone benches (``runs/mismatch.md``); the model's offset beside the chain's waits for model_iip2 (listed)
+   * - U6
+     - a fault planted in the drawn core's netlist reaches no simulation
+     - the model fault
+     - the model's fault goes in a block that stays schematic
+     - the second circuit fault, not built yet (listed)
+   * - U7
+     - a dB difference meets a lone maximum by its sign
+     - model_agreement
+     - agreement printed as a magnitude with the signed value beside, and a test with a model 2 dB low
+     - model_gain, not built yet (listed)
+   * - U8
+     - agreement on gain alone says nothing about a linearity model
+     - iip3
+     - transistor and model IIP3 and P1dB side by side at tt, differences bounded at 2 dB
+     - own rows with the model, not built yet (listed)
 
 Two of these cases did not hold as written once the benches ran:
 
