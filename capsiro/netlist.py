@@ -80,10 +80,29 @@ def logical_lines(text):
     return lines
 
 
+def inlined(path, depth=0):
+    """Text of a netlist with its .include lines replaced by the files they name."""
+    if depth > 8:
+        raise NetlistError(f"includes nest too deep at {path}")
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            target = Path(" ".join(words[1:]).strip("'\""))
+            if not target.is_absolute():
+                target = Path(path).parent / target
+            if not target.exists():
+                raise NetlistError(f"{path} includes {target}, which does not exist")
+            lines.append(inlined(target, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def subcircuits(path):
     """Elements of each subcircuit by name; a subcircuit listed twice keeps its first copy."""
     cells, current = {}, None
-    for line in logical_lines(Path(path).read_text()):
+    for line in logical_lines(inlined(path)):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
@@ -108,7 +127,7 @@ def subcircuits(path):
 def check_parsed(path, cell):
     """Fail on a line of the subcircuit that subcircuits() would pass over, such as a diode or a source."""
     inside, strays = False, []
-    for line in logical_lines(Path(path).read_text()):
+    for line in logical_lines(inlined(path)):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
@@ -124,7 +143,7 @@ def check_parsed(path, cell):
 def unique_subcircuits(source, target):
     """Copy of the netlist with each subcircuit once, because a cell shared by two blocks is listed twice."""
     kept, seen, skipping = [], set(), False
-    for line in Path(source).read_text().splitlines():
+    for line in inlined(source).splitlines():
         words = line.split()
         if words and words[0].lower() == ".subckt":
             skipping = words[1].lower() in seen

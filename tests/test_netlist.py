@@ -35,3 +35,19 @@ def test_missing_group_fails():
     cells = {"mixer_core": [netlist.Element("x0", "sky130_fd_pr__nfet_01v8", ["sp", "rfp", "degp", "vss"])]}
     with pytest.raises(netlist.NetlistError):
         netlist.mixer_groups(cells)
+
+
+def test_included_core_is_read(tmp_path):
+    top = tmp_path / "netlist.spice"
+    top.write_text(f'.include "{CASES / "extracted_core.spice"}"\n.subckt mixer_load ifp ifn vdd\n.ends\n')
+    cells = netlist.subcircuits(top)
+    assert "mixer_core" in cells and "mixer_load" in cells
+    copy = netlist.unique_subcircuits(top, tmp_path / "copy.spice")
+    assert ".subckt mixer_core" in copy.read_text()
+
+
+def test_missing_include_fails(tmp_path):
+    top = tmp_path / "netlist.spice"
+    top.write_text(".include nowhere.spice\n")
+    with pytest.raises(netlist.NetlistError):
+        netlist.subcircuits(top)
