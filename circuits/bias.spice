@@ -39,12 +39,12 @@ xrtcs vbtc tcrd vss sky130_fd_pr__res_high_po w=2 l=16.89
 * two units exactly like the transconductor's, so they share its model bin
 xtcr1 tcrd vbtc tcr1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
 xtcr2 tcrd vbtc tcr1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
-xrtcr1 tcr1 tcr2 sky130_fd_pr__res_generic_po w=1 l=13.14
-xrtcr2 tcr2 tcr3 sky130_fd_pr__res_generic_po w=1 l=13.14
-xrtcr3 tcr3 vss sky130_fd_pr__res_generic_po w=1 l=13.14
-xrtcr4 tcr1 tcr5 sky130_fd_pr__res_generic_po w=1 l=13.14
-xrtcr5 tcr5 tcr6 sky130_fd_pr__res_generic_po w=1 l=13.14
-xrtcr6 tcr6 vss sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcr1 tcr1 tcr2 sky130_fd_pr__res_generic_po w=2 l=26.28
+xrtcr2 tcr2 tcr3 sky130_fd_pr__res_generic_po w=2 l=26.28
+xrtcr3 tcr3 vss sky130_fd_pr__res_generic_po w=2 l=26.28
+xrtcr4 tcr1 tcr5 sky130_fd_pr__res_generic_po w=2 l=26.28
+xrtcr5 tcr5 tcr6 sky130_fd_pr__res_generic_po w=2 l=26.28
+xrtcr6 tcr6 vss sky130_fd_pr__res_generic_po w=2 l=26.28
 
 * INJECTION REPLICA
 * four more fingers on vbtc set the injection replica's current, so the injection follows the transconductor
@@ -52,15 +52,15 @@ xrtcr6 tcr6 vss sky130_fd_pr__res_generic_po w=1 l=13.14
 xrtccs vbinj tccd vss sky130_fd_pr__res_high_po w=2 l=4.93
 xtcc1 tccd vbtc tcc1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
 xtcc2 tccd vbtc tcc1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
-xrtcc1 tcc1 tcc2 sky130_fd_pr__res_generic_po w=1 l=13.14
-xrtcc2 tcc2 tcc3 sky130_fd_pr__res_generic_po w=1 l=13.14
-xrtcc3 tcc3 vss sky130_fd_pr__res_generic_po w=1 l=13.14
-xrtcc4 tcc1 tcc5 sky130_fd_pr__res_generic_po w=1 l=13.14
-xrtcc5 tcc5 tcc6 sky130_fd_pr__res_generic_po w=1 l=13.14
-xrtcc6 tcc6 vss sky130_fd_pr__res_generic_po w=1 l=13.14
+xrtcc1 tcc1 tcc2 sky130_fd_pr__res_generic_po w=2 l=26.28
+xrtcc2 tcc2 tcc3 sky130_fd_pr__res_generic_po w=2 l=26.28
+xrtcc3 tcc3 vss sky130_fd_pr__res_generic_po w=2 l=26.28
+xrtcc4 tcc1 tcc5 sky130_fd_pr__res_generic_po w=2 l=26.28
+xrtcc5 tcc5 tcc6 sky130_fd_pr__res_generic_po w=2 l=26.28
+xrtcc6 tcc6 vss sky130_fd_pr__res_generic_po w=2 l=26.28
 * 12 of the injection's 58 fingers, so the quad keeps about 35% of the transconductor current
-* Fingers 2% wider than the core's lift the quad current by 20 uA, which the drawn core's source node and the LO edge capacitor took away.
-xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44.1 l=1 nf=12 ad=6.39 as=7.99 pd=47.6 ps=59.5
+* Fingers 2.5% wider than the core's lift the quad current by 24 uA, which the drawn core's source node and the LO edge capacitor took away.
+xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44.28 l=1 nf=12 ad=6.42 as=8.03 pd=47.8 ps=59.7
 * cascode replica at the cascode's current density
 xpcinj vbinj vbinjc pinj pinj sky130_fd_pr__pfet_01v8_lvt w=24.8 l=0.35 nf=4 ad=3.6 as=5.4 pd=27.4 ps=39.6
 

@@ -38,16 +38,17 @@ xtcn15 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.8
 
 * DEGENERATION
 * five 600 ohm units in parallel for 120 ohm a side, against six in series in the replica
-xrdp1 degp vss sky130_fd_pr__res_generic_po w=1 l=13.14
-xrdp2 degp vss sky130_fd_pr__res_generic_po w=1 l=13.14
-xrdp3 degp vss sky130_fd_pr__res_generic_po w=1 l=13.14
-xrdp4 degp vss sky130_fd_pr__res_generic_po w=1 l=13.14
-xrdp5 degp vss sky130_fd_pr__res_generic_po w=1 l=13.14
-xrdn1 degn vss sky130_fd_pr__res_generic_po w=1 l=13.14
-xrdn2 degn vss sky130_fd_pr__res_generic_po w=1 l=13.14
-xrdn3 degn vss sky130_fd_pr__res_generic_po w=1 l=13.14
-xrdn4 degn vss sky130_fd_pr__res_generic_po w=1 l=13.14
-xrdn5 degn vss sky130_fd_pr__res_generic_po w=1 l=13.14
+* 2 um wide: at 1 um their mismatch split the two quad sides by up to 55 uA at ss_085C_1v70
+xrdp1 degp vss sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdp2 degp vss sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdp3 degp vss sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdp4 degp vss sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdp5 degp vss sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdn1 degn vss sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdn2 degn vss sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdn3 degn vss sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdn4 degn vss sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdn5 degn vss sky130_fd_pr__res_generic_po w=2 l=26.28
 
 * INJECTION
 * 1 mA a side in 58 fingers against 12 in the replica, L 1 and 0.4 V overdrive for a gm near 5 mS,

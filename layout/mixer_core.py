@@ -46,9 +46,9 @@ FIRST_TRACK = 0.60 # diffusion edge to the first source-drain track
 FIRST_GATE_TRACK = 1.00
 
 # RESISTOR
-RES_W = 1.0
-RES_L = 13.14
-RES_PITCH = 2.0
+RES_W = 2.0
+RES_L = 26.28
+RES_PITCH = 3.0
 
 cell = gdstk.Cell("mixer_core")
 tracks = {}
@@ -181,7 +181,7 @@ def row_width(islands, length):
     return sum(island_width(island, length) for island in islands) + ISLAND_GAP * (len(islands) - 1)
 
 
-def finger_row(x0, y0, width, length, islands, kind, gate_up, sd_tracks, gate_tracks, lvt, li_nets=(), gate_side_nets=(), even=None):
+def finger_row(x0, y0, width, length, islands, kind, gate_up, sd_tracks, gate_tracks, lvt, li_nets=(), gate_side_nets=(), even=None, li_reach=()):
     """Draw islands of fingers; diffusion spans y0 to y0 + width.
 
     gate_up puts the gate contacts above the diffusion and the source-drain
@@ -190,6 +190,7 @@ def finger_row(x0, y0, width, length, islands, kind, gate_up, sd_tracks, gate_tr
     of gate_side_nets leave past the gate bars, which must then clear them.
     A net in even runs its straps on to the named track, so that the two
     nets of a pair get straps of one length.
+    A net in li_reach runs its local interconnect on to its track.
     """
     even = even or {}
 
@@ -222,16 +223,19 @@ def finger_row(x0, y0, width, length, islands, kind, gate_up, sd_tracks, gate_tr
         licons = stack(0.06, width - 0.06, CUT, 0.34)
         mcons = stack(0.06, width - 0.06, CUT, 0.36)
         for xc, net in zip(sd_centres, sd_nets):
-            for v in licons:
+            contacts = licons
+            for v in contacts:
                 cut(LICON, xc, gy(v), CUT)
             # local interconnect alone over the finger keeps the strap coupling low
             if net in gate_side_nets:
                 landing = [width + 0.75]
+            elif net in li_reach:
+                landing = [local(sd_tracks[net])]
             elif net in li_nets:
                 landing = [-0.35]
             else:
                 landing = mcons
-            rect(LI, xc - CUT / 2, min(licons[0] - 0.08, landing[0]) - CUT / 2, xc + CUT / 2, max(licons[-1] + 0.08, landing[-1]) + CUT / 2)
+            rect(LI, xc - CUT / 2, min(contacts[0] - 0.08, landing[0]) - CUT / 2, xc + CUT / 2, max(contacts[-1] + 0.08, landing[-1]) + CUT / 2)
             for v in landing:
                 cut(MCON, xc, gy(v), CUT)
             name = sd_tracks[net]
@@ -239,6 +243,8 @@ def finger_row(x0, y0, width, length, islands, kind, gate_up, sd_tracks, gate_tr
             reach = 0.0 if tracks[name]["rail"] else 0.16
             if net in gate_side_nets:
                 rect(MET1, xc - STRIP / 2, landing[0] - CUT / 2 - 0.06, xc + STRIP / 2, far(net, v_track, 1) + reach)
+            elif net in li_reach:
+                rect(MET1, xc - STRIP / 2, v_track - reach, xc + STRIP / 2, v_track + CUT / 2 + 0.1)
             else:
                 rect(MET1, xc - STRIP / 2, far(net, v_track, -1) - reach, xc + STRIP / 2, landing[-1] + CUT / 2 + 0.06)
             if not tracks[name]["rail"]:
@@ -310,10 +316,12 @@ def resistor(xc, y0, top_track, bottom_y):
     """Poly resistor body from y0 upward, heads strapped to a track above and a rail below."""
     box(POLY, xc - RES_W / 2, y0 - 0.45, xc + RES_W / 2, y0 + RES_L + 0.45)
     box(POLYRES, xc - RES_W / 2, y0, xc + RES_W / 2, y0 + RES_L)
+    heads = int((RES_W - 0.34) / 0.5) + 1
+    offsets = [0.5 * (k - (heads - 1) / 2) for k in range(heads)]
     for yc in (y0 - 0.285, y0 + RES_L + 0.285):
-        for dx in (-0.25, 0.25):
+        for dx in offsets:
             cut(LICON, xc + dx, yc, CUT)
-        box(LI, xc - 0.415, yc - CUT / 2, xc + 0.415, yc + CUT / 2)
+        box(LI, xc + offsets[0] - 0.165, yc - CUT / 2, xc + offsets[-1] + 0.165, yc + CUT / 2)
         cut(MCON, xc, yc, CUT)
     y_top = tracks[top_track]["y"]
     box(MET1, xc - STRIP / 2, y0 + RES_L + 0.285 - CUT / 2 - 0.06, xc + STRIP / 2, y_top + 0.16)
@@ -324,7 +332,7 @@ def resistor(xc, y0, top_track, bottom_y):
 
 def resistor_npc(x0, x1, y0):
     for yc in (y0 - 0.285, y0 + RES_L + 0.285):
-        box(NPC, x0 - 0.6, yc - 0.185, x1 + 0.6, yc + 0.185)
+        box(NPC, x0 - RES_W / 2 - 0.1, yc - 0.185, x1 + RES_W / 2 + 0.1, yc + 0.185)
 
 
 # CIRCUIT
@@ -407,7 +415,7 @@ nmos_top = tracks["lon"]["y"] + 1.2
 finger_row(
     -tc_half, tc_y0, TC_W, TC_L, tc_islands, "n", False,
     {"degp": "degp", "degn": "degn", "sp": "sp_t", "sn": "sn_t", "vss": "vss_bar"}, {"rfp": "rfp", "rfn": "rfn"}, False,
-    li_nets={"sp", "sn", "vss"}, gate_side_nets={"degp", "degn"},
+    li_nets={"sp", "sn", "vss"}, gate_side_nets={"degp", "degn"}, li_reach={"sp", "sn"},
     even={"rfp": "rfn", "degp": "degn"},
 )
 finger_row(
@@ -442,7 +450,7 @@ for side, sign in (("p", -1), ("n", 1)):
     finger_row(
         min(x_near, x_far), cas_y0, CAS_W, CAS_L, cascode_islands[side], "p", True,
         {"inj" + side: "inj" + side + "_c", "s" + side: "s" + side + "_c"}, {"vbinjc": "vbinjc"}, True,
-        li_nets={"inj" + side, "s" + side},
+        li_nets={"inj" + side, "s" + side}, li_reach={"inj" + side, "s" + side},
     )
     xa, xb = sorted((x_near - sign * (RING + 0.8), x_far + sign * (RING + 0.8)))
     wells[side] = ring(xa, cas_bottom, xb, cas_top + RING, "n")
