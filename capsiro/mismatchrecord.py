@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from capsiro import mismatch, twotone
+from capsiro import mismatch, netlist, twotone
 
 SAMPLE = re.compile(r"^(?P<corner>.+)_sample_(?P<seed>\d+)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
@@ -101,7 +101,16 @@ def statistics(rows, name):
     return np.mean(values), np.std(values, ddof=1), min(values), max(values)
 
 
-def markdown(rows):
+def core_source(spec_folder):
+    """Whether the runs simulated the mixer core as drawn and extracted or as its schematic."""
+    decks = sorted(Path(spec_folder).glob("*/*/netlist.spice"))
+    if not decks:
+        raise RecordError(f"no netlist.spice under {spec_folder}")
+    text = netlist.inlined(decks[0])
+    return "extracted from its layout (capacitance only)" if "extracted by Magic" in text else "simulated from its schematic"
+
+
+def markdown(rows, source="simulated from its schematic"):
     corners = sorted({row["corner"] for row in rows if row["corner"]})
     failed = [row for row in rows if row["failures"]]
     lines = [
@@ -109,7 +118,8 @@ def markdown(rows):
         "",
         "Each row is one fixed mismatch seed of the whole `capsiro_i` at "
         f"{', '.join(corners) or 'an unknown corner'}, read by the `mismatch` and `twotone` benches. "
-        "Every deck instantiates the chain as the chain bench does, so each seed is the chain's own die.",
+        "Every deck instantiates the chain as the chain bench does, so each seed is the chain's own die. "
+        f"The mixer core is {source}, and the other blocks are simulated from their schematics.",
         "",
         "- The quad pair offsets are the differential gate voltage v(lop) - v(lon) at which the pair's two "
         "drain currents are equal, from a DC sweep of the LO pin with the outputs tied.",
@@ -155,6 +165,7 @@ def main(argv=None):
     parser.add_argument("--out", default="runs/mismatch", help="path of the record without its suffix")
     arguments = parser.parse_args(argv)
     try:
+        source = core_source(arguments.mismatch)
         benches = {"mismatch": (read_bench(arguments.mismatch, "mismatch", mismatch.FIGURES), mismatch.FIGURES),
                    "twotone": (read_bench(arguments.twotone, "twotone", twotone.FIGURES), twotone.FIGURES)}
     except RecordError as error:
@@ -163,7 +174,7 @@ def main(argv=None):
     rows = merge(benches)
     out = Path(arguments.out)
     write_csv(out.with_suffix(".csv"), rows, mismatch.FIGURES + twotone.FIGURES)
-    out.with_suffix(".md").write_text(markdown(rows))
+    out.with_suffix(".md").write_text(markdown(rows, source))
     print(f"wrote {out.with_suffix('.md')} and {out.with_suffix('.csv')}: {len(rows)} seeds, "
           f"{sum(1 for row in rows if row['failures'])} with a failed run")
     return 0
