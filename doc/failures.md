@@ -20,6 +20,7 @@ Each entry gives what failed, the cause and the fix. Figures are schematic simul
 - The low-threshold quad sits 0.11 V lower in gate-source voltage, which lifted the source node and left the injection cascode 46 mV short of saturation at ss_085C_1v70. A 40 ohm resistor shared by both LO loads lowers the quad-gate common mode by 0.1 V and restores it.
 - The first crossing runs (fast and hot at 1.7 V) left the injection cascode 44 mV out of saturation with low R and C, with the injection keeping only 50 mV. The low-threshold quad's source node is highest there. A first try at 0.4 V of injection overdrive (60 fingers, replica 12) drew 3% more injection than its ratio, so the quad current fell to 0.50 mA and the follow margin to 1.199 at ss_085C_1v70. With 58 fingers and a slightly wider cascode-gate diode (W 3.5) every device keeps at least 29 mV at all eight corners.
 - The first drawn core left 33.9 fF of wiring on `sp` and 33.3 fF on `sn` against a 12 fF budget. Most of it is coupling between the straps inside the wide devices: the cascode's source to its drain (9.7 fF), the quad drains (5 to 6 fF), `sp` to `sn` (5.4 fF) and the transconductor sources (2.8 fF). Local-interconnect straps, degeneration taken out on the gate side and a reversed track order had already brought it down from 62 fF. With the extracted core the source node reached 130 fF at ss_085C_1v70 and the follow margin fell to 1.03. A lower LO load (145 and 135 ohm, common mode held) cut the swing by 8 and 12% but raised the margin only to 1.06 and 1.08, because the steepest edge comes from the harmonics. A 0.1 pF MIM across the quad gates slows the edges instead and gives 1.32 for 0.8 dB of gain, and the injection replica's fingers, made 2% wider, return the 15 uA of quad current that the capacitor and the larger node took. Margin 1.36, quad current 0.526 to 0.620 mA (ss_085C_1v70 to ff_m20C_1v90, chain bench on the extracted core).
+- With the mixer's seeds run at ss_085C_1v70 as well, one seed left the lower quad side at 0.480 mA against 0.49 mA, with the other side at 0.535 mA. The mismatch bench showed that the two sides' degeneration differed by up to 3.5% at 1 um width, and the current imbalance followed it. Degeneration units of 2 um by 26.28 um (the same 600 ohm, in the core and in both replicas) brought that seed to 0.489 mA, and the injection replica made 2.5% rather than 2% wider to 0.491 mA, 1 uA inside the bound, while the fast corner's quad current rose to 0.625 mA against 0.63 mA (`signoff run signoff/capsiro.toml`, extracted core). The quad current's spread over corners and seeds now fills its window, and the next lever is the corner drift of the transconductor current with its drain voltage.
 - The models bin on total width, so narrow fingers with a large nf are extrapolated (30 fingers of 1.2 um drew 45 uA a finger against 34.6 uA for one finger). The transconductor is therefore built from units of two 1.4 um fingers that share the replica's bin.
 
 ## Front end
