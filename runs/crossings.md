@@ -18,3 +18,22 @@ Each bench ran once, outside CI, at corners that the specification's supply and 
 | Injection cascode saturation margin (V) | 0.313 | 0.029 | 0.060 | 0.233 | printed only |
 
 Every row holds at these corners. Fast and hot at 1.7 V is the tightest case. The low-threshold quad's gate-source voltage is lowest there, so its source node rises toward the injection cascode. With the injection at its first overdrive of 0.5 V the cascode left saturation by 44 mV at this corner, so the injection now runs at 0.4 V of overdrive and every device keeps some margin.
+
+## Extracted core
+
+The chain and noise benches ran once more at the same four corners with the mixer core extracted from its layout (capacitance only), on the tree with the 0.1 pF LO edge capacitor, the 2 um degeneration units and the injection replica 2.5% wide. The other blocks are schematic, and the sparam bench was not rerun. Commands: `signoff sim runs/crossings.toml chain|noise --corner NAME`.
+
+| Figure | ss_m20C_1v70, R and C low | ff_085C_1v70, R and C low | ff_085C_1v70, R and C high | ff_m20C_1v90, R and C high | Limit |
+|---|---|---|---|---|---|
+| Conversion gain (dB) | 28.7 | 26.0 | 29.8 | 33.3 | 18 or more |
+| Power (mW) | 19.5 | 19.9 | 19.6 | 22.1 | 40 or less, at tt only |
+| DSB NF estimate (dB) | 3.53 | 5.55 | 4.84 | 2.95 | 7 or less |
+| Flicker rise estimate (dB) | 0.46 | 0.93 | 0.55 | 0.16 | 6 or less |
+| Quad current a side (mA) | 0.549 | 0.567 | 0.563 | 0.618 | 0.49 to 0.63 |
+| Source node capacitance (fF) | 127 | 116 | 116 | 113 | printed only |
+| Follow margin | 1.81 | 2.05 | 1.81 | 1.66 | 1.2 or more |
+| Transconductor saturation margin (V) | 0.290 | 0.325 | 0.184 | 0.405 | 0.05 or more |
+| Injection saturation margin (V) | 0.136 | 0.065 | 0.071 | 0.102 | printed only |
+| Injection cascode saturation margin (V) | 0.324 | 0.036 | 0.084 | 0.256 | printed only |
+
+Every row still holds. Fast and hot at 1.7 V with low R and C stays the tightest case for the injection cascode, whose margin rose from 29 to 36 mV because the edge capacitor lowers the quad-gate swing and with it the source node's peaks.
