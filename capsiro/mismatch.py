@@ -144,16 +144,17 @@ def id_vector(path):
 
 
 def fingers(elements, net):
-    """Device paths with the sign of their drain current seen from the net.
+    """Device paths with the sign of their current through the net.
 
-    Extraction may swap a finger's drain and source, and ngspice gives the current into the drain.
+    Extraction may swap a finger's drain and source, but ngspice gives [id] in the conducting
+    direction either way (checked in .op on a swapped nfet_01v8_lvt), so every sign is +1.
     """
     signed = []
     for element in elements:
         drain, _, source, _ = element.terminals
         if net not in (drain, source):
             raise BenchError(f"{element.name} has no channel terminal on {net}")
-        signed.append((element.path(MIXER_INSTANCE), 1 if source == net else -1))
+        signed.append((element.path(MIXER_INSTANCE), 1))
     return signed
 
 

@@ -58,11 +58,11 @@ def test_degenerated_transconductance():
     assert ratio_pct(1.01, 1.0) == pytest.approx(1.0)
 
 
-def test_finger_with_swapped_channel_counts_negative():
+def test_finger_with_swapped_channel_counts_in_its_conducting_direction():
     normal = Element("xq1", "sky130_fd_pr__nfet_01v8_lvt", ["ifn", "lop", "sp", "vss"])
     swapped = Element("xq1b", "sky130_fd_pr__nfet_01v8_lvt", ["sp", "lop", "ifn", "vss"])
     signed = fingers([normal, swapped], "sp")
-    assert [sign for _, sign in signed] == [1, -1]
+    assert [sign for _, sign in signed] == [1, 1]
     assert signed[0][0] == "xdut.xmix.xq1.msky130_fd_pr__nfet_01v8_lvt"
     with pytest.raises(BenchError):
         fingers([normal], "sn")

@@ -38,3 +38,4 @@ Each entry gives what failed, the cause and the fix. Figures are schematic simul
 - The chain bench's output began at 200.01 ns with `.options interp`, so a window from 200 ns lay outside the record. The saved record now starts at 199 ns.
 - A command bench receives a netlist that holds a cell twice when two listed blocks use it (`coil`), and ngspice then misread the coil's parameters. The noise bench keeps the first copy of each subcircuit.
 - The quad offset transfer's known answer (design review T5) does not hold. 50 fF at the source node raised the transfer by 0.033 V/V at tt against 0.19 V/V from 2 C f_LO R_L. The case stays in the noise bench as a listed miss.
+- On the extracted core the mismatch bench failed at nine of ten seeds (the pair's currents never crossed in the sweep). It counted a finger whose drain and source extraction had swapped with a negative current, while ngspice gives a MOS's [id] in its conducting direction either way (checked in .op on a swapped nfet_01v8_lvt). Every finger now counts positive.
