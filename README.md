@@ -39,6 +39,8 @@ The chain bench also holds the mixer's own operating rows, at the four corners a
 
 The quad's source node holds 113 to 128 fF over the corners (`c_node_ff`), of which the drawn wiring is 32 fF on `sp` and 32 fF on `sn`, well over the 12 fF that the plan set aside (`signoff/pending`). A 0.1 pF capacitor across the quad gates slows the LO edges so that the node still follows them, for about 0.8 dB of conversion gain. The lowest quad current over the seeds clears its bound by only 1 uA, so the quad current's mismatch is the tightest figure of the design.
 
+Over the ten seeds at tt the transistor chain's IIP2, from two tones of -45 dBm at LO+10 and LO+12 MHz, ranges from 19.6 to 38.2 dBm (`runs/mismatch.md`, `make corners`, extracted core). The IIP2 row itself is judged on the model, which is not built yet.
+
 The flicker estimate rests on the kit's flicker model of nfet_01v8_lvt, which the quad uses. That model gives about 20 dB less gate-referred flicker at 1 MHz than nfet_01v8 of the same size and current. With nfet_01v8 in the quad and the first front end, the noise figure estimate was 9.8 dB at ss_085C_1v70 and the flicker rise 7.5 dB at tt (see `doc/failures.md`).
 
 The drawn core, 52 by 100 um, from `make layout` (`layout/mixer_core.py`):
