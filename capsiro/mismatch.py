@@ -2,16 +2,14 @@ import os
 import re
 import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from capsiro import gain
-from capsiro.netlist import NetlistError, mixer_groups, subcircuits, unique_subcircuits
+from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
+from capsiro.netlist import NetlistError, mixer_groups, subcircuits
 from capsiro.rawfile import RawFileError, read_raw, vector
 
-LO_FREQUENCY = 2140e6
-LO_EMF = 0.6325                # 0 dBm available from 50 ohm
 PIN_OVERDRIVE = 0.8
 COARSE_STEP = 20e-3
 FINE_SPAN = 60e-3
@@ -32,66 +30,6 @@ TRANSCONDUCTOR = ("tcp", "tcn")
 # The offset decks tie the outputs by a bench source, so that q1 and q2 (q3 and q4) see one drain
 # voltage. Otherwise the other pair's imbalance moves the crossing through the drain conductance.
 TIE = "vtie ifp ifn 0"
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-# DECKS
-
-class Chain:
-    """Decks that instantiate the whole capsiro_i exactly as the chain bench does.
-
-    ngspice draws the kit's mismatch in instance order, so only such a deck is the chain's
-    die at a given seed. Block conditions are set through bench elements alone.
-    """
-
-    def __init__(self, root, work, header, netlist, vdd):
-        self.root, self.work = Path(root), Path(work)
-        self.header = header
-        self.netlist = unique_subcircuits(netlist, self.work / "netlist.spice")
-        self.vdd = vdd
-        (self.work / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset filetype=binary\n")
-
-    def deck(self, lo, rf="vrf rfsrc 0 dc 0", extra=""):
-        return "\n".join([
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".include {self.root / 'circuits' / 'capsiro_i.spice'}",
-            f"vdd vdd 0 {self.vdd}",
-            f"vref vref 0 {self.vdd}",
-            "iref vref iref 50u",
-            f"vgain gain 0 {self.vdd}",
-            rf,
-            "rrf rfsrc rf 50",
-            lo,
-            "cifp ifp 0 1p",
-            "cifn ifn 0 1p",
-            "xdut rf lo iref gain ifp ifn vdd 0 capsiro_i",
-            extra,
-        ])
-
-    @staticmethod
-    def held_lo(level):
-        return f"vlo losrc 0 dc {level:.6f}\nrlo losrc lo 50"
-
-    @staticmethod
-    def running_lo():
-        return f"vlo losrc 0 dc 0 sin(0 {LO_EMF} {LO_FREQUENCY})\nrlo losrc lob 50\nclo lob lo 10p"
-
-    def run(self, name, body, control, timeout=900):
-        deck = self.work / f"{name}.sp"
-        deck.write_text(f"* mismatch bench {name}\n{body}\n.control\n{control}\n.endc\n.end\n")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work,
-                                capture_output=True, text=True, timeout=timeout)
-        log = result.stdout + result.stderr
-        (self.work / f"{name}.log").write_text(log)
-        if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small",
-                                               log, re.MULTILINE | re.IGNORECASE):
-            raise BenchError(f"ngspice failed in {name}, see {self.work / (name + '.log')}")
-        return log
 
 
 def echoed(log, tag, names):
@@ -163,7 +101,7 @@ def sweep(chain, name, start, stop, step, quad, before=""):
     saves = ["v(xdut.lop)", "v(xdut.lon)"] + [id_vector(p) for signed in quad.values() for p, _ in signed]
     control = (f"{before}save {' '.join(saves)}\n"
                f"dc vlo {start:.6f} {stop:.6f} {step:.6g}\nwrite {name}.raw")
-    chain.run(name, chain.deck(chain.held_lo(start), extra=TIE), control)
+    chain.run(name, chain.fixture(chain.held_lo(start), extra=TIE), control)
     return read_sweep(chain.work / f"{name}.raw", quad)
 
 
@@ -206,7 +144,7 @@ def operating_point(chain, level, groups, load_paths):
     for output, current in load_paths.items():
         lines.append(f"let load_{output} = (v(vdd) - v({output})) / abs({current})")
         lines.append(f"echo op load_{output} $&load_{output}")
-    log = chain.run("operating_point", chain.deck(chain.held_lo(level), extra=TIE), "\n".join(lines))
+    log = chain.run("operating_point", chain.fixture(chain.held_lo(level), extra=TIE), "\n".join(lines))
     names = [f"{s}_{q}" for s in TRANSCONDUCTOR for q in ("gm", "gmbs", "id")]
     names += ["degp", "degn"] + [f"load_{o}" for o in load_paths]
     return echoed(log, "op", names)
@@ -235,7 +173,7 @@ def output_offset(chain):
     stop = SETTLE + AVERAGE_PERIODS / LO_FREQUENCY
     control = (f"option reltol=1e-5 chgtol=1e-18\ntran 0.5p {stop:.12g} 0 2p\n"
                "write out_offset.raw v(ifp) v(ifn)")
-    chain.run("out_offset", chain.deck(chain.running_lo()), control)
+    chain.run("out_offset", chain.fixture(chain.running_lo()), control)
     plot = read_raw(chain.work / "out_offset.raw")[0]
     time = np.real(vector(plot, plot.scale))
     output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
@@ -249,8 +187,8 @@ def output_offset(chain):
 
 def main():
     try:
-        chain = Chain(os.getcwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                      os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+        chain = ChainDecks(os.getcwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                           os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]), "mismatch bench")
     except KeyError as missing:
         sys.exit(f"mismatch bench: {missing} is not set")
 
@@ -305,13 +243,7 @@ def main():
         "known_offset_shift_mv": (shifted - offsets["q12"]) * 1e3,
         "known_offset_error_pct": known_offset_error_pct(offsets["q12"], shifted),
     }
-    for name in FIGURES:
-        number = figures[name]
-        if not np.isfinite(number):
-            print(f"mismatch bench: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {number:.5g}")
-    return 0
+    return print_figures(figures, FIGURES, "mismatch bench")
 
 
 if __name__ == "__main__":

@@ -11,10 +11,9 @@ from pathlib import Path
 import numpy as np
 
 from capsiro import chain, gain, netlist, noise
+from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks
 from capsiro.rawfile import RawFileError, read_raw, vector
 
-LO_FREQUENCY = 2140e6
-LO_EMF = 0.632                 # 0 dBm available from 50 ohm
 IF_FREQUENCY = 1e6
 RF_POWER_DBM = -45.0
 RF_FREQUENCY = LO_FREQUENCY + IF_FREQUENCY
@@ -31,10 +30,6 @@ PIN_OVERDRIVE = 0.8
 
 MIXER, LOAD, LO_BUFFER = "mixer_core", "mixer_load", "lo_buffer"
 INSTANCES = {MIXER: "xmix", LOAD: "xload", LO_BUFFER: "xlo"}
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # NETLIST
@@ -64,52 +59,16 @@ def offset_lines(fingers, offset):
 
 # DECKS
 
-class Bench:
+class Bench(ChainDecks):
     def __init__(self, root, work, header, cells_path, vdd, temp):
-        self.root, self.work = Path(root).resolve(), Path(work)
-        self.header = header
-        self.netlist = netlist.unique_subcircuits(cells_path, self.work / "netlist.spice")
-        self.vdd, self.temp = vdd, temp
-        (self.work / ".spiceinit").write_text(
-            "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset filetype=binary\n")
+        super().__init__(root, work, header, cells_path, vdd, "noise bench")
+        self.temp = temp
 
     def fixture(self, lo, rf="vrf rfsrc 0 dc 0 ac 1", extra=""):
-        return "\n".join([
-            f".include {self.header}",
-            f".include {self.netlist}",
-            f".include {self.root / 'circuits' / 'capsiro_i.spice'}",
-            f"vdd vdd 0 {self.vdd}",
-            f"vref vref 0 {self.vdd}",
-            "iref vref iref 50u",
-            f"vgain gain 0 {self.vdd}",
-            rf,
-            "rrf rfsrc rf 50",
-            lo,
-            "cifp ifp 0 1p",
-            "cifn ifn 0 1p",
-            "xdut rf lo iref gain ifp ifn vdd 0 capsiro_i",
-            extra,
-        ])
+        return super().fixture(lo, rf=rf, extra=extra)
 
     def frozen_lo(self, level=0.9):
-        return f"vlo losrc 0 dc {level}\nrlo losrc lo 50"
-
-    @staticmethod
-    def running_lo():
-        # bench DC block, as in the chain bench
-        return f"vlo losrc 0 dc 0 sin(0 {LO_EMF} {LO_FREQUENCY})\nrlo losrc lob 50\nclo lob lo 10p"
-
-    def run(self, name, body, control):
-        deck = self.work / f"{name}.sp"
-        deck.write_text(f"* noise bench {name}\n{body}\n.control\n{control}\n.endc\n.end\n")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work,
-                                capture_output=True, text=True, timeout=1200)
-        log = result.stdout + result.stderr
-        (self.work / f"{name}.log").write_text(log)
-        if result.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|Timestep too small",
-                                               log, re.MULTILINE | re.IGNORECASE):
-            raise BenchError(f"ngspice failed in {name}, see {self.work / (name + '.log')}")
-        return log
+        return self.held_lo(level)
 
 
 # STEPS

@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from capsiro import gain
-from capsiro.mismatch import LO_FREQUENCY, BenchError, Chain
+from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
 from capsiro.rawfile import RawFileError, read_raw, vector
 
 FIGURES = ("gain_db", "im2_dbc", "iip2_dbm", "im2_sum_dbc", "im3_dbc", "iip3_dbm", "im2_over_floor_db")
@@ -67,7 +67,7 @@ def run(chain):
     # The record keeps ngspice's own time points, which tone_phasor integrates exactly.
     control = (f"option reltol={RELTOL}\nsave v(ifp) v(ifn)\n"
                f"tran {STEP:.6g} {stop:.12g} {SETTLE - 1e-9:.12g} {MAX_STEP:.6g}\nwrite twotone.raw")
-    chain.run("twotone", chain.deck(chain.running_lo(), rf=rf), control, timeout=1200)
+    chain.run("twotone", chain.fixture(chain.running_lo(), rf=rf), control, timeout=1200)
     plot = read_raw(chain.work / "twotone.raw")[0]
     time = np.real(vector(plot, plot.scale))
     output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
@@ -76,8 +76,8 @@ def run(chain):
 
 def main():
     try:
-        chain = Chain(os.getcwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                      os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]))
+        chain = ChainDecks(os.getcwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                           os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]), "two-tone bench")
     except KeyError as missing:
         sys.exit(f"two-tone bench: {missing} is not set")
 
@@ -87,13 +87,7 @@ def main():
         print(f"two-tone bench failed: {error}", file=sys.stderr)
         return 1
 
-    for name in FIGURES:
-        number = figures[name]
-        if not np.isfinite(number):
-            print(f"two-tone bench: {name} is not finite", file=sys.stderr)
-            return 1
-        print(f"{name} = {number:.5g}")
-    return 0
+    return print_figures(figures, FIGURES, "two-tone bench")
 
 
 if __name__ == "__main__":
