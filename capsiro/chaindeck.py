@@ -1,5 +1,6 @@
 """Decks of the whole capsiro_i with the chain bench's sources, shared by the command benches."""
 
+import os
 import re
 import subprocess
 import sys
@@ -30,6 +31,15 @@ class ChainDecks:
         self.title = title
         (self.work / ".spiceinit").write_text(
             "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset filetype=binary\n")
+
+    @classmethod
+    def from_environment(cls, title):
+        """Decks for the corner and sample that signoff runs; exits when a variable is missing."""
+        try:
+            return cls(os.getcwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
+                       os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]), title)
+        except KeyError as missing:
+            sys.exit(f"{title}: {missing} is not set")
 
     def fixture(self, lo, rf="vrf rfsrc 0 dc 0", extra=""):
         return "\n".join([

@@ -1,4 +1,3 @@
-import os
 import re
 import subprocess
 import sys
@@ -186,11 +185,7 @@ def output_offset(chain):
 
 
 def main():
-    try:
-        chain = ChainDecks(os.getcwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                           os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]), "mismatch bench")
-    except KeyError as missing:
-        sys.exit(f"mismatch bench: {missing} is not set")
+    chain = ChainDecks.from_environment("mismatch bench")
 
     try:
         cells = subcircuits(chain.netlist)

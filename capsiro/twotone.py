@@ -1,4 +1,3 @@
-import os
 import subprocess
 import sys
 
@@ -75,11 +74,7 @@ def run(chain):
 
 
 def main():
-    try:
-        chain = ChainDecks(os.getcwd(), os.environ["SIGNOFF_DIR"], os.environ["SIGNOFF_HEADER"],
-                           os.environ["SIGNOFF_NETLIST"], float(os.environ["SIGNOFF_VDD"]), "two-tone bench")
-    except KeyError as missing:
-        sys.exit(f"two-tone bench: {missing} is not set")
+    chain = ChainDecks.from_environment("two-tone bench")
 
     try:
         figures = intercepts(run(chain))
