@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from capsiro import chain, gain, netlist
+from capsiro.chaindeck import print_figures
 from capsiro.rawfile import RawFileError, find_plot, read_raw, vector
 
 CORE = "xdut.xmix"
@@ -239,14 +240,7 @@ def main(argv=None):
         print(f"chain bench failed: {error}", file=sys.stderr)
         return 1
 
-    # FIGURES
-    for name in FIGURES:
-        value = float(result[name])
-        if not np.isfinite(value):
-            print(f"chain bench: no value for {name}", file=sys.stderr)
-            return 1
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(result, FIGURES, "chain bench", digits=6)
 
 
 if __name__ == "__main__":
