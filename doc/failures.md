@@ -23,6 +23,11 @@ Each entry gives what failed, the cause and the fix. Figures are schematic simul
 - With the mixer's seeds run at ss_085C_1v70 as well, one seed left the lower quad side at 0.480 mA against 0.49 mA, with the other side at 0.535 mA. The mismatch bench showed that the two sides' degeneration differed by up to 3.5% at 1 um width, and the current imbalance followed it. Degeneration units of 2 um by 26.28 um (the same 600 ohm, in the core and in both replicas) brought that seed to 0.489 mA, and the injection replica made 2.5% rather than 2% wider to 0.491 mA, 1 uA inside the bound, while the fast corner's quad current rose to 0.625 mA against 0.63 mA (`signoff run signoff/capsiro.toml`, extracted core). The quad current's spread over corners and seeds now fills its window, and the next lever is the corner drift of the transconductor current with its drain voltage.
 - The models bin on total width, so narrow fingers with a large nf are extrapolated (30 fingers of 1.2 um drew 45 uA a finger against 34.6 uA for one finger). The transconductor is therefore built from units of two 1.4 um fingers that share the replica's bin.
 
+## Layout
+
+- Widening the degeneration units to 2 um left four poly contacts of the resistor heads outside the npc layer, which LVS reported as open contacts. The npc strip now extends half a resistor width plus 0.1 um past the outer units.
+- The mixer core's configuration first listed every block of the chain as a cell, so its conversion gain row was judged met only on the schematic, as the other blocks have no layout. It now lists the core alone and includes the other blocks' netlists as SPICE.
+
 ## Front end
 
 - The first front end had a noise factor of 5.08 dB at ss_085C_1v70 referred to 290 K, which left almost nothing of the 7 dB noise row for the mixer. The balun's NMOS sink and M1's added gate-source capacitance were the largest terms. A poly sink, a wider M1 with 0.15 pF added instead of 0.4 pF, and 9 nH of Lg brought it to 3.29 dB, with 3 dB more gain to the transconductor gates.
@@ -39,3 +44,4 @@ Each entry gives what failed, the cause and the fix. Figures are schematic simul
 - A command bench receives a netlist that holds a cell twice when two listed blocks use it (`coil`), and ngspice then misread the coil's parameters. The noise bench keeps the first copy of each subcircuit.
 - The quad offset transfer's known answer (design review T5) does not hold. 50 fF at the source node raised the transfer by 0.033 V/V at tt against 0.19 V/V from 2 C f_LO R_L. The case stays in the noise bench as a listed miss.
 - On the extracted core the mismatch bench failed at nine of ten seeds (the pair's currents never crossed in the sweep). It counted a finger whose drain and source extraction had swapped with a negative current, while ngspice gives a MOS's [id] in its conducting direction either way (checked in .op on a swapped nfet_01v8_lvt). Every finger now counts positive.
+- A core handed to a bench as its own netlist file reaches `$SIGNOFF_NETLIST` through an `.include` line, and the benches' netlist reader missed it ("mixer_core is not in the netlist"). The reader now follows `.include` lines.
