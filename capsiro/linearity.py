@@ -1,0 +1,161 @@
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+from capsiro import chain, gain, twotone
+from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
+from capsiro.rawfile import RawFileError
+
+# TWO TONES
+TONE_DBM = twotone.TONE_DBM
+TONE_OFFSETS = (twotone.LOW_OFFSET, twotone.HIGH_OFFSET)
+TWO_TONE_SETTLE = twotone.SETTLE
+TWO_TONE_RECORD = twotone.RECORD
+
+# COMPRESSION
+SMALL_SIGNAL_DBM = -45.0
+COMPRESSION_DBM = (-30.0, -27.0, -24.0, -21.0)
+COMPRESSION_OFFSET = 10e6
+COMPRESSION_SETTLE = 200e-9
+COMPRESSION_WINDOW = 200e-9    # two IF periods, as the chain bench
+COMPRESSION_STEP = 10e-12
+COMPRESSION_DROP_DB = 1.0
+
+WORKERS = 2
+SIGNALS = ("v(ifp)", "v(ifn)", "v(xdut.rfp)", "v(xdut.rfn)", "v(xdut.lop)", "v(xdut.lon)")
+
+
+class LinearityError(ValueError):
+    pass
+
+
+def level_tag(level_dbm):
+    sign = "m" if level_dbm < 0 else "p"
+    return f"{sign}{abs(level_dbm):g}".replace(".", "p")
+
+
+def level_name(level_dbm):
+    return f"gain_{level_tag(level_dbm)}_db"
+
+
+FIGURES = ("gain_db", "iip3_dbm", "im3_dbc", "p1db_dbm") + tuple(level_name(level) for level in COMPRESSION_DBM)
+
+
+# ARITHMETIC
+
+def p1db(levels_dbm, gains_db, drop_db=COMPRESSION_DROP_DB):
+    """Input level where the gain is drop_db under the gain at the lowest level.
+
+    Linear in dB between the two levels that bracket the drop.
+    """
+    levels = np.asarray(levels_dbm, dtype=float)
+    gains = np.asarray(gains_db, dtype=float)
+    if levels.ndim != 1 or levels.shape != gains.shape or len(levels) < 2:
+        raise LinearityError(f"need two or more levels with one gain each, got {levels.shape} and {gains.shape}")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(gains))):
+        raise LinearityError("levels or gains hold NaN or infinite values")
+
+    order = np.argsort(levels)
+    levels, gains = levels[order], gains[order]
+    if np.any(np.diff(levels) <= 0):
+        raise LinearityError(f"levels {levels.tolist()} repeat")
+
+    drop = gains[0] - gains
+    for index in range(1, len(levels)):
+        if drop[index - 1] < drop_db <= drop[index]:
+            fraction = (drop_db - drop[index - 1]) / (drop[index] - drop[index - 1])
+            return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
+    raise LinearityError(f"gain falls at most {np.max(drop):.2f} dB from {levels[0]:g} to {levels[-1]:g} dBm, "
+                         f"so no pair of levels brackets {drop_db:g} dB")
+
+
+def reference_figures(gains, intercepts):
+    """Transistor figures from the gain at each level (dB by dBm) and the two-tone intercepts."""
+    swept = sorted(gains)
+    figures = {
+        "gain_db": gains[SMALL_SIGNAL_DBM],
+        "iip3_dbm": intercepts["iip3_dbm"],
+        "im3_dbc": intercepts["im3_dbc"],
+        "p1db_dbm": p1db(swept, [gains[level] for level in swept]),
+    }
+    figures.update({level_name(level): gains[level] for level in COMPRESSION_DBM})
+    return figures
+
+
+def compare(transistor, model):
+    """IIP3 and P1dB of the model less those of the transistors, signed and as magnitudes."""
+    result = {}
+    for figure, prefix in (("iip3_dbm", "iip3"), ("p1db_dbm", "p1db")):
+        values = []
+        for side, figures in (("transistor", transistor), ("model", model)):
+            value = float(figures.get(figure, np.nan))
+            if not np.isfinite(value):
+                raise LinearityError(f"{side} has no finite {figure}")
+            values.append(value)
+        signed = values[1] - values[0]
+        result[f"{prefix}_difference_signed_db"] = signed
+        result[f"{prefix}_difference_db"] = abs(signed)
+    return result
+
+
+# TRANSIENTS
+
+def compression_gain(chain_decks, level_dbm):
+    """Conversion gain in dB of one tone at LO + COMPRESSION_OFFSET, level_dbm available."""
+    name = f"compress_{level_tag(level_dbm)}"
+    emf = 2 * gain.available_amplitude(level_dbm)
+    rf = f"vrf rfsrc 0 dc 0 sin(0 {emf:.6g} {LO_FREQUENCY + COMPRESSION_OFFSET:.10g})"
+    start, stop = COMPRESSION_SETTLE, COMPRESSION_SETTLE + COMPRESSION_WINDOW
+    control = (f"save {' '.join(SIGNALS)}\n"
+               f"tran {COMPRESSION_STEP:.6g} {stop:.12g} {start - 1e-9:.12g} {COMPRESSION_STEP:.6g}\n"
+               f"write {name}.raw")
+    chain_decks.run(name, chain_decks.fixture(chain_decks.running_lo(), rf=rf), control)
+
+    gain_db, phase = chain.measure(chain_decks.work / f"{name}.raw", level_dbm,
+                                   (LO_FREQUENCY + COMPRESSION_OFFSET) / 1e6, LO_FREQUENCY / 1e6,
+                                   start * 1e9, stop * 1e9)
+    if gain.polarity_swapped(phase):
+        raise BenchError(f"IF output at {level_dbm:g} dBm is {phase:.1f} degrees from the commutated gate signal")
+    return gain_db
+
+
+def run_pool(jobs):
+    """Run every job at most WORKERS at a time; the first failure cancels the jobs not yet started."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {key: pool.submit(job) for key, job in jobs.items()}
+        try:
+            return {key: future.result() for key, future in futures.items()}
+        except BaseException:
+            for future in futures.values():
+                future.cancel()
+            raise
+
+
+def transistor_reference(chain_decks):
+    """Two tones and the compression sweep on the transistor chain, one deck each."""
+    jobs = {"twotone": lambda: twotone.run(chain_decks)}
+    for level in (SMALL_SIGNAL_DBM,) + COMPRESSION_DBM:
+        jobs[level] = lambda level=level: compression_gain(chain_decks, level)
+    results = run_pool(jobs)
+
+    intercepts = twotone.intercepts(results.pop("twotone"), TONE_DBM)
+    return reference_figures(results, intercepts)
+
+
+def main():
+    chain_decks = ChainDecks.from_environment("linearity bench")
+
+    try:
+        figures = transistor_reference(chain_decks)
+    except (BenchError, RawFileError, gain.MeasurementError, LinearityError, subprocess.TimeoutExpired,
+            OSError) as error:
+        print(f"linearity bench failed: {error}", file=sys.stderr)
+        return 1
+
+    return print_figures(figures, FIGURES, "linearity bench")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
