@@ -1,0 +1,264 @@
+"""The chain's Verilog-A model: compile, card, decks and the figures taken on it."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from capsiro import gain
+from capsiro.chaindeck import LO_FREQUENCY, BenchError
+
+SOURCE = Path(__file__).resolve().parents[1] / "model" / "capsiro_model.va"
+MODULE = "capsiro_model"
+FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small|singular matrix",
+                     re.MULTILINE | re.IGNORECASE)
+RELTOL = 1e-6
+MAX_STEP = 2e-12
+SETTLE = 100e-9
+OPTIONS = ""
+
+# Model parameters in the card, each with the block parameter it is read from.
+CARD = {
+    "input_gain": "input_gain", "input_f0": "input_f0_hz", "input_q": "input_q",
+    "lna_g2": "lna_g2_per_v", "lna_g3": "lna_g3_per_v2",
+    "lna_gain": "lna_gain", "lna_f0": "lna_f0_hz", "lna_q": "lna_q",
+    "balun_g2": "balun_g2_per_v", "balun_g3": "balun_g3_per_v2",
+    "balun_gain": "balun_gain", "balun_f0": "balun_f0_hz", "balun_q": "balun_q",
+    "tc_g1_p": "tc_g1_p_s", "tc_g2_p": "tc_g2_p_a_per_v2", "tc_g3_p": "tc_g3_p_a_per_v3",
+    "tc_g1_n": "tc_g1_n_s", "tc_g2_n": "tc_g2_n_a_per_v2", "tc_g3_n": "tc_g3_n_a_per_v3",
+    "quad_p": "quad_p_a", "quad_n": "quad_n_a", "clip_width": "clip_width_a",
+    "source_c_p": "source_c_p_f", "source_c_n": "source_c_n_f",
+    "source_g_p": "source_g_p_s", "source_g_n": "source_g_n_s",
+    "quad_vk_12": "quad_vk_12_v", "quad_vk_34": "quad_vk_34_v",
+    "quad_offset_12": "quad_offset_12_v", "quad_offset_34": "quad_offset_34_v",
+    "load_p": "load_p_ohm", "load_n": "load_n_ohm", "out_c_p": "out_c_p_f", "out_c_n": "out_c_n_f",
+}
+LO_PARAMETERS = ("lo_diff_1_v", "lo_diff_3_v", "lo_diff_3_deg", "lo_cm_v", "lo_cm_2_v", "lo_cm_2_deg", "vdd_v")
+OUTPUT_LOAD = 1e-12
+
+
+def compile_model(work, source=SOURCE):
+    """OpenVAF build of the model into the work folder; returns the OSDI file."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    target = work / f"{MODULE}.osdi"
+    result = subprocess.run(["openvaf", str(source), "-o", str(target)],
+                            capture_output=True, text=True, timeout=300)
+    (work / "openvaf.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or not target.exists():
+        raise BenchError(f"openvaf failed on {source}, see {work / 'openvaf.log'}")
+    return target
+
+
+def card(blocks):
+    missing = [name for name in list(CARD.values()) + list(LO_PARAMETERS) if name not in blocks]
+    if missing:
+        raise BenchError(f"block parameters missing: {', '.join(missing)}")
+    values = " ".join(f"{name}={float(blocks[source]):.9g}" for name, source in CARD.items())
+    return f".model capsiro {MODULE} {values}"
+
+
+def lo_sources(blocks, frequency=LO_FREQUENCY):
+    """The quad gates as measured: differential fundamental and third, common mode and its second."""
+    omega = 2 * np.pi * frequency
+    diff = (f"{blocks['lo_diff_1_v']:.6g} * cos({omega:.17g} * time) + {blocks['lo_diff_3_v']:.6g}"
+            f" * cos({3 * omega:.17g} * time + {np.radians(blocks['lo_diff_3_deg']):.6g})")
+    common = (f"{blocks['lo_cm_v']:.6g} + {blocks['lo_cm_2_v']:.6g}"
+              f" * cos({2 * omega:.17g} * time + {np.radians(blocks['lo_cm_2_deg']):.6g})")
+    return f"blop lop 0 v = {common} + ({diff}) / 2\nblon lon 0 v = {common} - ({diff}) / 2"
+
+
+def rf_sources(tones):
+    """Series sources of (frequency, available dBm) tones behind the 50 ohm source."""
+    if not tones:
+        return "vrf0 rfsrc 0 dc 0"
+    lines, node = [], "rfsrc"
+    for index, (frequency, power_dbm) in enumerate(tones):
+        emf = 2 * gain.available_amplitude(power_dbm)
+        after = "0" if index == len(tones) - 1 else f"rfsum{index}"
+        lines.append(f"vrf{index} {node} {after} dc 0 sin(0 {emf:.9g} {frequency:.10g})")
+        node = after
+    return "\n".join(lines)
+
+
+class ModelDecks:
+    """Transient decks of the model alone, with the chain bench's sources and loads."""
+
+    def __init__(self, work, osdi, blocks, title="capsiro model"):
+        self.work, self.osdi = Path(work), Path(osdi).resolve()
+        self.blocks = dict(blocks)
+        self.card = card(self.blocks)
+        self.title = title
+        self.work.mkdir(parents=True, exist_ok=True)
+        (self.work / ".spiceinit").write_text(f"set num_threads=1\nset filetype=binary\nosdi {self.osdi}\n")
+
+    def deck(self, tones):
+        return "\n".join([
+            f"vdd vdd 0 {self.blocks['vdd_v']:.6g}",
+            rf_sources(tones),
+            "rrf rfsrc rf 50",
+            lo_sources(self.blocks),
+            "cifp ifp 0 1p",
+            "cifn ifn 0 1p",
+            "nmodel rf lop lon ifp ifn vdd capsiro",
+            self.card,
+        ])
+
+    def run(self, name, tones, stop, start=0.0, max_step=None, timeout=900):
+        """Transient of the differential output; returns time and v(ifp) - v(ifn)."""
+        from capsiro.rawfile import read_raw, vector
+        max_step = max_step or MAX_STEP
+        control = (f"option reltol={RELTOL} abstol=1e-15 vntol=1e-9 {OPTIONS}\nsave v(ifp) v(ifn)\n"
+                   f"tran {max_step:.6g} {stop:.12g} {start:.12g} {max_step:.6g}\nwrite {name}.raw")
+        deck = self.work / f"{name}.sp"
+        deck.write_text(f"* {self.title} {name}\n{self.deck(tones)}\n.control\n{control}\n.endc\n.end\n")
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work,
+                                capture_output=True, text=True, timeout=timeout)
+        log = result.stdout + result.stderr
+        (self.work / f"{name}.log").write_text(log)
+        if result.returncode != 0 or FAILURE.search(log):
+            raise BenchError(f"ngspice failed in {name}, see {self.work / (name + '.log')}")
+        plot = read_raw(self.work / f"{name}.raw")[0]
+        time = np.real(vector(plot, plot.scale))
+        return time, np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
+
+
+# AGREEMENT
+
+def agreement(model_db, transistor_db, name="gain_error"):
+    """Signoff reads a lone maximum in dB by its sign, so the magnitude is the figure."""
+    difference = model_db - transistor_db
+    return {f"{name}_db": abs(difference), f"{name}_signed_db": difference}
+
+
+# HAND ANALYSIS
+
+def bandpass(gain_peak, f0, q, frequency):
+    return gain_peak / (1 + 1j * q * (frequency / f0 - f0 / frequency))
+
+
+def switching_fundamental(blocks, vk, offset=0.0, points=4096):
+    """Fundamental amplitude of tanh((v_d - offset) / Vk) over one LO period."""
+    phase = 2 * np.pi * np.arange(points) / points
+    diff = (blocks["lo_diff_1_v"] * np.cos(phase)
+            + blocks["lo_diff_3_v"] * np.cos(3 * phase + np.radians(blocks["lo_diff_3_deg"])))
+    switching = np.tanh((diff - offset) / vk)
+    return abs(2 * np.mean(switching * np.exp(-1j * phase)))
+
+
+def small_signal_gain_db(blocks, rf_frequency, if_frequency):
+    """Conversion gain over the available voltage, from the card alone, balanced sides."""
+    front = (blocks["input_gain"] * abs(bandpass(1, blocks["input_f0_hz"], blocks["input_q"], rf_frequency))
+             * abs(bandpass(blocks["lna_gain"], blocks["lna_f0_hz"], blocks["lna_q"], rf_frequency))
+             * abs(bandpass(blocks["balun_gain"], blocks["balun_f0_hz"], blocks["balun_q"], rf_frequency)))
+    omega = 2 * np.pi * rf_frequency
+    divider = abs(blocks["source_g_p_s"] / (blocks["source_g_p_s"] + 1j * omega * blocks["source_c_p_f"]))
+    switching = switching_fundamental(blocks, blocks["quad_vk_12_v"])
+    load = blocks["load_p_ohm"]
+    pole = abs(1 / (1 + 2j * np.pi * if_frequency * load * (OUTPUT_LOAD + blocks["out_c_p_f"])))
+    # front is the gates' differential over the EMF, and each side carries half of it
+    return 20 * np.log10(front * blocks["tc_g1_p_s"] * divider * switching * load * pole)
+
+
+# FIGURES
+
+TONE_LOW = 1.0e6
+TONE_HIGH = 1.2e6
+RECORD = 5e-6
+IIP3_LEVELS = (-56.0, -50.0)
+SLOPE_TOLERANCE = 0.5
+
+
+def tone_run(decks, name, offsets, power_dbm, record=RECORD):
+    """Levels in volts at the IF of each product of tones at LO plus the offsets."""
+    stop = SETTLE + record
+    time, output = decks.run(name, [(LO_FREQUENCY + offset, power_dbm) for offset in offsets],
+                             stop, start=SETTLE - 1e-9)
+    return time, output, stop
+
+
+def level_db(time, output, frequency, start, stop):
+    amplitude = abs(gain.tone_phasor(time, output, frequency, start, stop))
+    if amplitude <= 0:
+        raise gain.MeasurementError(f"no tone at {frequency:.6g} Hz")
+    return 20 * np.log10(amplitude)
+
+
+def two_tone(decks, name, power_dbm, low=TONE_LOW, high=TONE_HIGH, record=RECORD):
+    """Fundamental, IM2 and IM3 in dBV at the differential output."""
+    time, output, stop = tone_run(decks, name, (low, high), power_dbm, record)
+    start = stop - record
+    levels = {
+        "fundamental": (level_db(time, output, low, start, stop) + level_db(time, output, high, start, stop)) / 2,
+        "im2": level_db(time, output, high - low, start, stop),
+        "im3": max(level_db(time, output, 2 * low - high, start, stop),
+                   level_db(time, output, 2 * high - low, start, stop)),
+    }
+    return levels
+
+
+def intercept(levels, power_dbm, order):
+    product = levels["im3" if order == 3 else "im2"]
+    return power_dbm + (levels["fundamental"] - product) / (order - 1)
+
+
+def intercept_pair(decks, order, levels_dbm, low=TONE_LOW, high=TONE_HIGH, record=RECORD):
+    """Intercept at the higher of two levels, and the product's rise in dB per dB between them."""
+    first, second = (two_tone(decks, f"im{order}_{index}", power, low, high, record)
+                     for index, power in enumerate(levels_dbm))
+    key = "im3" if order == 3 else "im2"
+    slope = (second[key] - first[key]) / (levels_dbm[1] - levels_dbm[0])
+    return {"intercept_dbm": intercept(second, levels_dbm[1], order),
+            "intercept_low_dbm": intercept(first, levels_dbm[0], order),
+            "slope": slope, "gain_db": second["fundamental"] - 20 * np.log10(gain.available_amplitude(levels_dbm[1]))}
+
+
+# COMPRESSION
+
+COMPRESSION_OFFSET = 1.0e6
+COMPRESSION_REFERENCE_DBM = -40.0
+COMPRESSION_LEVELS = tuple(np.arange(-30.0, -7.0, 2.0))
+
+
+def one_tone_gain(decks, name, offset, power_dbm, settle=SETTLE, periods=1):
+    """Conversion gain in dB of one tone at LO plus the offset, over whole IF periods after settling."""
+    window = periods / offset
+    stop = settle + window
+    time, output = decks.run(name, [(LO_FREQUENCY + offset, power_dbm)], stop, start=settle - 1e-9)
+    return level_db(time, output, offset, settle, stop) - 20 * np.log10(gain.available_amplitude(power_dbm))
+
+
+def one_db_point(levels, gains, reference):
+    """Input level at which the gain falls 1 dB under the reference, interpolated in dB."""
+    levels, gains = np.asarray(levels, float), np.asarray(gains, float)
+    drop = reference - gains
+    above = np.nonzero(drop >= 1.0)[0]
+    if len(above) == 0:
+        raise gain.MeasurementError(f"the gain falls only {drop.max():.2f} dB up to {levels.max():.1f} dBm")
+    index = above[0]
+    if index == 0:
+        raise gain.MeasurementError(f"the gain is already {drop[0]:.2f} dB down at {levels[0]:.1f} dBm")
+    share = (1.0 - drop[index - 1]) / (drop[index] - drop[index - 1])
+    return levels[index - 1] + share * (levels[index] - levels[index - 1])
+
+
+def compression(decks, offset=COMPRESSION_OFFSET, reference_dbm=COMPRESSION_REFERENCE_DBM,
+                levels=COMPRESSION_LEVELS, settle=SETTLE, periods=1):
+    """Gains over rising levels until the gain is 1 dB down; returns the P1dB and the sweep."""
+    reference = one_tone_gain(decks, "compression_ref", offset, reference_dbm, settle, periods)
+    swept, gains = [], []
+    for index, level in enumerate(levels):
+        swept.append(level)
+        gains.append(one_tone_gain(decks, f"compression_{index}", offset, level, settle, periods))
+        if reference - gains[-1] >= 1.0:
+            break
+    return {"p1db_dbm": one_db_point(swept, gains, reference), "gain_db": reference,
+            "levels": swept, "gains": gains}
+
+
+def output_offset(decks, record=20 / LO_FREQUENCY):
+    """Mean of v(ifp) - v(ifn) with the LO running and no RF."""
+    stop = SETTLE + record
+    time, output = decks.run("out_offset", [], stop, start=SETTLE - 1e-9)
+    return gain.window_mean(time, output, SETTLE, stop, 1 / LO_FREQUENCY)

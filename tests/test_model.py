@@ -1,0 +1,128 @@
+import json
+import re
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from capsiro import gain, model
+
+CASE = json.loads((Path(__file__).parent / "cases" / "model_blocks.json").read_text())
+OFFSET = 10e6
+RF = model.LO_FREQUENCY + OFFSET
+
+needs_tools = pytest.mark.skipif(shutil.which("openvaf") is None or shutil.which("ngspice") is None,
+                                 reason="openvaf and ngspice are needed")
+
+
+@pytest.fixture(scope="module")
+def decks(tmp_path_factory):
+    work = tmp_path_factory.mktemp("model")
+    return model.ModelDecks(work, model.compile_model(work), CASE)
+
+
+# SOURCE
+
+def test_source_is_continuous_time():
+    text = model.SOURCE.read_text()
+    for word in ("cross", "timer", "transition", "idtmod", "absdelay", "above", "last_crossing"):
+        assert not re.search(rf"\b{word}\s*\(", text), word
+
+
+# GAIN
+
+def drive_amplitude(power_dbm):
+    """Transconductor signal current a side for a tone at RF, from the card alone."""
+    front = (CASE["input_gain"] * abs(model.bandpass(1, CASE["input_f0_hz"], CASE["input_q"], RF))
+             * abs(model.bandpass(CASE["lna_gain"], CASE["lna_f0_hz"], CASE["lna_q"], RF))
+             * abs(model.bandpass(CASE["balun_gain"], CASE["balun_f0_hz"], CASE["balun_q"], RF)))
+    emf = 2 * gain.available_amplitude(power_dbm)
+    return CASE["tc_g1_p_s"] * front * emf / 2
+
+
+def test_hand_gain_formula_parts():
+    # balanced card, no LO third: the switching fundamental of a hard-driven tanh nears 4/pi
+    hard = dict(CASE, lo_diff_3_v=0.0, lo_diff_1_v=5.0)
+    assert model.switching_fundamental(hard, 0.03) == pytest.approx(4 / np.pi, rel=2e-3)
+
+
+@needs_tools
+def test_model_gain_matches_hand(decks):
+    measured = model.one_tone_gain(decks, "hand", OFFSET, -45.0, periods=2)
+    assert measured == pytest.approx(model.small_signal_gain_db(CASE, RF, OFFSET), abs=0.1)
+
+
+# CLIP
+
+def source_node_fundamental(amplitude, periods=30, steps=256):
+    """Fundamental of the quad side current for a drive I0 + A cos, from the node equation alone (RK4)."""
+    current, width = CASE["quad_p_a"], CASE["clip_width_a"]
+    capacitance, conductance = CASE["source_c_p_f"], CASE["source_g_p_s"]
+    omega = 2 * np.pi * RF
+    step = 2 * np.pi / omega / steps
+
+    def quad(u):
+        x = conductance * u / width
+        return width * (max(x, 0) + np.log1p(np.exp(-abs(x))))
+
+    def slope(t, u):
+        return (current + amplitude * np.cos(omega * t) - quad(u)) / capacitance
+
+    u, t, last = current / conductance, 0.0, []
+    for index in range(periods * steps):
+        k1 = slope(t, u)
+        k2 = slope(t + step / 2, u + step / 2 * k1)
+        k3 = slope(t + step / 2, u + step / 2 * k2)
+        k4 = slope(t + step, u + step * k3)
+        u, t = u + step / 6 * (k1 + 2 * k2 + 2 * k3 + k4), t + step
+        if index >= (periods - 1) * steps - 1 and len(last) < steps:
+            last.append((t, quad(u)))
+    times, side = np.array(last).T
+    return abs(2 * np.mean(side * np.exp(-1j * omega * times)))
+
+
+def compression_db(power_dbm):
+    amplitude = drive_amplitude(power_dbm)
+    small = source_node_fundamental(amplitude * 1e-3) / 1e-3
+    return 20 * np.log10(small / source_node_fundamental(amplitude))
+
+
+def test_clip_onset_sits_at_the_quad_current():
+    # The drive equals the quad current at the onset. Past it the node's charge balance holds the
+    # side current's mean, so the fundamental compresses gradually, 1 dB about 4 dB higher.
+    onset = 20 * np.log10(CASE["quad_p_a"] / drive_amplitude(0.0))
+    assert compression_db(onset - 1) < 0.01
+    assert compression_db(onset + 2) > 0.1
+    assert compression_db(onset + 5) > 1.0
+
+
+@needs_tools
+def test_model_compresses_where_the_clip_puts_it(decks):
+    onset = 20 * np.log10(CASE["quad_p_a"] / drive_amplitude(0.0))
+    levels = np.arange(onset, onset + 8, 0.25)
+    expected = np.array([compression_db(level) for level in levels])
+    one_db = levels[np.argmax(expected >= 1.0)]
+    small = model.one_tone_gain(decks, "clip_ref", OFFSET, one_db - 20, periods=2)
+    at_point = model.one_tone_gain(decks, "clip", OFFSET, one_db, periods=2)
+    assert small - at_point == pytest.approx(compression_db(one_db), abs=0.15)
+
+
+# AGREEMENT
+
+def test_model_two_db_low_reads_two_db():
+    figures = model.agreement(28.0, 30.0)
+    assert figures["gain_error_db"] == pytest.approx(2.0)
+    assert figures["gain_error_signed_db"] == pytest.approx(-2.0)
+    assert figures["gain_error_db"] > 1
+
+
+def test_one_db_point_interpolates():
+    levels = [-30, -28, -26, -24]
+    gains = [30.0, 29.8, 29.4, 28.6]
+    assert model.one_db_point(levels, gains, 30.0) == pytest.approx(-25.0)
+
+
+def test_one_db_point_needs_a_bracket():
+    with pytest.raises(gain.MeasurementError):
+        model.one_db_point([-30, -28], [30.0, 29.9], 30.0)
