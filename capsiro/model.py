@@ -13,10 +13,10 @@ SOURCE = Path(__file__).resolve().parents[1] / "model" / "capsiro_model.va"
 MODULE = "capsiro_model"
 FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small|singular matrix",
                      re.MULTILINE | re.IGNORECASE)
-RELTOL = 1e-6
+RELTOL = 1e-7
 MAX_STEP = 2e-12
 SETTLE = 100e-9
-OPTIONS = ""
+SAVE_STEP = 10e-12
 
 # Model parameters in the card, each with the block parameter it is read from.
 CARD = {
@@ -109,8 +109,9 @@ class ModelDecks:
         """Transient of the differential output; returns time and v(ifp) - v(ifn)."""
         from capsiro.rawfile import read_raw, vector
         max_step = max_step or MAX_STEP
-        control = (f"option reltol={RELTOL} abstol=1e-15 vntol=1e-9 {OPTIONS}\nsave v(ifp) v(ifn)\n"
-                   f"tran {max_step:.6g} {stop:.12g} {start:.12g} {max_step:.6g}\nwrite {name}.raw")
+        # interp keeps only the save grid in the raw file, while the steps stay at max_step
+        control = (f"option reltol={RELTOL} abstol=1e-15 vntol=1e-9 interp\nsave v(ifp) v(ifn)\n"
+                   f"tran {SAVE_STEP:.6g} {stop:.12g} {start:.12g} {max_step:.6g}\nwrite {name}.raw")
         deck = self.work / f"{name}.sp"
         deck.write_text(f"* {self.title} {name}\n{self.deck(tones)}\n.control\n{control}\n.endc\n.end\n")
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work,
