@@ -1,0 +1,610 @@
+import os
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+from scipy.optimize import least_squares
+
+from capsiro import chainbench, gain, mismatch, netlist
+from capsiro.chainbench import parameter, source_node_terms, trace
+from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
+from capsiro.rawfile import read_raw
+
+# PARAMETERS
+# name, unit and meaning of each, read by the printer, blocks.md and the model
+PARAMETERS = (
+    ("input_gain", "V/V", "gate-source voltage of M1 over the source EMF, bandpass peak"),
+    ("input_f0_hz", "Hz", "centre of the input stage's bandpass"),
+    ("input_q", "", "Q of the input stage's bandpass"),
+    ("input_fit_error_db", "dB", "worst error of the input stage's bandpass from 2110 to 2170 MHz"),
+    ("lna_gain", "V/V", "LNA output over M1's gate-source voltage, bandpass peak"),
+    ("lna_f0_hz", "Hz", "centre of the LNA stage's bandpass"),
+    ("lna_q", "", "Q of the LNA stage's bandpass"),
+    ("lna_fit_error_db", "dB", "worst error of the LNA stage's bandpass from 2110 to 2170 MHz"),
+    ("balun_gain", "V/V", "differential transconductor gate voltage over the LNA output, bandpass peak"),
+    ("balun_f0_hz", "Hz", "centre of the balun stage's bandpass"),
+    ("balun_q", "", "Q of the balun stage's bandpass"),
+    ("balun_fit_error_db", "dB", "worst error of the balun stage's bandpass from 2110 to 2170 MHz"),
+    ("front_gain_2150", "V/V", "differential transconductor gate voltage over the source EMF at 2150 MHz"),
+    ("lna_vgs_v", "V", "gate-source voltage of M1 at the operating point"),
+    ("lna_id_a", "A", "drain current of M1 at the operating point"),
+    ("lna_g1_s", "S", "a1 of M1's drain current against its gate-source voltage"),
+    ("lna_g2_per_v", "1/V", "a2/a1 of M1's drain current law"),
+    ("lna_g3_per_v2", "1/V2", "a3/a1 of M1's drain current law"),
+    ("balun_g1", "V/V", "a1 of the balun's low-frequency law, v(dcg) - v(dcs) against the common input"),
+    ("balun_g2_per_v", "1/V", "a2/a1 of the balun's law"),
+    ("balun_g3_per_v2", "1/V2", "a3/a1 of the balun's law"),
+    ("tc_bias_v", "V", "transconductor gate voltage at the operating point"),
+    ("tc_p_a", "A", "transconductor current of side p at the bias"),
+    ("tc_n_a", "A", "transconductor current of side n at the bias"),
+    ("quad_p_a", "A", "quad current of side p (q1 and q2) at the bias"),
+    ("quad_n_a", "A", "quad current of side n (q3 and q4) at the bias"),
+    ("tc_g1_p_s", "S", "a1 of side p's transconductor current against its own gate voltage"),
+    ("tc_g2_p_a_per_v2", "A/V2", "a2 of side p's transconductor current law"),
+    ("tc_g3_p_a_per_v3", "A/V3", "a3 of side p's transconductor current law"),
+    ("tc_g1_n_s", "S", "a1 of side n's transconductor current against its own gate voltage"),
+    ("tc_g2_n_a_per_v2", "A/V2", "a2 of side n's transconductor current law"),
+    ("tc_g3_n_a_per_v3", "A/V3", "a3 of side n's transconductor current law"),
+    ("tc_fit_low_v", "V", "lower end of the gate swing over which the transconductor laws are fitted"),
+    ("tc_fit_high_v", "V", "upper end of that swing"),
+    ("clip_width_a", "A", "width w of the quad side's clip w ln(1 + exp(x / w)) near cut-off"),
+    ("source_c_p_f", "F", "capacitance on the quad source node sp, devices from .op and extracted wiring"),
+    ("source_c_n_f", "F", "capacitance on the quad source node sn"),
+    ("source_g_p_s", "S", "gm + gmbs + gds of the conducting quad device on sp"),
+    ("source_g_n_s", "S", "gm + gmbs + gds of the conducting quad device on sn"),
+    ("quad_vk_12_v", "V", "Vk of the q1, q2 pair's tanh law against v(lop) - v(lon)"),
+    ("quad_vk_34_v", "V", "Vk of the q3, q4 pair's tanh law"),
+    ("quad_offset_12_v", "V", "offset of the q1, q2 pair's tanh law"),
+    ("quad_offset_34_v", "V", "offset of the q3, q4 pair's tanh law"),
+    ("quad_fit_error", "", "worst miss in k of the two tanh laws where |k| < 0.8"),
+    ("lo_diff_1_v", "V", "LO fundamental of v(lop) - v(lon), amplitude"),
+    ("lo_diff_3_v", "V", "third harmonic of v(lop) - v(lon), amplitude"),
+    ("lo_diff_3_deg", "deg", "phase of the third harmonic, arg P3 - 3 arg P1"),
+    ("lo_cm_v", "V", "mean of (v(lop) + v(lon)) / 2"),
+    ("lo_cm_2_v", "V", "second harmonic of the gates' common mode, amplitude"),
+    ("lo_cm_2_deg", "deg", "phase of the common mode's second harmonic, arg P2 - 2 arg P1"),
+    ("load_p_ohm", "ohm", "load resistance on ifp at the operating point"),
+    ("load_n_ohm", "ohm", "load resistance on ifn at the operating point"),
+    ("out_c_p_f", "F", "capacitance on ifp without the 1 pF bench load"),
+    ("out_c_n_f", "F", "capacitance on ifn without the 1 pF bench load"),
+    ("vdd_v", "V", "supply"),
+)
+NAMES = tuple(name for name, _, _ in PARAMETERS)
+
+# FRONT END
+AC_SWEEP = (201, 1.9e9, 2.4e9)
+FIT_BAND = (2.0e9, 2.3e9)
+ERROR_BAND = (2.11e9, 2.17e9)
+ERROR_LIMIT_DB = 0.3
+FRONT_FREQUENCY = 2.15e9
+
+# LAWS
+LAW_SPAN = 0.1
+LAW_STEP = 5e-3
+LAW_DEGREE = 7
+TC_SPAN = 0.6                  # differential, so each gate moves by half
+TC_STEP = 10e-3
+TC_DEGREE = 7
+LAW_TOLERANCE = 2e-3           # worst residual over the law's peak-to-peak
+
+# QUAD
+COARSE_STEP = mismatch.COARSE_STEP
+FINE_STEP = 2e-3               # pin volts, four times the mismatch bench's step because a DC point costs 0.12 s
+FINE_LIMIT = 0.9               # the fine sweep spans the pin levels where |k| stays under this
+TANH_LIMIT = 0.8
+TANH_TOLERANCE = 0.03          # the quad law is sharper than tanh and misses by about 0.02 at |k| = 0.8
+CLIP_FRACTION = 0.5            # fit where the quad side carries under half its bias current
+HELD_FRACTION = 0.5            # the transconductor law is fitted where the quad carries over half of it
+CLIP_TOLERANCE = 0.05
+
+# LO
+SETTLE = 10e-9
+LO_PERIODS = 20
+
+# forced nets as tag, net under xdut and share of v(sweep)
+FORCED = (("gate", "xlna.gate", 1), ("gcs", "xbalun.gcs", 1), ("scg", "xbalun.scg", 1),
+          ("rfp", "rfp", 0.5), ("rfn", "rfn", -0.5))
+LAWS = {"lna_law": (("gate",), LAW_SPAN, LAW_STEP),
+        "balun_law": (("gcs", "scg"), LAW_SPAN, LAW_STEP),
+        "tc_law": (("rfp", "rfn"), TC_SPAN, TC_STEP)}
+AC_SAVES = ("v(xdut.xlna.gate)", "v(xdut.xlna.src)", "v(xdut.lnaout)", "v(xdut.rfp)", "v(xdut.rfn)")
+
+# The forcing sources hang on their nets through this resistance until a sweep engages them.
+OPEN = "1e12"
+CLOSED = "1m"
+
+LNA_INSTANCE = "xdut.xlna"
+SIDES = {"p": ("sp", "tcp", ("q1", "q2"), "degp"), "n": ("sn", "tcn", ("q3", "q4"), "degn")}
+TOP = Path("circuits") / "capsiro_i.spice"
+
+
+# FITS
+
+def bandpass(frequency, peak, centre, q):
+    """Magnitude of K / (1 + j Q (f / f0 - f0 / f))."""
+    frequency = np.asarray(frequency, dtype=float)
+    return peak / np.sqrt(1 + (q * (frequency / centre - centre / frequency)) ** 2)
+
+
+def fit_bandpass(frequency, magnitude):
+    """K, f0 and Q of the bandpass that fits the magnitude in dB by least squares."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if np.any(magnitude <= 0) or not np.all(np.isfinite(magnitude)):
+        raise BenchError("bandpass fit needs a positive finite magnitude")
+    measured = 20 * np.log10(magnitude)
+
+    def residual(p):
+        return 20 * np.log10(bandpass(frequency, np.exp(p[0]), np.exp(p[1]), np.exp(p[2]))) - measured
+
+    low, high = frequency.min(), frequency.max()
+    best = None
+    # Starts on both sides of a flat response, because Q and f0 trade against each other there.
+    for centre in (frequency[np.argmax(magnitude)], np.sqrt(low * high), low, high):
+        for q in (0.5, 3.0, 20.0):
+            start = [np.log(magnitude.max()), np.log(centre), np.log(q)]
+            result = least_squares(residual, start, bounds=([-np.inf, np.log(low / 4), np.log(1e-3)],
+                                                            [np.inf, np.log(high * 4), np.log(1e3)]))
+            if best is None or result.cost < best.cost:
+                best = result
+    return tuple(float(np.exp(p)) for p in best.x)
+
+
+def bandpass_error_db(frequency, magnitude, fitted, band=ERROR_BAND):
+    frequency = np.asarray(frequency, dtype=float)
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if not inside.any():
+        raise BenchError("no frequency point in the error band")
+    error = 20 * np.log10(np.asarray(magnitude)[inside] / bandpass(frequency[inside], *fitted))
+    return float(np.max(np.abs(error)))
+
+
+def taylor(x, y, degree=LAW_DEGREE):
+    """Coefficients a0..a3 about x = 0 of a polynomial fit, and the worst residual over the peak-to-peak."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) <= degree + 2:
+        raise BenchError(f"{len(x)} points are too few for a degree {degree} fit")
+    fitted = np.polynomial.Polynomial.fit(x, y, degree)
+    spread = np.ptp(y)
+    if spread == 0:
+        raise BenchError("the law does not move over its sweep")
+    coefficients = fitted.convert().coef
+    coefficients = np.concatenate([coefficients, np.zeros(max(0, 4 - len(coefficients)))])
+    return coefficients[:4], float(np.max(np.abs(fitted(x) - y)) / spread)
+
+
+def fit_tanh(differential, share, limit=TANH_LIMIT):
+    """Vk and offset of share = tanh((v - offset) / Vk) over the points where |share| < limit."""
+    differential, share = np.asarray(differential, dtype=float), np.asarray(share, dtype=float)
+    inside = np.abs(share) < limit
+    if inside.sum() < 5:
+        raise BenchError(f"only {inside.sum()} sweep points lie where |k| < {limit}")
+    v, k = differential[inside], share[inside]
+    offset = mismatch.equal_current_point(differential, share, np.zeros_like(share))
+    slope = np.polyfit(v, np.arctanh(k), 1)[0]
+    result = least_squares(lambda p: np.tanh((v - p[1]) / p[0]) - k, [1 / slope, offset])
+    vk, offset = result.x
+    worst = float(np.max(np.abs(np.tanh((v - offset) / vk) - k)))
+    return float(vk), float(offset), worst
+
+
+def softplus(x, width):
+    return width * np.logaddexp(0, np.asarray(x, dtype=float) / width)
+
+
+def fit_softplus(x, y):
+    """Width w of y = w ln(1 + exp(x / w)), and the worst residual over the largest y."""
+    x, y = np.asarray(x, dtype=float), np.asarray(y, dtype=float)
+    if len(x) < 3:
+        raise BenchError(f"only {len(x)} points to fit the clip")
+    scale = np.max(np.abs(y))
+    # the width is solved in log form, so it stays positive
+    start = max(scale / 4, 1e-12)
+    result = least_squares(lambda p: (softplus(x, np.exp(p[0])) - y) / scale, [np.log(start)])
+    width = float(np.exp(result.x[0]))
+    return width, float(np.max(np.abs(softplus(x, width) - y)) / scale)
+
+
+def harmonic_phase_deg(harmonic, fundamental, order):
+    """arg P_n - n arg P_1, wrapped to +-180 degrees."""
+    angle = np.angle(harmonic) - order * np.angle(fundamental)
+    return float(np.degrees(np.angle(np.exp(1j * angle))))
+
+
+# DECK PIECES
+
+def forcing(tag, net, gain_on_sweep):
+    """A source that holds the net at its .op level plus gain times v(sweep), open until engaged."""
+    return [f"vbase_{tag} base_{tag} 0 dc 0",
+            f"eforce_{tag} force_{tag} base_{tag} sweep 0 {gain_on_sweep}",
+            f"rforce_{tag} force_{tag} {net} {OPEN}"]
+
+
+def engaged(tags, closed):
+    return [f"alter rforce_{tag} resistance = {CLOSED if closed else OPEN}" for tag in tags]
+
+
+def id_vectors(elements, instance):
+    return [f"@m.{element.path(instance)}[id]" for element in elements]
+
+
+def group_sum(plot, vectors):
+    return sum(trace(plot, name) for name in vectors)
+
+
+def lna_device(cells):
+    devices = [element for element in cells["lna"] if element.name == "xm1"]
+    if len(devices) != 1:
+        raise BenchError("xm1 is not in the lna subcircuit")
+    return devices[0]
+
+
+def finished(scale, start, stop, step):
+    """Fail a sweep that did not run from start to stop."""
+    count = int(round((stop - start) / step)) + 1
+    if len(scale) != count or abs(scale[0] - start) > step / 100 or abs(scale[-1] - stop) > step / 100:
+        raise BenchError(f"a sweep ran {len(scale)} of {count} points, {scale[0]:.4g} to {scale[-1]:.4g}")
+    return scale
+
+
+def swept(plot, start, stop, step):
+    return finished(trace(plot, plot.scale), start, stop, step)
+
+
+# OPERATING DECK
+
+class Core:
+    """Device vectors of the core and front end, found in the simulated netlist."""
+
+    def __init__(self, chain):
+        self.cells = netlist.subcircuits(chain.netlist)
+        netlist.check_parsed(chain.netlist, netlist.MIXER)
+        self.groups = netlist.mixer_groups(self.cells)
+        self.top = netlist.subcircuits(chain.root / TOP)
+        self.m1 = lna_device(self.cells).path(LNA_INSTANCE)
+        self.loads = mismatch.load_currents(self.cells)
+        self.quad = {name: mismatch.fingers(self.groups[name], net)
+                     for name, net in (("q1", "sp"), ("q2", "sp"), ("q3", "sn"), ("q4", "sn"))}
+        self.tc_vectors = {side: id_vectors(self.groups[tc], mismatch.MIXER_INSTANCE)
+                           for side, (_, tc, _, _) in SIDES.items()}
+        # each quad finger of a side with the output net at the far end of its channel
+        self.quad_fingers = {side: [(element.path(mismatch.MIXER_INSTANCE), netlist.across(element, source))
+                                    for name in quads for element in self.groups[name]]
+                             for side, (source, _, quads, _) in SIDES.items()}
+
+
+def echo(name, expression):
+    return [f"let {name} = {expression}", f"echo op {name} $&{name}"]
+
+
+def operating_lines(core):
+    """Echo lines of the .op quantities, and the names they echo."""
+    lines = []
+    for net in ("xlna.gate", "xlna.src", "xbalun.gcs", "xbalun.scg", "rfp", "rfn"):
+        lines += echo(net.replace(".", "_"), f"v(xdut.{net})")
+    lines += echo("m1_id", f"@m.{core.m1}[id]")
+    lines += echo("vdd_level", "v(vdd)")
+    for side, (net, _, _, _) in SIDES.items():
+        terms = " + ".join(source_node_terms(core.groups, net))
+        lines += echo(f"source_c_{side}", terms)
+    for name in netlist.QUADS:
+        for quantity in ("id", "gm", "gmbs", "gds"):
+            terms = " + ".join(f"abs({parameter(element, quantity)})" for element in core.groups[name])
+            lines += echo(f"{name}_{quantity}", terms)
+    for output, current in core.loads.items():
+        lines += echo(f"load_{output}", f"(v(vdd) - v({output})) / abs({current})")
+        junctions = [parameter(element, netlist.junction(element, output))
+                     for name in netlist.QUADS for element in core.groups[name]
+                     if output in netlist.channel(element)]
+        if not junctions:
+            raise BenchError(f"no quad device drains into {output}")
+        lines += echo(f"junction_{output}", " + ".join(junctions))
+    names = [line.split()[1] for line in lines if line.startswith("let ")]
+    return lines, names
+
+
+def core_deck(chain, core):
+    """One held-LO deck: .op, the front end's .ac, and the DC laws of the LNA, balun and transconductor.
+
+    The pin is held at VDD, where the LO buffer is fully steered, so q1 and q3 conduct.
+    """
+    tc_saves = [v for side in SIDES for v in core.tc_vectors[side]]
+    quad_saves = [f"@m.{path}[id]" for side in SIDES for path, _ in core.quad_fingers[side]]
+    vdsat = [parameter(element, "vdsat") for tc in ("tcp", "tcn") for element in core.groups[tc]]
+    law_saves = ["v(xdut.xbalun.dcg)", "v(xdut.xbalun.dcs)", "v(ifp)", "v(ifn)", f"@m.{core.m1}[id]"]
+    law_saves += [f"v(xdut.xmix.{net})" for net in ("sp", "sn", "degp", "degn")]
+
+    extra = ["vsweep sweep 0 dc 0"]
+    for tag, net, scale in FORCED:
+        extra += forcing(tag, f"xdut.{net}", scale)
+        law_saves.append(f"v(xdut.{net})")
+
+    op_lines, op_names = operating_lines(core)
+    points, start, stop = AC_SWEEP
+    control = ["op", *op_lines]
+    for tag, net, _ in FORCED:
+        control += [f"let base_{tag} = v(xdut.{net})", f"alter vbase_{tag} dc = base_{tag}"]
+    control += [f"save {' '.join(AC_SAVES)}",
+                f"ac lin {points} {start:.6g} {stop:.6g}",
+                "write front_ac.raw",
+                f"save {' '.join(law_saves + tc_saves + quad_saves + vdsat)}"]
+    for name, (tags, span, step) in LAWS.items():
+        control += engaged(tags, True)
+        control += [f"dc vsweep {-span:.6g} {span:.6g} {step:.6g}", f"write {name}.raw"]
+        control += engaged(tags, False)
+
+    fixture = chain.fixture(chain.held_lo(chain.vdd), rf="vrf rfsrc 0 dc 0 ac 1", extra="\n".join(extra))
+    log = chain.run("core", fixture, "\n".join(control))
+    return mismatch.echoed(log, "op", op_names)
+
+
+# FRONT END
+
+def stage_fit(frequency, transfer):
+    magnitude = np.abs(transfer)
+    band = (frequency >= FIT_BAND[0] * (1 - 1e-9)) & (frequency <= FIT_BAND[1] * (1 + 1e-9))
+    fitted = fit_bandpass(frequency[band], magnitude[band])
+    return fitted, bandpass_error_db(frequency, magnitude, fitted)
+
+
+def front_end(work):
+    plot = read_raw(work / "front_ac.raw")[0]
+    points, start, stop = AC_SWEEP
+    frequency = swept(plot, start, stop, (stop - start) / (points - 1))
+
+    def node(name):
+        values = plot.vectors.get(name.lower())
+        if values is None or not np.all(np.isfinite(values)):
+            raise BenchError(f"front end .ac has no finite {name}")
+        return values
+
+    gate = node("v(xdut.xlna.gate)") - node("v(xdut.xlna.src)")
+    lna = node("v(xdut.lnaout)")
+    balun = node("v(xdut.rfp)") - node("v(xdut.rfn)")
+    figures = {}
+    for stage, transfer in (("input", gate), ("lna", lna / gate), ("balun", balun / lna)):
+        (peak, centre, q), error = stage_fit(frequency, transfer)
+        if error > ERROR_LIMIT_DB:
+            raise BenchError(f"{stage} bandpass misses by {error:.2f} dB in band, over {ERROR_LIMIT_DB} dB")
+        figures.update({f"{stage}_gain": peak, f"{stage}_f0_hz": centre, f"{stage}_q": q,
+                        f"{stage}_fit_error_db": error})
+    figures["front_gain_2150"] = float(np.interp(FRONT_FREQUENCY, frequency, np.abs(balun)))
+    return figures
+
+
+# LAWS
+
+def checked_taylor(name, x, y, degree=LAW_DEGREE):
+    coefficients, residual = taylor(x, y, degree)
+    if residual > LAW_TOLERANCE:
+        raise BenchError(f"{name} fit misses by {residual:.2g} of its range, over {LAW_TOLERANCE}")
+    return coefficients
+
+
+def quad_side_current(plot, fingers, source):
+    """Current from the outputs into the source node, negative through a finger that conducts backwards.
+
+    ngspice gives [id] in the conducting direction, so the sign comes from the channel's voltages.
+    """
+    total = 0
+    for path, drain in fingers:
+        node = f"v({drain})" if drain in ("ifp", "ifn") else f"v(xdut.xmix.{drain})"
+        sign = np.sign(trace(plot, node) - trace(plot, f"v(xdut.xmix.{source})"))
+        total = total + sign * trace(plot, f"@m.{path}[id]")
+    return total
+
+
+def symmetric_span(valid, centre):
+    """Largest m with every point from centre - m to centre + m valid."""
+    if not valid[centre]:
+        raise BenchError("the transconductor law is not valid at its bias")
+    span = 0
+    while (centre - span - 1 >= 0 and centre + span + 1 < len(valid)
+           and valid[centre - span - 1] and valid[centre + span + 1]):
+        span += 1
+    return span
+
+
+def clip_region(x, quad, bias_index):
+    """Indices from the bias down to the quad current's least positive value, with x under the fraction."""
+    indices = []
+    step = -1 if x[0] < x[-1] else 1
+    index = bias_index
+    while 0 <= index < len(x):
+        if quad[index] <= 0 or (indices and quad[index] >= quad[indices[-1]]):
+            break
+        indices.append(index)
+        index += step
+    inside = [i for i in indices if x[i] <= CLIP_FRACTION * quad[bias_index]]
+    return np.array(sorted(inside))
+
+
+def laws(work, core, point):
+    figures = {}
+
+    plot = read_raw(work / "lna_law.raw")[0]
+    offset = swept(plot, -LAWS["lna_law"][1], LAWS["lna_law"][1], LAWS["lna_law"][2])
+    vgs = trace(plot, "v(xdut.xlna.gate)") - trace(plot, "v(xdut.xlna.src)")
+    a = checked_taylor("LNA law", vgs - np.interp(0, offset, vgs), trace(plot, f"@m.{core.m1}[id]"))
+    figures.update({"lna_vgs_v": point["xlna_gate"] - point["xlna_src"], "lna_id_a": point["m1_id"], "lna_g1_s": a[1],
+                    "lna_g2_per_v": a[2] / a[1], "lna_g3_per_v2": a[3] / a[1]})
+
+    plot = read_raw(work / "balun_law.raw")[0]
+    common = swept(plot, -LAWS["balun_law"][1], LAWS["balun_law"][1], LAWS["balun_law"][2])
+    out = trace(plot, "v(xdut.xbalun.dcg)") - trace(plot, "v(xdut.xbalun.dcs)")
+    a = checked_taylor("balun law", common, out - np.interp(0, common, out))
+    figures.update({"balun_g1": a[1], "balun_g2_per_v": a[2] / a[1], "balun_g3_per_v2": a[3] / a[1]})
+
+    plot = read_raw(work / "tc_law.raw")[0]
+    differential = swept(plot, -LAWS["tc_law"][1], LAWS["tc_law"][1], LAWS["tc_law"][2])
+    centre = int(np.argmin(np.abs(differential)))
+    currents, valid, clip_x, clip_y = {}, np.ones(len(differential), dtype=bool), [], []
+    for side, (source, tc, _, degeneration) in SIDES.items():
+        current = group_sum(plot, core.tc_vectors[side])
+        headroom = trace(plot, f"v(xdut.xmix.{source})") - trace(plot, f"v(xdut.xmix.{degeneration})")
+        margin = np.min([headroom - np.abs(trace(plot, parameter(element, "vdsat")))
+                         for element in core.groups[tc]], axis=0)
+        quad = quad_side_current(plot, core.quad_fingers[side], source)
+        figures[f"tc_{side}_a"], figures[f"quad_{side}_a"] = current[centre], quad[centre]
+        # Once the quad side starves, the source node rises and moves the transconductor's drain,
+        # which is the clip's part of the model, so the law is fitted only where the quad holds the node.
+        valid &= (margin > 0) & (quad > HELD_FRACTION * quad[centre])
+        currents[side] = current
+        injection = current[centre] - quad[centre]
+        region = clip_region(current - injection, quad, centre)
+        clip_x.append((current - injection)[region])
+        clip_y.append(quad[region])
+
+    span = symmetric_span(valid, centre)
+    inside = slice(centre - span, centre + span + 1)
+    for side, current in currents.items():
+        gate = differential / 2 if side == "p" else -differential / 2
+        a = checked_taylor(f"transconductor law {side}", gate[inside], current[inside], TC_DEGREE)
+        figures.update({f"tc_g1_{side}_s": a[1], f"tc_g2_{side}_a_per_v2": a[2], f"tc_g3_{side}_a_per_v3": a[3]})
+    figures["tc_fit_low_v"], figures["tc_fit_high_v"] = differential[centre - span] / 2, differential[centre + span] / 2
+    figures["tc_bias_v"] = (point["rfp"] + point["rfn"]) / 2
+
+    width, residual = fit_softplus(np.concatenate(clip_x), np.concatenate(clip_y))
+    if residual > CLIP_TOLERANCE:
+        raise BenchError(f"clip fit misses by {residual:.2g} of the quad current, over {CLIP_TOLERANCE}")
+    figures["clip_width_a"] = width
+    return figures
+
+
+def operating_figures(core, point):
+    figures = {"vdd_v": point["vdd_level"]}
+    for side, (source, _, quads, _) in SIDES.items():
+        figures[f"source_c_{side}_f"] = point[f"source_c_{side}"] + netlist.capacitance_on(
+            core.cells, netlist.MIXER, source)
+        conducting = max(quads, key=lambda name: point[f"{name}_id"])
+        figures[f"source_g_{side}_s"] = sum(point[f"{conducting}_{q}"] for q in ("gm", "gmbs", "gds"))
+    for side, output in (("p", "ifp"), ("n", "ifn")):
+        figures[f"load_{side}_ohm"] = point[f"load_{output}"]
+        figures[f"out_c_{side}_f"] = (point[f"junction_{output}"]
+                                      + netlist.capacitance_on(core.cells, netlist.MIXER, output)
+                                      + netlist.capacitance_on(core.top, "capsiro_i", output))
+    return figures
+
+
+# QUAD SWITCHING
+
+def pair_share(currents, pair):
+    first, second = (currents[name] for name in mismatch.PAIRS[pair])
+    total = first + second
+    if np.any(total <= 0):
+        raise BenchError(f"pair {pair} carries no current at some sweep level")
+    return (first - second) / total
+
+
+def fine_span(level, currents):
+    """Pin levels that hold every pair's |k| under FINE_LIMIT, widened by two coarse steps."""
+    inside = np.zeros(len(level), dtype=bool)
+    for pair in mismatch.PAIRS:
+        inside |= np.abs(pair_share(currents, pair)) < FINE_LIMIT
+    if not inside.any():
+        raise BenchError("the coarse sweep never finds the quad between its states")
+    chosen = level[inside]
+    return max(level[0], chosen.min() - 2 * COARSE_STEP), min(level[-1], chosen.max() + 2 * COARSE_STEP)
+
+
+def quad_switching(chain, core):
+    top = chain.vdd + mismatch.PIN_OVERDRIVE
+    coarse = mismatch.sweep(chain, "quad_coarse", 0.0, top, COARSE_STEP, core.quad)
+    finished(coarse[0], 0.0, top, COARSE_STEP)
+    start, stop = fine_span(coarse[0], coarse[2])
+    start, stop = np.floor(start / FINE_STEP) * FINE_STEP, np.ceil(stop / FINE_STEP) * FINE_STEP
+    level, differential, currents = mismatch.sweep(chain, "quad_fine", start, stop, FINE_STEP, core.quad)
+    finished(level, start, stop, FINE_STEP)
+    figures = {"quad_fit_error": 0.0}
+    for pair, label in (("q12", "12"), ("q34", "34")):
+        share = pair_share(currents, pair)
+        if not (min(share[0], share[-1]) < -TANH_LIMIT and max(share[0], share[-1]) > TANH_LIMIT):
+            raise BenchError(f"the fine sweep leaves pair {pair} between {share[0]:.3f} and {share[-1]:.3f}")
+        vk, offset, worst = fit_tanh(differential, share)
+        if worst > TANH_TOLERANCE:
+            raise BenchError(f"tanh fit of pair {pair} misses by {worst:.3f}, over {TANH_TOLERANCE}")
+        figures[f"quad_vk_{label}_v"], figures[f"quad_offset_{label}_v"] = vk, offset
+        figures["quad_fit_error"] = max(figures["quad_fit_error"], worst)
+    return figures
+
+
+# LO AT THE QUAD GATES
+
+def lo_drive(chain):
+    stop = SETTLE + LO_PERIODS / LO_FREQUENCY
+    control = f"save v(xdut.lop) v(xdut.lon)\ntran 1p {stop:.12g} 0 2p\nwrite lo_drive.raw"
+    chain.run("lo_drive", chain.fixture(chain.running_lo()), control)
+    plot = read_raw(chain.work / "lo_drive.raw")[0]
+    time = trace(plot, plot.scale)
+    if abs(time[-1] - stop) > 1e-12:
+        raise BenchError(f"the LO transient stopped at {time[-1]:.4g} s")
+    positive, negative = trace(plot, "v(xdut.lop)"), trace(plot, "v(xdut.lon)")
+    difference, common = positive - negative, (positive + negative) / 2
+    first = gain.tone_phasor(time, difference, LO_FREQUENCY, SETTLE, stop)
+    third = gain.tone_phasor(time, difference, 3 * LO_FREQUENCY, SETTLE, stop)
+    second = gain.tone_phasor(time, common, 2 * LO_FREQUENCY, SETTLE, stop)
+    return {"lo_diff_1_v": abs(first), "lo_diff_3_v": abs(third),
+            "lo_diff_3_deg": harmonic_phase_deg(third, first, 3),
+            "lo_cm_v": gain.window_mean(time, common, SETTLE, stop, 1 / LO_FREQUENCY),
+            "lo_cm_2_v": abs(second), "lo_cm_2_deg": harmonic_phase_deg(second, first, 2)}
+
+
+# MEASURE
+
+def measure(chain):
+    """Every parameter at the chain's corner and seed, with two ngspice runs at once."""
+    core = Core(chain)
+
+    def held():
+        point = core_deck(chain, core)
+        figures = front_end(chain.work)
+        figures.update(laws(chain.work, core, point))
+        figures.update(operating_figures(core, point))
+        return figures
+
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(quad_switching, chain, core),
+                pool.submit(lambda: {**held(), **lo_drive(chain)})]
+        figures = {}
+        for job in jobs:
+            figures.update(job.result())
+    missing = [name for name in NAMES if name not in figures]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    return {name: float(figures[name]) for name in NAMES}
+
+
+def write_table(path, figures, corner):
+    lines = ["# Block parameters", "",
+             f"These were measured at {corner} on decks of the whole capsiro_i, with the mixer core as simulated "
+             "by the chain bench.", "",
+             "| Name | Value | Unit | Meaning |", "|---|---|---|---|"]
+    lines += [f"| {name} | {figures[name]:.5g} | {unit} | {meaning} |" for name, unit, meaning in PARAMETERS]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def main():
+    chain = ChainDecks.from_environment("blocks bench")
+    began = time.monotonic()
+    try:
+        figures = measure(chain)
+    except (BenchError, chainbench.BenchError, netlist.NetlistError, ValueError,
+            subprocess.TimeoutExpired, OSError) as error:
+        print(f"blocks bench failed: {error}", file=sys.stderr)
+        return 1
+
+    status = print_figures(figures, NAMES, "blocks bench")
+    if status == 0:
+        corner = os.environ.get("SIGNOFF_CORNER", "this corner")
+        if os.environ.get("SIGNOFF_SEED"):
+            corner += f", mismatch seed {os.environ['SIGNOFF_SEED']}"
+        write_table(chain.work / "blocks.md", figures, corner)
+        print(f"blocks bench took {time.monotonic() - began:.0f} s", file=sys.stderr)
+    return status
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,112 @@
+import numpy as np
+import pytest
+
+from capsiro.blocks import (NAMES, PARAMETERS, BenchError, bandpass, bandpass_error_db, clip_region,
+                            fit_bandpass, fit_softplus, fit_tanh, harmonic_phase_deg, quad_side_current,
+                            softplus, symmetric_span, taylor)
+from capsiro.rawfile import Plot
+
+BAND = np.linspace(2.0e9, 2.3e9, 121)
+
+
+# BANDPASS
+
+@pytest.mark.parametrize("peak, centre, q", [(2.5, 2.14e9, 3.0), (1.26, 1.88e9, 1.6), (3.1, 0.98e9, 0.15)])
+def test_bandpass_fit_returns_known_stage(peak, centre, q):
+    fitted = fit_bandpass(BAND, bandpass(BAND, peak, centre, q))
+    assert fitted == pytest.approx((peak, centre, q), rel=1e-4)
+    assert bandpass_error_db(BAND, bandpass(BAND, peak, centre, q), fitted) < 1e-4
+
+
+def test_bandpass_error_reads_a_known_step_in_band():
+    magnitude = bandpass(BAND, 2.0, 2.14e9, 4.0)
+    stepped = np.where((BAND > 2.13e9) & (BAND < 2.15e9), magnitude * 10 ** (0.5 / 20), magnitude)
+    assert bandpass_error_db(BAND, stepped, (2.0, 2.14e9, 4.0)) == pytest.approx(0.5)
+
+
+def test_bandpass_fit_refuses_a_zero_magnitude():
+    with pytest.raises(BenchError):
+        fit_bandpass(BAND, np.zeros_like(BAND))
+
+
+# TAYLOR COEFFICIENTS
+
+def test_taylor_returns_coefficients_of_a_known_polynomial():
+    x = np.linspace(-0.1, 0.1, 41)
+    y = 3e-3 + 37e-3 * x + 0.15 * x**2 - 0.05 * x**3 + 0.4 * x**5
+    coefficients, residual = taylor(x, y)
+    assert coefficients == pytest.approx([3e-3, 37e-3, 0.15, -0.05], rel=1e-6)
+    assert residual < 1e-9
+
+
+def test_taylor_pads_a_low_degree_fit():
+    x = np.linspace(-1, 1, 21)
+    coefficients, _ = taylor(x, 2 + x, degree=1)
+    assert coefficients == pytest.approx([2, 1, 0, 0], abs=1e-12)
+
+
+def test_taylor_refuses_too_few_points():
+    with pytest.raises(BenchError):
+        taylor(np.linspace(-1, 1, 8), np.linspace(0, 1, 8), degree=7)
+
+
+def test_symmetric_span_stops_at_the_nearer_invalid_point():
+    valid = np.array([False, True, True, True, True, True, True, False, True])
+    assert symmetric_span(valid, 4) == 2
+    assert symmetric_span(np.ones(9, dtype=bool), 4) == 4
+
+
+# QUAD AND CLIP
+
+@pytest.mark.parametrize("offset", [-3.7e-3, 0.0, 2.1e-3])
+def test_tanh_fit_returns_known_slope_and_offset(offset):
+    differential = np.arange(-0.3, 0.3, 2e-3) + 0.4e-3
+    vk, found, worst = fit_tanh(differential, np.tanh((differential - offset) / 0.127))
+    assert vk == pytest.approx(0.127, rel=1e-6)
+    assert found == pytest.approx(offset, abs=1e-8)
+    assert worst < 1e-8
+
+
+def test_tanh_fit_refuses_a_sweep_outside_the_crossing():
+    differential = np.linspace(0.5, 0.6, 20)
+    with pytest.raises(BenchError):
+        fit_tanh(differential, np.tanh(differential / 0.05))
+
+
+def test_softplus_fit_returns_known_width():
+    x = np.linspace(-20e-6, 290e-6, 19)
+    width, residual = fit_softplus(x, softplus(x, 18.8e-6))
+    assert width == pytest.approx(18.8e-6, rel=1e-6)
+    assert residual < 1e-9
+
+
+def test_clip_region_walks_down_to_the_least_positive_current():
+    quad = np.array([-2e-6, 1e-6, 6e-6, 20e-6, 100e-6, 300e-6, 600e-6, 800e-6])
+    x = quad - 1e-6
+    assert list(clip_region(x, quad, 6)) == [1, 2, 3, 4, 5]
+    assert list(clip_region(x[::-1], quad[::-1], 1)) == [2, 3, 4, 5, 6]
+
+
+def test_backward_quad_finger_counts_negative():
+    plot = Plot(name="dc", scale="v(v-sweep)", vectors={
+        "v(v-sweep)": np.array([0.0, 1.0]),
+        "v(ifn)": np.array([1.3, 1.3]), "v(xdut.xmix.sp)": np.array([0.8, 1.5]),
+        "i(@m.a[id])": np.array([5e-4, 2e-5]), "i(@m.b[id])": np.array([1e-4, 1e-5])})
+    current = quad_side_current(plot, [("a", "ifn"), ("b", "ifn")], "sp")
+    assert current == pytest.approx([6e-4, -3e-5])
+
+
+def test_harmonic_phase_is_wrapped():
+    first = np.exp(1j * np.radians(100))
+    third = np.exp(1j * np.radians(350))
+    assert harmonic_phase_deg(third, first, 3) == pytest.approx(50)
+    assert harmonic_phase_deg(np.exp(1j * np.radians(10)), first, 2) == pytest.approx(170)
+
+
+def test_every_parameter_has_a_unit_that_its_name_ends_in():
+    assert len(set(NAMES)) == len(NAMES)
+    suffixes = {"Hz": "_hz", "dB": "_db", "S": "_s", "V": "_v", "A": "_a", "F": "_f", "ohm": "_ohm",
+                "deg": "_deg", "1/V": "_per_v", "1/V2": "_per_v2", "A/V2": "_a_per_v2", "A/V3": "_a_per_v3"}
+    for name, unit, _ in PARAMETERS:
+        if unit in suffixes:
+            assert name.endswith(suffixes[unit]), name
