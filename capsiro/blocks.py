@@ -60,6 +60,8 @@ PARAMETERS = (
     ("quad_offset_12_v", "V", "offset of the q1, q2 pair's tanh law"),
     ("quad_offset_34_v", "V", "offset of the q3, q4 pair's tanh law"),
     ("quad_fit_error", "", "worst miss in k of the two tanh laws where |k| < 0.8"),
+    ("quad_beta_12", "", "exponent of Vk on the side current, from the q1, q2 pair's small-signal split"),
+    ("quad_beta_34", "", "exponent of Vk on the side current, from the q3, q4 pair's small-signal split"),
     ("lo_diff_1_v", "V", "LO fundamental of v(lop) - v(lon), amplitude"),
     ("lo_diff_3_v", "V", "third harmonic of v(lop) - v(lon), amplitude"),
     ("lo_diff_3_deg", "deg", "phase of the third harmonic, arg P3 - 3 arg P1"),
@@ -189,6 +191,21 @@ def fit_tanh(differential, share, limit=TANH_LIMIT):
     vk, offset = result.x
     worst = float(np.max(np.abs(np.tanh((v - offset) / vk) - k)))
     return float(vk), float(offset), worst
+
+
+def fit_beta(differential, split, vk, offset, limit=TANH_LIMIT):
+    """beta of a Vk that goes as the side current to the beta.
+
+    With I1 = I (1 + tanh(v / Vk(I))) / 2, a small change of I splits as
+    tanh(u) - beta u sech(u)^2, u = (v - offset) / Vk, which is fitted to the devices' own split.
+    """
+    u = (np.asarray(differential, dtype=float) - offset) / vk
+    inside = np.abs(np.tanh(u)) < limit
+    if inside.sum() < 5:
+        raise BenchError(f"only {inside.sum()} sweep points lie where |k| < {limit}")
+    shape = u[inside] / np.cosh(u[inside]) ** 2
+    residual = np.tanh(u[inside]) - np.asarray(split, dtype=float)[inside]
+    return float(np.dot(shape, residual) / np.dot(shape, shape))
 
 
 def softplus(x, width):
@@ -516,8 +533,16 @@ def quad_switching(chain, core):
     finished(coarse[0], 0.0, top, COARSE_STEP)
     start, stop = fine_span(coarse[0], coarse[2])
     start, stop = np.floor(start / FINE_STEP) * FINE_STEP, np.ceil(stop / FINE_STEP) * FINE_STEP
-    level, differential, currents = mismatch.sweep(chain, "quad_fine", start, stop, FINE_STEP, core.quad)
+    # each finger's conductance from its source, for the small-signal split
+    conductances = [f"@m.{path}[{quantity}]" for signed in core.quad.values() for path, _ in signed
+                    for quantity in ("gm", "gmbs", "gds")]
+    level, differential, currents = mismatch.sweep(chain, "quad_fine", start, stop, FINE_STEP, core.quad,
+                                                   before=f"save {' '.join(conductances)}\n")
     finished(level, start, stop, FINE_STEP)
+    plot = read_raw(chain.work / "quad_fine.raw")[0]
+    conductance = {name: sum(np.abs(trace(plot, f"@m.{path}[{quantity}]"))
+                             for path, _ in signed for quantity in ("gm", "gmbs", "gds"))
+                   for name, signed in core.quad.items()}
     figures = {"quad_fit_error": 0.0}
     for pair, label in (("q12", "12"), ("q34", "34")):
         share = pair_share(currents, pair)
@@ -527,6 +552,8 @@ def quad_switching(chain, core):
         if worst > TANH_TOLERANCE:
             raise BenchError(f"tanh fit of pair {pair} misses by {worst:.3f}, over {TANH_TOLERANCE}")
         figures[f"quad_vk_{label}_v"], figures[f"quad_offset_{label}_v"] = vk, offset
+        first, second = (conductance[name] for name in mismatch.PAIRS[pair])
+        figures[f"quad_beta_{label}"] = fit_beta(differential, (first - second) / (first + second), vk, offset)
         figures["quad_fit_error"] = max(figures["quad_fit_error"], worst)
     return figures
 

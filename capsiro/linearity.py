@@ -4,8 +4,9 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from capsiro import chain, gain, twotone
+from capsiro import chain, gain, model, modelbench, twotone
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
+from capsiro.netlist import NetlistError
 from capsiro.rawfile import RawFileError
 
 # TWO TONES
@@ -144,17 +145,36 @@ def transistor_reference(chain_decks):
     return reference_figures(results, intercepts)
 
 
+def model_reference(decks):
+    """The same two tones and compression levels on the model."""
+    levels = model.two_tone(decks, "linearity_twotone", TONE_DBM, low=TONE_OFFSETS[0], high=TONE_OFFSETS[1],
+                            record=TWO_TONE_RECORD)
+    im3_dbc = levels["im3"] - levels["fundamental"]
+    intercepts = {"iip3_dbm": model.intercept(levels, TONE_DBM, 3), "im3_dbc": im3_dbc}
+    gains = {level: model.one_tone_gain(decks, f"linearity_{level_tag(level)}", COMPRESSION_OFFSET, level,
+                                        periods=round(COMPRESSION_WINDOW * COMPRESSION_OFFSET))
+             for level in (SMALL_SIGNAL_DBM,) + COMPRESSION_DBM}
+    return reference_figures(gains, intercepts)
+
+
 def main():
     chain_decks = ChainDecks.from_environment("linearity bench")
 
     try:
-        figures = transistor_reference(chain_decks)
-    except (BenchError, RawFileError, gain.MeasurementError, LinearityError, subprocess.TimeoutExpired,
-            OSError) as error:
+        transistor = transistor_reference(chain_decks)
+        _, decks = modelbench.build(chain_decks)
+        modelled = model_reference(decks)
+        differences = compare(transistor, modelled)
+    except (BenchError, NetlistError, RawFileError, gain.MeasurementError, LinearityError,
+            subprocess.TimeoutExpired, OSError) as error:
         print(f"linearity bench failed: {error}", file=sys.stderr)
         return 1
 
-    return print_figures(figures, FIGURES, "linearity bench")
+    figures = dict(transistor)
+    figures.update({f"model_{name}": value for name, value in modelled.items()})
+    figures.update(differences)
+    names = FIGURES + tuple(f"model_{name}" for name in FIGURES) + tuple(sorted(differences))
+    return print_figures(figures, names, "linearity bench")
 
 
 if __name__ == "__main__":

@@ -32,6 +32,7 @@ CARD = {
     "source_g_p": "source_g_p_s", "source_g_n": "source_g_n_s",
     "quad_vk_12": "quad_vk_12_v", "quad_vk_34": "quad_vk_34_v",
     "quad_offset_12": "quad_offset_12_v", "quad_offset_34": "quad_offset_34_v",
+    "quad_beta_12": "quad_beta_12", "quad_beta_34": "quad_beta_34",
     "load_p": "load_p_ohm", "load_n": "load_n_ohm", "out_c_p": "out_c_p_f", "out_c_n": "out_c_n_f",
 }
 LO_PARAMETERS = ("lo_diff_1_v", "lo_diff_3_v", "lo_diff_3_deg", "lo_cm_v", "lo_cm_2_v", "lo_cm_2_deg", "vdd_v")
@@ -139,12 +140,14 @@ def bandpass(gain_peak, f0, q, frequency):
     return gain_peak / (1 + 1j * q * (frequency / f0 - f0 / frequency))
 
 
-def switching_fundamental(blocks, vk, offset=0.0, points=4096):
-    """Fundamental amplitude of tanh((v_d - offset) / Vk) over one LO period."""
+def switching_fundamental(blocks, vk, offset=0.0, beta=0.0, points=4096):
+    """Fundamental amplitude over one LO period of the split of a small change of the side current,
+    tanh(u) - beta u sech(u)^2 with u = (v_d - offset) / Vk."""
     phase = 2 * np.pi * np.arange(points) / points
     diff = (blocks["lo_diff_1_v"] * np.cos(phase)
             + blocks["lo_diff_3_v"] * np.cos(3 * phase + np.radians(blocks["lo_diff_3_deg"])))
-    switching = np.tanh((diff - offset) / vk)
+    u = (diff - offset) / vk
+    switching = np.tanh(u) - beta * u / np.cosh(u) ** 2
     return abs(2 * np.mean(switching * np.exp(-1j * phase)))
 
 
@@ -155,7 +158,7 @@ def small_signal_gain_db(blocks, rf_frequency, if_frequency):
              * abs(bandpass(blocks["balun_gain"], blocks["balun_f0_hz"], blocks["balun_q"], rf_frequency)))
     omega = 2 * np.pi * rf_frequency
     divider = abs(blocks["source_g_p_s"] / (blocks["source_g_p_s"] + 1j * omega * blocks["source_c_p_f"]))
-    switching = switching_fundamental(blocks, blocks["quad_vk_12_v"])
+    switching = switching_fundamental(blocks, blocks["quad_vk_12_v"], beta=blocks["quad_beta_12"])
     load = blocks["load_p_ohm"]
     pole = abs(1 / (1 + 2j * np.pi * if_frequency * load * (OUTPUT_LOAD + blocks["out_c_p_f"])))
     # front is the gates' differential over the EMF, and each side carries half of it

@@ -47,6 +47,8 @@ module capsiro_model(rf, lop, lon, ifp, ifn, vdd);
     parameter real quad_vk_34 = 30e-3 from (0:inf);
     parameter real quad_offset_12 = 0;
     parameter real quad_offset_34 = 0;
+    parameter real quad_beta_12 = 0 from [0:1];         // Vk goes as the side current to the beta
+    parameter real quad_beta_34 = 0 from [0:1];
 
     // LOADS
     parameter real load_p = 900 from (0:inf);
@@ -61,7 +63,7 @@ module capsiro_model(rf, lop, lon, ifp, ifn, vdd);
         softplus = w * (max(x / w, 0) + ln(1 + exp(-abs(x / w))));
     endfunction
 
-    real w0, x, y, vp, vn, itc_p, itc_n, vcm, up, un, iq_p, iq_n, k12, k34;
+    real w0, x, y, vp, vn, itc_p, itc_n, vcm, up, un, iq_p, iq_n, vk12, vk34, k12, k34;
 
     analog begin
         // input match and M1 gate-source voltage, referred to the source EMF
@@ -100,8 +102,15 @@ module capsiro_model(rf, lop, lon, ifp, ifn, vdd);
         I(sn) <+ source_c_n * ddt(V(sn)) + iq_n - quad_n - itc_n - source_c_n * ddt(vcm);
 
         // quad: q1 lop to ifn and q2 lon to ifp on sp, q3 lop to ifp and q4 lon to ifn on sn
-        k12 = tanh((V(lop, lon) - quad_offset_12) / quad_vk_12);
-        k34 = tanh((V(lop, lon) - quad_offset_34) / quad_vk_34);
+        // A pair out of weak inversion splits a change of its current more softly than the current
+        // itself, so its Vk follows the side current. The clip width keeps Vk finite at cut-off, and the
+        // exponent is scaled so that the slope at the bias is beta.
+        vk12 = quad_vk_12 * pow((iq_p + clip_width) / (quad_p + clip_width),
+                                quad_beta_12 * (quad_p + clip_width) / quad_p);
+        vk34 = quad_vk_34 * pow((iq_n + clip_width) / (quad_n + clip_width),
+                                quad_beta_34 * (quad_n + clip_width) / quad_n);
+        k12 = tanh((V(lop, lon) - quad_offset_12) / vk12);
+        k34 = tanh((V(lop, lon) - quad_offset_34) / vk34);
         I(ifp) <+ iq_p * (1 - k12) / 2 + iq_n * (1 + k34) / 2;
         I(ifn) <+ iq_p * (1 + k12) / 2 + iq_n * (1 - k34) / 2;
 

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from capsiro.blocks import (NAMES, PARAMETERS, BenchError, bandpass, bandpass_error_db, clip_region,
+from capsiro.blocks import (NAMES, PARAMETERS, BenchError, bandpass, bandpass_error_db, clip_region, fit_beta,
                             fit_bandpass, fit_softplus, fit_tanh, harmonic_phase_deg, quad_side_current,
                             softplus, symmetric_span, taylor)
 from capsiro.rawfile import Plot
@@ -110,3 +110,10 @@ def test_every_parameter_has_a_unit_that_its_name_ends_in():
     for name, unit, _ in PARAMETERS:
         if unit in suffixes:
             assert name.endswith(suffixes[unit]), name
+
+
+def test_beta_from_a_known_split():
+    differential = np.linspace(-0.4, 0.4, 201)
+    u = (differential - 0.002) / 0.12
+    split = np.tanh(u) - 0.4 * u / np.cosh(u) ** 2
+    assert fit_beta(differential, split, 0.12, 0.002) == pytest.approx(0.4, rel=1e-6)
