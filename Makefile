@@ -3,7 +3,7 @@ CONFIG = signoff/capsiro.toml
 TYPICAL = tt_027C_1v80
 CORNERS = tt_027C_1v80 ss_m20C_1v70 ss_085C_1v70 ff_m20C_1v90
 
-.PHONY: test venv tables sizing layout typ corners crossings
+.PHONY: test venv tables sizing layout model typ corners crossings curves datasheet
 
 # The environment is built on first use, so make typ and make test work on a fresh clone.
 venv: $(PYTHON)
@@ -21,6 +21,9 @@ sizing: tables
 
 layout: $(PYTHON)
 	$(PYTHON) layout/mixer_core.py
+
+model: $(PYTHON)
+	$(PYTHON) -c "from capsiro import model; print(model.compile_model('build/model'))"
 
 typ: $(PYTHON) layout
 	signoff sim $(CONFIG) chain --corner $(TYPICAL) --samples 0 --out build/typ
@@ -53,3 +56,17 @@ test: $(PYTHON) layout
 	signoff run signoff/mixer_core.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \
 	exit $$status
+
+curves: $(PYTHON) layout
+	# The CSVs are recorded from whatever ran, failed points included, before a failed sim stops make.
+	# The noise and sparam sims also judge their rows, so a listed miss ends them non-zero, and only
+	# their CSVs are required here.
+	signoff sim $(CONFIG) curves --corner $(TYPICAL) --out build/curves/run; curves=$$?; \
+	signoff sim $(CONFIG) noise --corner $(TYPICAL) --out build/curves/noise; \
+	signoff sim $(CONFIG) sparam --corner $(TYPICAL) --out build/curves/sparam; \
+	$(PYTHON) -m capsiro.curves record --curves build/curves/run --noise build/curves/noise \
+		--sparam build/curves/sparam --corner $(TYPICAL) --out runs/curves --note runs/curves.md || exit 1; \
+	test $$curves -eq 0
+
+datasheet: $(PYTHON)
+	$(PYTHON) -m capsiro.datasheet --run "$(RUN)" --config $(CONFIG)

@@ -37,6 +37,12 @@ let s11 = 2*v(rf) - 1
 write sparam.raw s11
 set appendwrite
 
+* S11 FROM 1.5 TO 3 GHZ
+* A plot of its own, so that s11_db is still read from the in-band sweep alone.
+ac lin 301 1.5e9 3e9
+let s11_wide = 2*v(rf) - 1
+write sparam.raw s11_wide
+
 * Z PARAMETERS
 * The 50 ohm source is lifted to leave port 1 open, while the pin keeps a DC path.
 alter @vrf[acmag] = 0

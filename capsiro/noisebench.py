@@ -19,6 +19,8 @@ RF_POWER_DBM = -45.0
 RF_FREQUENCY = LO_FREQUENCY + IF_FREQUENCY
 RF_NOISE_FREQUENCY = 2140e6
 NOISE_SWEEP = "lin 20 100k 2meg"   # 100 kHz steps, holds 100 kHz, 1 MHz and 2 MHz
+WIDE_SWEEP = "dec 10 10k 10meg"    # for the recorded density only
+DENSITY_CSV = "noise_density.csv"
 OFFSET_LARGE = 10e-3
 OFFSET_SMALL = 5e-3
 KNOWN_CAPACITANCE = 50e-15
@@ -127,24 +129,30 @@ def pin_levels(level, differential, targets):
 
 
 def frozen_phases(bench, levels):
-    """One .op and one .noise at each phase level, with the frozen quad-gate voltage echoed."""
+    """One .op and two .noise sweeps at each phase level, with the frozen quad-gate voltage echoed.
+
+    The figures take the first sweep alone. The wide one follows it at the same operating point
+    and only feeds the recorded density.
+    """
     steps = []
     for index, level in enumerate(levels):
         steps += [f"alter vlo dc = {level:.6f}",
                   "op",
                   "let gate = v(xdut.lop) - v(xdut.lon)",
-                  f"echo frozen {index} $&gate",
-                  f"noise v(ifp,ifn) vrf {NOISE_SWEEP} 1",
-                  "setplot noise1",
-                  f"write phase{index}.raw",
-                  "destroy all"]
+                  f"echo frozen {index} $&gate"]
+        for sweep, name in ((NOISE_SWEEP, f"phase{index}"), (WIDE_SWEEP, f"phase{index}_wide")):
+            steps += [f"noise v(ifp,ifn) vrf {sweep} 1",
+                      "setplot noise1",
+                      f"write {name}.raw",
+                      "destroy all"]
     log = bench.run("phases", bench.fixture(bench.frozen_lo(levels[0])), "\n".join(steps))
     measured = {int(m.group(1)): float(m.group(2))
                 for m in re.finditer(r"^frozen (\d+) (\S+)", log, re.MULTILINE)}
     if sorted(measured) != list(range(len(levels))):
         raise BenchError("the phases run did not echo every frozen quad-gate voltage")
     plots = [read_raw(bench.work / f"phase{index}.raw")[0] for index in range(len(levels))]
-    return np.array([measured[index] for index in range(len(levels))]), plots
+    wide = [read_raw(bench.work / f"phase{index}_wide.raw")[0] for index in range(len(levels))]
+    return np.array([measured[index] for index in range(len(levels))]), plots, wide
 
 
 def noise_terms(plot, path):
@@ -270,6 +278,58 @@ def if_gain(bench):
 
 # ESTIMATE
 
+def mixer_devices(others, quads, plots, crossing, frozen_transfer, transfers):
+    frequencies = np.real(vector(plots[0], plots[0].scale))
+    devices = []
+    for cell, element, kind in others:
+        path = device_path(cell, element)
+        if element.is_mos:
+            terms = [noise_terms(plot, path) for plot in plots]
+            thermal = np.array([np.mean(t) for t, _ in terms])
+            flicker = np.array([f for _, f in terms])
+        else:
+            thermal = np.array([np.mean(resistor_terms(plot, path)) for plot in plots])
+            flicker = np.zeros((len(plots), len(frequencies)))
+        devices.append(noise.Device(name=f"{cell}.{element.name}", kind=kind, thermal=thermal, flicker=flicker))
+
+    # Fingers flicker independently, so a group's powers add and its own transfer refers them to the gate.
+    for name, fingers in quads.items():
+        terms = [[noise_terms(plot, device_path(MIXER, element)) for element in fingers] for plot in plots]
+        thermal = np.array([sum(np.mean(t) for t, _ in phase) for phase in terms])
+        flicker = np.array([sum(f for _, f in phase) for phase in terms])
+        devices.append(noise.Device(name=f"{MIXER}.{name}", kind="quad", thermal=thermal, flicker=flicker,
+                                    gate_flicker=flicker[crossing] / frozen_transfer[name] ** 2,
+                                    transfer=transfers[name]))
+    return frequencies, devices
+
+
+def density(devices, frequencies, targets, gain_db, f_fe):
+    """Output density S_out and its white floor at each frequency, V^2/Hz."""
+    floor = noise.source_noise(gain_db) * f_fe
+    floor += sum(noise.device_terms(device, frequencies, targets)[0] for device in devices)
+    total = noise.source_noise(gain_db) * f_fe + noise.mixer_noise(devices, frequencies, targets)
+    return total, np.full(len(frequencies), floor)
+
+
+def write_density(path, sweeps):
+    """The sweeps' densities on one frequency axis, the first sweep's point kept where two meet.
+
+    The mark column names the points that the flicker rise and the noise figure are read at.
+    """
+    marks = {noise.RISE_LOW: "rise_low", noise.SPOT: "spot", noise.RISE_HIGH: "rise_high"}
+    points = {}
+    for frequencies, total, floor in sweeps:
+        for frequency, level, white in zip(frequencies, total, floor):
+            if not any(abs(frequency / known - 1) < 1e-6 for known in points):
+                points[frequency] = (level, white)
+    lines = ["frequency_hz,density_v2_per_hz,floor_v2_per_hz,mark"]
+    for frequency in sorted(points):
+        mark = next((word for known, word in marks.items() if abs(frequency / known - 1) < 1e-6), "")
+        level, white = points[frequency]
+        lines.append(f"{frequency:.6g},{level:.6g},{white:.6g},{mark}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def write_breakdown(path, devices, frequencies, targets, gain_db):
     """Each device's share of N_mix at 100 kHz, 1 MHz and 2 MHz, in units of the source floor."""
     unit = noise.source_noise(gain_db)
@@ -307,7 +367,7 @@ def main(argv=None):
         targets = phase_targets(transient)
         level, differential = lo_sweep(bench)
         levels = pin_levels(level, differential, targets)
-        measured, plots = frozen_phases(bench, levels)
+        measured, plots, wide_plots = frozen_phases(bench, levels)
         phase_error = np.max(np.abs(measured - targets))
 
         crossing = int(np.argmin(np.abs(targets)))
@@ -319,30 +379,14 @@ def main(argv=None):
         f_fe = front_end(bench, levels[0])
         gain_db = if_gain(bench)
 
-        frequencies = np.real(vector(plots[0], plots[0].scale))
-        devices = []
-        for cell, element, kind in others:
-            path = device_path(cell, element)
-            if element.is_mos:
-                terms = [noise_terms(plot, path) for plot in plots]
-                thermal = np.array([np.mean(t) for t, _ in terms])
-                flicker = np.array([f for _, f in terms])
-            else:
-                thermal = np.array([np.mean(resistor_terms(plot, path)) for plot in plots])
-                flicker = np.zeros((len(plots), len(frequencies)))
-            devices.append(noise.Device(name=f"{cell}.{element.name}", kind=kind, thermal=thermal, flicker=flicker))
-
-        # Fingers flicker independently, so a group's powers add and its own transfer refers them to the gate.
-        for name, fingers in quads.items():
-            terms = [[noise_terms(plot, device_path(MIXER, element)) for element in fingers] for plot in plots]
-            thermal = np.array([sum(np.mean(t) for t, _ in phase) for phase in terms])
-            flicker = np.array([sum(f for _, f in phase) for phase in terms])
-            devices.append(noise.Device(name=f"{MIXER}.{name}", kind="quad", thermal=thermal, flicker=flicker,
-                                        gate_flicker=flicker[crossing] / frozen_transfer[name] ** 2,
-                                        transfer=transfers[name]))
-
+        frequencies, devices = mixer_devices(others, quads, plots, crossing, frozen_transfer, transfers)
         estimate = noise.noise_estimate(devices, frequencies, targets, measured, gain_db, f_fe)
         write_breakdown(bench.work / "breakdown.csv", devices, frequencies, targets, gain_db)
+
+        wide_frequencies, wide_devices = mixer_devices(others, quads, wide_plots, crossing, frozen_transfer, transfers)
+        write_density(bench.work / DENSITY_CSV, [
+            (frequencies, *density(devices, frequencies, targets, gain_db, f_fe)),
+            (wide_frequencies, *density(wide_devices, wide_frequencies, targets, gain_db, f_fe))])
     except (BenchError, netlist.NetlistError, RawFileError, noise.NoiseError, gain.MeasurementError,
             subprocess.TimeoutExpired) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)

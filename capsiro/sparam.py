@@ -8,6 +8,7 @@ from capsiro.rawfile import RawFileError, read_raw
 from capsiro.twoport import TwoPortError, delta, rollett_k, z_matrix, z_to_s
 
 RAW_NAME = "sparam.raw"
+S11_CSV = "s11.csv"
 BAND_HZ = (2110e6, 2170e6)
 STABILITY_HZ = (0.1e9, 10e9)
 
@@ -76,12 +77,26 @@ def figures(plots):
     return {"s11_db": s11_db, "k_min": k_min, "delta_max": delta_max}
 
 
+def write_s11(path, plots):
+    """S11 from 1.5 to 3 GHz for the recorded curves; a raw file without that sweep writes none."""
+    if not any("s11_wide" in plot.vectors for plot in plots):
+        print(f"sparam: no s11_wide sweep, so {path.name} is not written", file=sys.stderr)
+        return
+    wide = _plot_with(plots, "s11_wide")
+    frequency, s11 = _frequency(wide), _vector(wide, "s11_wide")
+    lines = ["frequency_hz,s11_db"] + [f"{hertz:.6g},{20 * np.log10(abs(value)):.4f}"
+                                       for hertz, value in zip(frequency, s11)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        values = figures(read_raw(folder / RAW_NAME))
-    except (RawFileError, SparamError, TwoPortError) as error:
+        plots = read_raw(folder / RAW_NAME)
+        values = figures(plots)
+        write_s11(folder / S11_CSV, plots)
+    except (RawFileError, SparamError, TwoPortError, OSError) as error:
         print(f"sparam: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():
