@@ -13,7 +13,7 @@ SOURCE = Path(__file__).resolve().parents[1] / "model" / "capsiro_model.va"
 MODULE = "capsiro_model"
 FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small|singular matrix",
                      re.MULTILINE | re.IGNORECASE)
-RELTOL = 1e-7
+RELTOL = 1e-9
 MAX_STEP = 2e-12
 SETTLE = 100e-9
 SAVE_STEP = 10e-12
@@ -110,8 +110,10 @@ class ModelDecks:
         """Transient of the differential output; returns time and v(ifp) - v(ifn)."""
         from capsiro.rawfile import read_raw, vector
         max_step = max_step or MAX_STEP
-        # interp keeps only the save grid in the raw file, while the steps stay at max_step
-        control = (f"option reltol={RELTOL} abstol=1e-15 vntol=1e-9 interp\nsave v(ifp) v(ifn)\n"
+        # A step chosen by the local error follows the signal, and that alone put odd IF harmonics
+        # and IM3 near -90 dBc on a linear card. trtol=1000 holds every step at max_step.
+        # interp keeps only the save grid in the raw file.
+        control = (f"option reltol={RELTOL} abstol=1e-15 vntol=1e-9 trtol=1000 interp\nsave v(ifp) v(ifn)\n"
                    f"tran {SAVE_STEP:.6g} {stop:.12g} {start:.12g} {max_step:.6g}\nwrite {name}.raw")
         deck = self.work / f"{name}.sp"
         deck.write_text(f"* {self.title} {name}\n{self.deck(tones)}\n.control\n{control}\n.endc\n.end\n")
