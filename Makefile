@@ -1,9 +1,10 @@
 PYTHON = .venv/bin/python
 CONFIG = signoff/capsiro.toml
 TYPICAL = tt_027C_1v80
+RUN ?= build/signoff/capsiro
 CORNERS = tt_027C_1v80 ss_m20C_1v70 ss_085C_1v70 ff_m20C_1v90
 
-.PHONY: test venv tables sizing layout model typ corners crossings curves datasheet
+.PHONY: test venv tables sizing layout model typ corners crossings curves datasheet iip2-long
 
 # The environment is built on first use, so make typ and make test work on a fresh clone.
 venv: $(PYTHON)
@@ -22,8 +23,10 @@ sizing: tables
 layout: $(PYTHON)
 	$(PYTHON) layout/mixer_core.py
 
-model: $(PYTHON)
-	$(PYTHON) -c "from capsiro import model; print(model.compile_model('build/model'))"
+# The block sweeps at typical give the card; the model is compiled beside it.
+model: $(PYTHON) layout
+	signoff sim $(CONFIG) blocks --corner $(TYPICAL) --out build/model/blocks
+	$(PYTHON) -m capsiro.model --blocks build/model/blocks/spec/blocks/$(TYPICAL)/blocks.md --out build/model
 
 typ: $(PYTHON) layout
 	signoff sim $(CONFIG) chain --corner $(TYPICAL) --samples 0 --out build/typ
@@ -67,6 +70,13 @@ curves: $(PYTHON) layout
 	$(PYTHON) -m capsiro.curves record --curves build/curves/run --noise build/curves/noise \
 		--sparam build/curves/sparam --corner $(TYPICAL) --out runs/curves --note runs/curves.md || exit 1; \
 	test $$curves -eq 0
+
+# Every seed is recorded, a failed one too, before a failed sim stops make.
+iip2-long: $(PYTHON) layout
+	signoff sim $(CONFIG) model_iip2_long --corner $(TYPICAL) --samples 10 --out build/iip2-long; status=$$?; \
+	$(PYTHON) -m capsiro.iip2record --spec build/iip2-long/spec --out runs/iip2_long \
+		--run "signoff sim $(CONFIG) model_iip2_long --corner $(TYPICAL) --samples 10" || exit 1; \
+	test $$status -eq 0
 
 datasheet: $(PYTHON)
 	$(PYTHON) -m capsiro.datasheet --run "$(RUN)" --config $(CONFIG)

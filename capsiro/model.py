@@ -268,3 +268,46 @@ def output_offset(decks, record=20 / LO_FREQUENCY):
     stop = SETTLE + record
     time, output = decks.run("out_offset", [], stop, start=SETTLE - 1e-9)
     return gain.window_mean(time, output, SETTLE, stop, 1 / LO_FREQUENCY)
+
+
+# CARD
+
+def read_table(path):
+    """Block parameters from the blocks bench's blocks.md."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")]
+        if len(cells) == 4 and cells[0] not in ("Name", "---"):
+            try:
+                values[cells[0]] = float(cells[1])
+            except ValueError:
+                raise BenchError(f"{path}: {cells[0]} has no number") from None
+    if not values:
+        raise BenchError(f"{path} holds no parameters")
+    return values
+
+
+def main(argv=None):
+    import argparse
+    import sys
+    parser = argparse.ArgumentParser(prog="python -m capsiro.model")
+    parser.add_argument("--blocks", required=True, help="blocks.md of a blocks bench run")
+    parser.add_argument("--out", default="build/model", help="folder for the card and the compiled model")
+    arguments = parser.parse_args(argv)
+    try:
+        blocks = read_table(arguments.blocks)
+        out = Path(arguments.out)
+        osdi = compile_model(out)
+        text = (f"* Capsiro model card, written by capsiro.model from {arguments.blocks}\n"
+                f"* load {osdi.name} with 'osdi' in .spiceinit; the LO sources give the quad gates as measured\n"
+                f"{card(blocks)}\n{lo_sources(blocks)}\n")
+        (out / "capsiro_card.spice").write_text(text)
+    except (BenchError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+    print(f"wrote {out / 'capsiro_card.spice'} and {osdi}")
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -126,3 +126,21 @@ def test_one_db_point_interpolates():
 def test_one_db_point_needs_a_bracket():
     with pytest.raises(gain.MeasurementError):
         model.one_db_point([-30, -28], [30.0, 29.9], 30.0)
+
+
+# CARD
+
+def test_card_from_a_blocks_table(tmp_path):
+    table = tmp_path / "blocks.md"
+    rows = "\n".join(f"| {name} | {value:.5g} | unit | meaning |" for name, value in CASE.items())
+    table.write_text(f"# Block parameters\n\n| Name | Value | Unit | Meaning |\n|---|---|---|---|\n{rows}\n")
+    read = model.read_table(table)
+    assert read == pytest.approx(CASE)
+    assert "quad_beta_12=0.5" in model.card(read)
+
+
+def test_card_fails_on_a_missing_parameter():
+    partial = dict(CASE)
+    del partial["clip_width_a"]
+    with pytest.raises(model.BenchError):
+        model.card(partial)
