@@ -23,10 +23,12 @@ sizing: tables
 layout: $(PYTHON)
 	$(PYTHON) layout/mixer_core.py
 
-# The block sweeps at typical give the card; the model is compiled beside it.
+# The block sweeps at typical give the card, the model is compiled beside it, and its two-tone
+# output spectrum is recorded for the datasheet.
 model: $(PYTHON) layout
 	signoff sim $(CONFIG) blocks --corner $(TYPICAL) --out build/model/blocks
-	$(PYTHON) -m capsiro.model --blocks build/model/blocks/spec/blocks/$(TYPICAL)/blocks.md --out build/model
+	cp build/model/blocks/spec/blocks/$(TYPICAL)/blocks.md runs/model/blocks.md
+	$(PYTHON) -m capsiro.model --blocks runs/model/blocks.md --out build/model --spectrum runs/model/twotone.csv
 
 typ: $(PYTHON) layout
 	signoff sim $(CONFIG) chain --corner $(TYPICAL) --samples 0 --out build/typ

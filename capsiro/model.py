@@ -287,12 +287,26 @@ def read_table(path):
     return values
 
 
+SPECTRUM_DBM = -40.0
+SPECTRUM_BINS = 16
+
+
+def spectrum(decks, power_dbm=SPECTRUM_DBM, bins=SPECTRUM_BINS):
+    """Differential output level in dBV at each multiple of the tone spacing, two tones at LO+1.0 and 1.2 MHz."""
+    time, output, stop = tone_run(decks, "spectrum", (TONE_LOW, TONE_HIGH), power_dbm)
+    start, spacing = stop - RECORD, TONE_HIGH - TONE_LOW
+    rows = [(0.0, 20 * np.log10(abs(gain.window_mean(time, output, start, stop, 1 / spacing))))]
+    rows += [(index * spacing, level_db(time, output, index * spacing, start, stop)) for index in range(1, bins)]
+    return rows
+
+
 def main(argv=None):
     import argparse
     import sys
     parser = argparse.ArgumentParser(prog="python -m capsiro.model")
     parser.add_argument("--blocks", required=True, help="blocks.md of a blocks bench run")
     parser.add_argument("--out", default="build/model", help="folder for the card and the compiled model")
+    parser.add_argument("--spectrum", help="CSV for the model's two-tone output spectrum")
     arguments = parser.parse_args(argv)
     try:
         blocks = read_table(arguments.blocks)
@@ -302,7 +316,13 @@ def main(argv=None):
                 f"* load {osdi.name} with 'osdi' in .spiceinit; the LO sources give the quad gates as measured\n"
                 f"{card(blocks)}\n{lo_sources(blocks)}\n")
         (out / "capsiro_card.spice").write_text(text)
-    except (BenchError, OSError) as error:
+        if arguments.spectrum:
+            rows = spectrum(ModelDecks(out / "spectrum", osdi, blocks))
+            target = Path(arguments.spectrum)
+            target.parent.mkdir(parents=True, exist_ok=True)
+            target.write_text("frequency_hz,level_dbv\n" + "".join(f"{f:.6g},{level:.4f}\n" for f, level in rows))
+            print(f"wrote {target}")
+    except (BenchError, OSError, gain.MeasurementError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
     print(f"wrote {out / 'capsiro_card.spice'} and {osdi}")
