@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import least_squares
 
-from capsiro import chainbench, gain, mismatch, netlist
+from capsiro import chainbench, gain, mismatch, model, netlist
 from capsiro.chainbench import parameter, source_node_terms, trace
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
 from capsiro.rawfile import read_raw
@@ -62,6 +62,8 @@ PARAMETERS = (
     ("quad_fit_error", "", "worst miss in k of the two tanh laws where |k| < 0.8"),
     ("quad_beta_12", "", "exponent of Vk on the side current, from the q1, q2 pair's small-signal split"),
     ("quad_beta_34", "", "exponent of Vk on the side current, from the q3, q4 pair's small-signal split"),
+    ("quad_gamma", "", "curvature of ln Vk against ln of the side current, from the core's DC map over the LO swing"),
+    ("core_iip3_v", "V", "gate-referred IIP3 amplitude of the core's DC map, quasi-static over the measured LO"),
     ("lo_diff_1_v", "V", "LO fundamental of v(lop) - v(lon), amplitude"),
     ("lo_diff_3_v", "V", "third harmonic of v(lop) - v(lon), amplitude"),
     ("lo_diff_3_deg", "deg", "phase of the third harmonic, arg P3 - 3 arg P1"),
@@ -101,6 +103,14 @@ TANH_TOLERANCE = 0.03          # the quad law is sharper than tanh and misses by
 CLIP_FRACTION = 0.5            # fit where the quad side carries under half its bias current
 HELD_FRACTION = 0.5            # the transconductor law is fitted where the quad carries over half of it
 CLIP_TOLERANCE = 0.05
+
+# CORE MAP
+MAP_LEVELS = 13
+MAP_SWING = 0.4                # LO differential covered, beyond the largest measured swing
+MAP_SPAN = 0.12                # gate differential, each way
+MAP_STEP = 10e-3
+MAP_DEGREE = 5
+GAMMA_RANGE = (-4.0, 4.0)
 
 # LO
 SETTLE = 10e-9
@@ -543,7 +553,7 @@ def quad_switching(chain, core):
     conductance = {name: sum(np.abs(trace(plot, f"@m.{path}[{quantity}]"))
                              for path, _ in signed for quantity in ("gm", "gmbs", "gds"))
                    for name, signed in core.quad.items()}
-    figures = {"quad_fit_error": 0.0}
+    figures = {"quad_fit_error": 0.0, "_core_map": core_map(chain, core, map_levels(coarse))}
     for pair, label in (("q12", "12"), ("q34", "34")):
         share = pair_share(currents, pair)
         if not (min(share[0], share[-1]) < -TANH_LIMIT and max(share[0], share[-1]) > TANH_LIMIT):
@@ -556,6 +566,75 @@ def quad_switching(chain, core):
         figures[f"quad_beta_{label}"] = fit_beta(differential, (first - second) / (first + second), vk, offset)
         figures["quad_fit_error"] = max(figures["quad_fit_error"], worst)
     return figures
+
+
+# CORE MAP
+# The quad's law is fitted at its bias current, so its cubic term over the LO cycle is taken from a DC
+# map of the whole core: the gate differential swept at held LO levels across the swing.
+
+def map_levels(coarse):
+    level, differential, _ = coarse
+    order = np.argsort(differential)
+    low, high = max(-MAP_SWING, differential.min()), min(MAP_SWING, differential.max())
+    targets = np.linspace(low, high, MAP_LEVELS)
+    return np.interp(targets, differential[order], level[order])
+
+
+def core_map(chain, core, levels):
+    """First- and third-order coefficients of I(ifp) - I(ifn) against the gate differential at each level."""
+    quad_saves = [f"@m.{path}[id]" for side in SIDES for path, _ in core.quad_fingers[side]]
+    forced = [entry for entry in FORCED if entry[0] in ("rfp", "rfn")]
+    extra = ["vsweep sweep 0 dc 0"]
+    for tag, net, scale in forced:
+        extra += forcing(tag, f"xdut.{net}", scale)
+    control = ["op"]
+    for tag, net, _ in forced:
+        control += [f"let base_{tag} = v(xdut.{net})", f"alter vbase_{tag} dc = base_{tag}"]
+    control += [f"save v(xdut.lop) v(xdut.lon) {' '.join(quad_saves)}"]
+    control += engaged([tag for tag, _, _ in forced], True)
+    for index, level in enumerate(levels):
+        control += [f"alter vlo dc = {level:.6f}", f"dc vsweep {-MAP_SPAN:.6g} {MAP_SPAN:.6g} {MAP_STEP:.6g}",
+                    f"write core_map_{index}.raw"]
+    chain.run("core_map", chain.fixture(chain.held_lo(levels[0]), extra="\n".join(extra)), "\n".join(control))
+
+    differentials, first, third = [], [], []
+    for index in range(len(levels)):
+        plot = read_raw(chain.work / f"core_map_{index}.raw")[0]
+        gate = swept(plot, -MAP_SPAN, MAP_SPAN, MAP_STEP)
+        output = 0
+        for side in SIDES:
+            for path, net in core.quad_fingers[side]:
+                output = output + (1 if net == "ifp" else -1) * np.abs(trace(plot, f"@m.{path}[id]"))
+        coefficients = np.polynomial.polynomial.polyfit(gate, output, MAP_DEGREE)
+        differentials.append(float(np.mean(trace(plot, "v(xdut.lop)") - trace(plot, "v(xdut.lon)"))))
+        first.append(coefficients[1])
+        third.append(coefficients[3])
+    return np.array(differentials), np.array(first), np.array(third)
+
+
+def law_coefficients(blocks, levels):
+    gate = np.arange(-MAP_SPAN, MAP_SPAN + MAP_STEP / 2, MAP_STEP)
+    rows = [np.polynomial.polynomial.polyfit(gate, model.core_law(blocks, level, gate), MAP_DEGREE)
+            for level in levels]
+    return np.array([row[1] for row in rows]), np.array([row[3] for row in rows])
+
+
+def fit_gamma(blocks, mapped):
+    """gamma that gives the model's core the map's third-order conversion over the measured LO."""
+    from scipy.optimize import brentq
+    levels, first, third = mapped
+    target_first, target_third = model.conversion_terms(levels, first, third, blocks)
+    target = target_third / target_first
+
+    def miss(gamma):
+        law_first, law_third = law_coefficients(dict(blocks, quad_gamma=gamma), levels)
+        terms = model.conversion_terms(levels, law_first, law_third, blocks)
+        return terms[1] / terms[0] - target
+
+    low, high = GAMMA_RANGE
+    if np.sign(miss(low)) == np.sign(miss(high)):
+        raise BenchError(f"no gamma in {low} to {high} gives the core map's third-order conversion")
+    return brentq(miss, low, high, xtol=1e-4), float(np.sqrt(4 / 3 * abs(1 / target)))
 
 
 # LO AT THE QUAD GATES
@@ -598,6 +677,7 @@ def measure(chain):
         figures = {}
         for job in jobs:
             figures.update(job.result())
+    figures["quad_gamma"], figures["core_iip3_v"] = fit_gamma(figures, figures.pop("_core_map"))
     missing = [name for name in NAMES if name not in figures]
     if missing:
         raise BenchError(f"no value for {', '.join(missing)}")

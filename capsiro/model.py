@@ -32,7 +32,7 @@ CARD = {
     "source_g_p": "source_g_p_s", "source_g_n": "source_g_n_s",
     "quad_vk_12": "quad_vk_12_v", "quad_vk_34": "quad_vk_34_v",
     "quad_offset_12": "quad_offset_12_v", "quad_offset_34": "quad_offset_34_v",
-    "quad_beta_12": "quad_beta_12", "quad_beta_34": "quad_beta_34",
+    "quad_beta_12": "quad_beta_12", "quad_beta_34": "quad_beta_34", "quad_gamma": "quad_gamma",
     "load_p": "load_p_ohm", "load_n": "load_n_ohm", "out_c_p": "out_c_p_f", "out_c_n": "out_c_n_f",
 }
 LO_PARAMETERS = ("lo_diff_1_v", "lo_diff_3_v", "lo_diff_3_deg", "lo_cm_v", "lo_cm_2_v", "lo_cm_2_deg", "vdd_v")
@@ -126,6 +126,43 @@ class ModelDecks:
         plot = read_raw(self.work / f"{name}.raw")[0]
         time = np.real(vector(plot, plot.scale))
         return time, np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
+
+
+# QUASI-STATIC CORE
+
+def core_law(blocks, lo_differential, gate_differential):
+    """I(ifp) - I(ifn) of the model's core for DC gate and LO differentials, as the Verilog-A writes it."""
+    vp, vn = gate_differential / 2, -gate_differential / 2
+    sides = []
+    for side, pair, v in (("p", "12", vp), ("n", "34", vn)):
+        bias, width = blocks[f"quad_{side}_a"], blocks["clip_width_a"]
+        current = bias + (blocks[f"tc_g1_{side}_s"] * v + blocks[f"tc_g2_{side}_a_per_v2"] * v ** 2
+                          + blocks[f"tc_g3_{side}_a_per_v3"] * v ** 3)
+        x = np.log((current + width) / (bias + width))
+        vk = blocks[f"quad_vk_{pair}_v"] * np.exp(blocks[f"quad_beta_{pair}"] * (bias + width) / bias * x
+                                                  + blocks["quad_gamma"] * x * x)
+        sides.append(current * np.tanh((lo_differential - blocks[f"quad_offset_{pair}_v"]) / vk))
+    return -sides[0] + sides[1]
+
+
+def lo_waveform(blocks, points=2048):
+    phase = 2 * np.pi * np.arange(points) / points
+    return phase, (blocks["lo_diff_1_v"] * np.cos(phase)
+                   + blocks["lo_diff_3_v"] * np.cos(3 * phase + np.radians(blocks["lo_diff_3_deg"])))
+
+
+def conversion_terms(levels, first, third, blocks):
+    """LO-cycle fundamentals of a core's first- and third-order gate coefficients, given at LO levels."""
+    from scipy.interpolate import CubicSpline
+    order = np.argsort(levels)
+    phase, differential = lo_waveform(blocks)
+    if differential.min() < levels[order][0] or differential.max() > levels[order][-1]:
+        raise BenchError("the LO swing leaves the levels that the core's coefficients cover")
+    terms = []
+    for values in (first, third):
+        spline = CubicSpline(np.asarray(levels)[order], np.asarray(values)[order])
+        terms.append(2 * np.mean(spline(differential) * np.cos(phase)))
+    return terms
 
 
 # AGREEMENT

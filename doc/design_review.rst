@@ -35,12 +35,12 @@ The plan was reviewed four times by reading and hand calculation: before any cir
      - a model without device capacitance reads 1.9 to 2.6 dB high
      - model_agreement
      - linear response fitted from .ac, .op capacitances kept
-     - model_gain bench, not built yet (listed)
+     - ``model_gain`` at every corner (0.38 to 0.60 dB); the quad's switching slope also follows its side current, without which the model read 1.2 dB high
    * - R6
      - a model without the balun's nonlinearity and the quad's clipping is optimistic
      - iip3, p1db
      - balun gm law, quad current clipped at zero, 3:1 slope check
-     - model_iip3 and model_p1db benches, not built yet (listed)
+     - ``model_iip3`` at every corner with the slope check, ``model_p1db``, and the clip's compression against a node-equation reference in ``tests/test_model.py``
    * - S1
      - a frozen phase is a DC point and misses the charge that a gate offset moves through the quad's source node, so quad flicker may read low
      - flicker
@@ -85,7 +85,7 @@ The plan was reviewed four times by reading and hand calculation: before any cir
      - model IIP3 tones at -40 and -34 dBm lie past the cubic region
      - iip3
      - two levels of -50 dBm or less, 6 dB apart, with the 3 dB per dB check
-     - model_iip3, not built yet (listed)
+     - ``model_iip3`` at -56 and -50 dBm a tone, failing unless IM3 rises 3 dB per dB within 0.5
    * - U3
      - one n-well for every PMOS shorts each injection device through its cascode's body
      - LVS of the core
@@ -100,22 +100,22 @@ The plan was reviewed four times by reading and hand calculation: before any cir
      - a block deck at a seed is another die than the chain at that seed
      - iip2
      - every per-seed figure from decks of the whole ``capsiro_i``
-     - mismatch and two-tone benches (``runs/mismatch.md``); the model's offset beside the chain's waits for model_iip2 (listed)
+     - mismatch and two-tone benches (``runs/mismatch.md``), and ``model_iip2``, which builds the model at each seed from decks of the whole chain and prints its DC output offset beside the chain's
    * - U6
      - a fault planted in the drawn core's netlist reaches no simulation
      - the model fault
      - the model's fault goes in a block that stays schematic
-     - the second circuit fault, not built yet (listed)
+     - ``tests/faults/balun_bias_width.patch``, a bias slip that starves the balun's common-gate half and fails ``iip3`` (-25.7 dBm on the model at tt)
    * - U7
      - a dB difference meets a lone maximum by its sign
      - model_agreement
      - agreement printed as a magnitude with the signed value beside, and a test with a model 2 dB low
-     - model_gain, not built yet (listed)
+     - ``model_gain`` prints ``gain_error_db`` with ``gain_error_signed_db`` beside, and ``tests/test_model.py`` feeds it a model 2 dB low
    * - U8
      - agreement on gain alone says nothing about a linearity model
      - iip3
      - transistor and model IIP3 and P1dB side by side at tt, differences bounded at 2 dB
-     - own rows with the model, not built yet (listed)
+     - ``linearity`` bench at tt, own rows ``iip3_model_difference`` and ``p1db_model_difference`` (-2 to 2 dB); before the quad law took its curvature from a DC map of the core, the model's IIP3 read 2.05 dB high
 
 Two of these cases did not hold as written once the benches ran:
 

@@ -49,6 +49,7 @@ module capsiro_model(rf, lop, lon, ifp, ifn, vdd);
     parameter real quad_offset_34 = 0;
     parameter real quad_beta_12 = 0 from [0:1];         // Vk goes as the side current to the beta
     parameter real quad_beta_34 = 0 from [0:1];
+    parameter real quad_gamma = 0;                       // curvature of ln Vk against ln of the side current
 
     // LOADS
     parameter real load_p = 900 from (0:inf);
@@ -63,7 +64,7 @@ module capsiro_model(rf, lop, lon, ifp, ifn, vdd);
         softplus = w * (max(x / w, 0) + ln(1 + exp(-abs(x / w))));
     endfunction
 
-    real w0, x, y, vp, vn, itc_p, itc_n, vcm, up, un, iq_p, iq_n, vk12, vk34, k12, k34;
+    real w0, x, y, vp, vn, itc_p, itc_n, vcm, up, un, iq_p, iq_n, lp, ln_n, vk12, vk34, k12, k34;
 
     analog begin
         // input match and M1 gate-source voltage, referred to the source EMF
@@ -103,12 +104,13 @@ module capsiro_model(rf, lop, lon, ifp, ifn, vdd);
 
         // quad: q1 lop to ifn and q2 lon to ifp on sp, q3 lop to ifp and q4 lon to ifn on sn
         // A pair out of weak inversion splits a change of its current more softly than the current
-        // itself, so its Vk follows the side current. The clip width keeps Vk finite at cut-off, and the
-        // exponent is scaled so that the slope at the bias is beta.
-        vk12 = quad_vk_12 * pow((iq_p + clip_width) / (quad_p + clip_width),
-                                quad_beta_12 * (quad_p + clip_width) / quad_p);
-        vk34 = quad_vk_34 * pow((iq_n + clip_width) / (quad_n + clip_width),
-                                quad_beta_34 * (quad_n + clip_width) / quad_n);
+        // itself, so its Vk follows the side current: ln Vk = ln Vk0 + beta x + gamma x^2, with x the log
+        // of the side current over its bias. The clip width keeps Vk finite at cut-off, and beta is scaled
+        // so that the slope at the bias is the fitted one.
+        lp = ln((iq_p + clip_width) / (quad_p + clip_width));
+        ln_n = ln((iq_n + clip_width) / (quad_n + clip_width));
+        vk12 = quad_vk_12 * exp(quad_beta_12 * (quad_p + clip_width) / quad_p * lp + quad_gamma * lp * lp);
+        vk34 = quad_vk_34 * exp(quad_beta_34 * (quad_n + clip_width) / quad_n * ln_n + quad_gamma * ln_n * ln_n);
         k12 = tanh((V(lop, lon) - quad_offset_12) / vk12);
         k34 = tanh((V(lop, lon) - quad_offset_34) / vk34);
         I(ifp) <+ iq_p * (1 - k12) / 2 + iq_n * (1 + k34) / 2;

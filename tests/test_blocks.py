@@ -117,3 +117,17 @@ def test_beta_from_a_known_split():
     u = (differential - 0.002) / 0.12
     split = np.tanh(u) - 0.4 * u / np.cosh(u) ** 2
     assert fit_beta(differential, split, 0.12, 0.002) == pytest.approx(0.4, rel=1e-6)
+
+
+def test_gamma_from_a_core_map_of_the_law_itself():
+    import json
+    from pathlib import Path
+    from capsiro import blocks
+    card = json.loads((Path(__file__).parent / "cases" / "model_blocks.json").read_text())
+    card.update(quad_vk_12_v=0.127, quad_vk_34_v=0.127, lo_diff_1_v=0.3, lo_diff_3_v=0.006,
+                quad_beta_12=0.35, quad_beta_34=0.35)
+    levels = np.linspace(-0.4, 0.4, 13)
+    first, third = blocks.law_coefficients(dict(card, quad_gamma=0.7), levels)
+    gamma, amplitude = blocks.fit_gamma(card, (levels, first, third))
+    assert gamma == pytest.approx(0.7, abs=1e-3)
+    assert amplitude > 0

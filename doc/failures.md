@@ -45,3 +45,10 @@ Each entry gives what failed, the cause and the fix. Figures are schematic simul
 - The quad offset transfer's known answer (design review T5) does not hold. 50 fF at the source node raised the transfer by 0.033 V/V at tt against 0.19 V/V from 2 C f_LO R_L. The case stays in the noise bench as a listed miss.
 - On the extracted core the mismatch bench failed at nine of ten seeds (the pair's currents never crossed in the sweep). It counted a finger whose drain and source extraction had swapped with a negative current, while ngspice gives a MOS's [id] in its conducting direction either way (checked in .op on a swapped nfet_01v8_lvt). Every finger now counts positive.
 - A core handed to a bench as its own netlist file reaches `$SIGNOFF_NETLIST` through an `.include` line, and the benches' netlist reader missed it ("mixer_core is not in the netlist"). The reader now follows `.include` lines.
+
+## Model
+
+- The first model read 31.33 dB at tt against 30.12 dB on the transistors (`model_gain`, extracted core). The front end, the transconductor and the source node divider matched the transient within 0.05 dB, but the quad passed 1.17 of the side's RF current to the IF where the transient showed 1.03. The quad's DC split follows tanh(v / Vk), while a small change of the side current splits by the devices' conductances, which is softer out of weak inversion. Vk now goes as the side current to a power beta, fitted to the quad's own conductance split in the held-LO sweep (0.35 at tt). The error fell to 0.58 dB, and to 0.38 to 0.60 dB over the four corners.
+- Two tones on a card with every polynomial term at zero still showed IM3 near -90 dBc and odd IF harmonics. Two causes, both numerical: the LO frequency was written with nine digits, about 10 Hz off, so the IF tones leaked over the 5 us window, and ngspice's step control followed the signal, which turned the time steps themselves into a distortion. The LO now has 17 digits and `trtol=1000` holds every step at 2 ps.
+- With reltol 1e-7 the IM3 at -50 dBm a tone read 5.5 dB low, and the slope check failed (2.2 and then 1.5 dB per dB). At 1e-9, and at 1e-7 with 1 ps steps, IM3 agrees within 0.1 dB and rises 3.0 dB per dB. The decks run at 1e-9, about 45 s for a 5 us record.
+- The model's IIP3 at tt was then 2.05 dB above the transistors' under the same two tones at LO+10 and LO+12 MHz (-12.43 against -14.48 dBm), over the 2 dB of `iip3_model_difference`. A transient with the gates and the LNA output saved put the transistor front end at -9.5 dBm at the transconductor gates and the mixer core near -12.8 dBm, where the model's core alone gave -5.5 dBm. A DC map of the whole core, the gate differential swept at 13 held LO levels, gives -14.7 dBm quasi-statically over the measured LO, while the model's core law gives -5.2 dBm: Vk's power law, fitted at the bias, makes the quad's third-order term expansive and small. ln Vk now also carries a curvature in the log of the side current, fitted so that the model's core matches the map's third-order conversion (0.7 at tt). The IIP3 difference became -1.48 dB and the P1dB difference -0.52 dB.
