@@ -67,7 +67,7 @@ curves: $(PYTHON) layout
 	# The noise and sparam sims also judge their rows, so a listed miss ends them non-zero, and only
 	# their CSVs are required here.
 	signoff sim $(CONFIG) curves --corner $(TYPICAL) --out build/curves/run; curves=$$?; \
-	signoff sim $(CONFIG) noise --corner $(TYPICAL) --out build/curves/noise; \
+	signoff sim $(CONFIG) noise_density --corner $(TYPICAL) --out build/curves/noise; \
 	signoff sim $(CONFIG) sparam --corner $(TYPICAL) --out build/curves/sparam; \
 	$(PYTHON) -m capsiro.curves record --curves build/curves/run --noise build/curves/noise \
 		--sparam build/curves/sparam --corner $(TYPICAL) --out runs/curves --note runs/curves.md || exit 1; \

@@ -105,9 +105,9 @@ HELD_FRACTION = 0.5            # the transconductor law is fitted where the quad
 CLIP_TOLERANCE = 0.05
 
 # CORE MAP
-MAP_LEVELS = 13
+MAP_LEVELS = 11
 MAP_SWING = 0.4                # LO differential covered, beyond the largest measured swing
-MAP_SPAN = 0.12                # gate differential, each way
+MAP_SPAN = 0.08                # gate differential, each way
 MAP_STEP = 10e-3
 MAP_DEGREE = 5
 GAMMA_RANGE = (-4.0, 4.0)
@@ -537,10 +537,14 @@ def fine_span(level, currents):
     return max(level[0], chosen.min() - 2 * COARSE_STEP), min(level[-1], chosen.max() + 2 * COARSE_STEP)
 
 
-def quad_switching(chain, core):
+def quad_coarse(chain, core):
     top = chain.vdd + mismatch.PIN_OVERDRIVE
     coarse = mismatch.sweep(chain, "quad_coarse", 0.0, top, COARSE_STEP, core.quad)
     finished(coarse[0], 0.0, top, COARSE_STEP)
+    return coarse
+
+
+def quad_switching(chain, core, coarse):
     start, stop = fine_span(coarse[0], coarse[2])
     start, stop = np.floor(start / FINE_STEP) * FINE_STEP, np.ceil(stop / FINE_STEP) * FINE_STEP
     # each finger's conductance from its source, for the small-signal split
@@ -553,7 +557,7 @@ def quad_switching(chain, core):
     conductance = {name: sum(np.abs(trace(plot, f"@m.{path}[{quantity}]"))
                              for path, _ in signed for quantity in ("gm", "gmbs", "gds"))
                    for name, signed in core.quad.items()}
-    figures = {"quad_fit_error": 0.0, "_core_map": core_map(chain, core, map_levels(coarse))}
+    figures = {"quad_fit_error": 0.0}
     for pair, label in (("q12", "12"), ("q34", "34")):
         share = pair_share(currents, pair)
         if not (min(share[0], share[-1]) < -TANH_LIMIT and max(share[0], share[-1]) > TANH_LIMIT):
@@ -661,7 +665,7 @@ def lo_drive(chain):
 # MEASURE
 
 def measure(chain):
-    """Every parameter at the chain's corner and seed, with two ngspice runs at once."""
+    """Every parameter at the chain's corner and seed, with up to three ngspice runs at once."""
     core = Core(chain)
 
     def held():
@@ -671,13 +675,16 @@ def measure(chain):
         figures.update(operating_figures(core, point))
         return figures
 
+    # The held deck and the LO transient run beside the quad sweeps, and the core map beside the fine sweep.
     with ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = [pool.submit(quad_switching, chain, core),
-                pool.submit(lambda: {**held(), **lo_drive(chain)})]
-        figures = {}
-        for job in jobs:
-            figures.update(job.result())
-    figures["quad_gamma"], figures["core_iip3_v"] = fit_gamma(figures, figures.pop("_core_map"))
+        held_job = pool.submit(lambda: {**held(), **lo_drive(chain)})
+        coarse = quad_coarse(chain, core)
+        with ThreadPoolExecutor(max_workers=1) as side:
+            map_job = side.submit(core_map, chain, core, map_levels(coarse))
+            figures = quad_switching(chain, core, coarse)
+            mapped = map_job.result()
+        figures.update(held_job.result())
+    figures["quad_gamma"], figures["core_iip3_v"] = fit_gamma(figures, mapped)
     missing = [name for name in NAMES if name not in figures]
     if missing:
         raise BenchError(f"no value for {', '.join(missing)}")

@@ -215,7 +215,7 @@ def bench():
 
 # RECORD
 
-BENCH_FILES = {"curves": (POINTS_CSV, S11_CSV), "noise": ("noise_density.csv",), "sparam": ("s11.csv",)}
+BENCH_FILES = {"curves": (POINTS_CSV, S11_CSV), "noise_density": ("noise_density.csv",), "sparam": ("s11.csv",)}
 RECORD_COLUMNS = ("file", "bench", "corner", "commit", "netlist")
 
 
@@ -295,7 +295,7 @@ def main(argv=None):
     copy.add_argument("--out", type=Path, default=Path("runs/curves"))
     copy.add_argument("--note", type=Path, default=Path("runs/curves.md"))
     arguments = parser.parse_args(argv)
-    runs = {"curves": arguments.curves, "noise": arguments.noise, "sparam": arguments.sparam}
+    runs = {"curves": arguments.curves, "noise_density": arguments.noise, "sparam": arguments.sparam}
     try:
         return record(runs, arguments.out, arguments.note, arguments.corner)
     except (BenchError, OSError) as error:

@@ -160,10 +160,12 @@ def model_reference(decks):
 def main():
     chain_decks = ChainDecks.from_environment("linearity bench")
 
+    # the model's sweeps and runs go beside the transistor transients
     try:
-        transistor = transistor_reference(chain_decks)
-        _, decks = modelbench.build(chain_decks)
-        modelled = model_reference(decks)
+        with ThreadPoolExecutor(max_workers=1) as pool:
+            modelled_job = pool.submit(lambda: model_reference(modelbench.build(chain_decks)[1]))
+            transistor = transistor_reference(chain_decks)
+            modelled = modelled_job.result()
         differences = compare(transistor, modelled)
     except (BenchError, NetlistError, RawFileError, gain.MeasurementError, LinearityError,
             subprocess.TimeoutExpired, OSError) as error:

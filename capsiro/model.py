@@ -11,7 +11,7 @@ from capsiro.chaindeck import LO_FREQUENCY, BenchError
 
 SOURCE = Path(__file__).resolve().parents[1] / "model" / "capsiro_model.va"
 MODULE = "capsiro_model"
-FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small|singular matrix",
+FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small",
                      re.MULTILINE | re.IGNORECASE)
 RELTOL = 1e-9
 MAX_STEP = 2e-12

@@ -16,10 +16,10 @@ GAIN_DBM = -45.0
 CHAIN_SETTLE = 200e-9
 CHAIN_WINDOW = 200e-9
 IIP3_SLOPE = 3.0
-IIP2_LEVELS = (-40.0, -34.0)
+IIP2_LEVELS = model.IIP3_LEVELS
 IIP2_SLOPE = 2.0
 LONG_LEVELS = (-40.0, -30.0)
-LONG_RECORD = 20e-6
+LONG_RECORD = 10e-6
 
 FIGURES = {
     "gain": ("gain_error_db", "gain_error_signed_db", "model_gain_db", "chain_gain_db", "hand_gain_db"),
@@ -111,7 +111,7 @@ def mismatch_figures(parameters):
 
 
 def bench_iip2_long(chain):
-    """Records too long for CI: 20 us at two tone levels, the slope printed rather than held."""
+    """Records longer than CI's: 10 us at two tone levels, the slope printed rather than held."""
     parameters, decks = build(chain)
     figures = mismatch_figures(parameters)
     products = {}

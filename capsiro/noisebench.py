@@ -128,11 +128,11 @@ def pin_levels(level, differential, targets):
     return np.interp(targets, differential[branch], level[branch])
 
 
-def frozen_phases(bench, levels):
-    """One .op and two .noise sweeps at each phase level, with the frozen quad-gate voltage echoed.
+def frozen_phases(bench, levels, wide=False):
+    """One .op and one or two .noise sweeps at each phase level, with the frozen quad-gate voltage echoed.
 
-    The figures take the first sweep alone. The wide one follows it at the same operating point
-    and only feeds the recorded density.
+    The figures take the first sweep alone. The wide one, asked for by the recorded curves only,
+    follows it at the same operating point and feeds the density.
     """
     steps = []
     for index, level in enumerate(levels):
@@ -140,7 +140,8 @@ def frozen_phases(bench, levels):
                   "op",
                   "let gate = v(xdut.lop) - v(xdut.lon)",
                   f"echo frozen {index} $&gate"]
-        for sweep, name in ((NOISE_SWEEP, f"phase{index}"), (WIDE_SWEEP, f"phase{index}_wide")):
+        sweeps = [(NOISE_SWEEP, f"phase{index}")] + ([(WIDE_SWEEP, f"phase{index}_wide")] if wide else [])
+        for sweep, name in sweeps:
             steps += [f"noise v(ifp,ifn) vrf {sweep} 1",
                       "setplot noise1",
                       f"write {name}.raw",
@@ -151,8 +152,8 @@ def frozen_phases(bench, levels):
     if sorted(measured) != list(range(len(levels))):
         raise BenchError("the phases run did not echo every frozen quad-gate voltage")
     plots = [read_raw(bench.work / f"phase{index}.raw")[0] for index in range(len(levels))]
-    wide = [read_raw(bench.work / f"phase{index}_wide.raw")[0] for index in range(len(levels))]
-    return np.array([measured[index] for index in range(len(levels))]), plots, wide
+    wide_plots = [read_raw(bench.work / f"phase{index}_wide.raw")[0] for index in range(len(levels))] if wide else []
+    return np.array([measured[index] for index in range(len(levels))]), plots, wide_plots
 
 
 def noise_terms(plot, path):
@@ -346,6 +347,7 @@ def write_breakdown(path, devices, frequencies, targets, gain_db):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default=os.getcwd())
+    parser.add_argument("--density", action="store_true", help="also write the output density from 10 kHz to 10 MHz")
     args = parser.parse_args(argv)
     try:
         work = Path(os.environ["SIGNOFF_DIR"])
@@ -367,7 +369,7 @@ def main(argv=None):
         targets = phase_targets(transient)
         level, differential = lo_sweep(bench)
         levels = pin_levels(level, differential, targets)
-        measured, plots, wide_plots = frozen_phases(bench, levels)
+        measured, plots, wide_plots = frozen_phases(bench, levels, args.density)
         phase_error = np.max(np.abs(measured - targets))
 
         crossing = int(np.argmin(np.abs(targets)))
@@ -383,10 +385,12 @@ def main(argv=None):
         estimate = noise.noise_estimate(devices, frequencies, targets, measured, gain_db, f_fe)
         write_breakdown(bench.work / "breakdown.csv", devices, frequencies, targets, gain_db)
 
-        wide_frequencies, wide_devices = mixer_devices(others, quads, wide_plots, crossing, frozen_transfer, transfers)
-        write_density(bench.work / DENSITY_CSV, [
-            (frequencies, *density(devices, frequencies, targets, gain_db, f_fe)),
-            (wide_frequencies, *density(wide_devices, wide_frequencies, targets, gain_db, f_fe))])
+        if args.density:
+            wide_frequencies, wide_devices = mixer_devices(others, quads, wide_plots, crossing, frozen_transfer,
+                                                           transfers)
+            write_density(bench.work / DENSITY_CSV, [
+                (frequencies, *density(devices, frequencies, targets, gain_db, f_fe)),
+                (wide_frequencies, *density(wide_devices, wide_frequencies, targets, gain_db, f_fe))])
     except (BenchError, netlist.NetlistError, RawFileError, noise.NoiseError, gain.MeasurementError,
             subprocess.TimeoutExpired) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
