@@ -124,6 +124,10 @@ LAWS = {"lna_law": (("gate",), LAW_SPAN, LAW_STEP),
         "tc_law": (("rfp", "rfn"), TC_SPAN, TC_STEP)}
 AC_SAVES = ("v(xdut.xlna.gate)", "v(xdut.xlna.src)", "v(xdut.lnaout)", "v(xdut.rfp)", "v(xdut.rfn)")
 
+# Every DC point of these decks falls back to gmin stepping under ngbehavior=hsa, so the sweeps
+# skip the plain Newton attempt (noopiter). A quad sweep gave the same currents within 5e-15 A.
+NO_OP_ITERATION = "option noopiter"
+
 # The forcing sources hang on their nets through this resistance until a sweep engages them.
 OPEN = "1e12"
 CLOSED = "1m"
@@ -357,7 +361,8 @@ def core_deck(chain, core):
     control += [f"save {' '.join(AC_SAVES)}",
                 f"ac lin {points} {start:.6g} {stop:.6g}",
                 "write front_ac.raw",
-                f"save {' '.join(law_saves + tc_saves + quad_saves + vdsat)}"]
+                f"save {' '.join(law_saves + tc_saves + quad_saves + vdsat)}",
+                NO_OP_ITERATION]
     for name, (tags, span, step) in LAWS.items():
         control += engaged(tags, True)
         control += [f"dc vsweep {-span:.6g} {span:.6g} {step:.6g}", f"write {name}.raw"]
@@ -539,7 +544,7 @@ def fine_span(level, currents):
 
 def quad_coarse(chain, core):
     top = chain.vdd + mismatch.PIN_OVERDRIVE
-    coarse = mismatch.sweep(chain, "quad_coarse", 0.0, top, COARSE_STEP, core.quad)
+    coarse = mismatch.sweep(chain, "quad_coarse", 0.0, top, COARSE_STEP, core.quad, before=f"{NO_OP_ITERATION}\n")
     finished(coarse[0], 0.0, top, COARSE_STEP)
     return coarse
 
@@ -551,7 +556,7 @@ def quad_switching(chain, core, coarse):
     conductances = [f"@m.{path}[{quantity}]" for signed in core.quad.values() for path, _ in signed
                     for quantity in ("gm", "gmbs", "gds")]
     level, differential, currents = mismatch.sweep(chain, "quad_fine", start, stop, FINE_STEP, core.quad,
-                                                   before=f"save {' '.join(conductances)}\n")
+                                                   before=f"{NO_OP_ITERATION}\nsave {' '.join(conductances)}\n")
     finished(level, start, stop, FINE_STEP)
     plot = read_raw(chain.work / "quad_fine.raw")[0]
     conductance = {name: sum(np.abs(trace(plot, f"@m.{path}[{quantity}]"))
@@ -595,7 +600,7 @@ def core_map(chain, core, levels):
     for tag, net, _ in forced:
         control += [f"let base_{tag} = v(xdut.{net})", f"alter vbase_{tag} dc = base_{tag}"]
     control += [f"save v(xdut.lop) v(xdut.lon) {' '.join(quad_saves)}"]
-    control += engaged([tag for tag, _, _ in forced], True)
+    control += engaged([tag for tag, _, _ in forced], True) + [NO_OP_ITERATION]
     for index, level in enumerate(levels):
         control += [f"alter vlo dc = {level:.6f}", f"dc vsweep {-MAP_SPAN:.6g} {MAP_SPAN:.6g} {MAP_STEP:.6g}",
                     f"write core_map_{index}.raw"]

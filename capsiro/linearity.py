@@ -24,7 +24,7 @@ COMPRESSION_WINDOW = 200e-9    # two IF periods, as the chain bench
 COMPRESSION_STEP = 10e-12
 COMPRESSION_DROP_DB = 1.0
 
-WORKERS = 2
+WORKERS = 3
 SIGNALS = ("v(ifp)", "v(ifn)", "v(xdut.rfp)", "v(xdut.rfn)", "v(xdut.lop)", "v(xdut.lon)")
 
 

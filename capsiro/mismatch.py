@@ -164,12 +164,12 @@ def load_currents(cells):
     return currents
 
 
-def output_offset(chain):
+def output_offset(chain, periods=AVERAGE_PERIODS):
     """v(ifp) - v(ifn) averaged over whole LO periods with the LO running and no RF.
 
     A millivolt offset on outputs near 1.3 V is under the default reltol, so the run is tight.
     """
-    stop = SETTLE + AVERAGE_PERIODS / LO_FREQUENCY
+    stop = SETTLE + periods / LO_FREQUENCY
     control = (f"option reltol=1e-5 chgtol=1e-18\ntran 0.5p {stop:.12g} 0 2p\n"
                "write out_offset.raw v(ifp) v(ifn)")
     chain.run("out_offset", chain.fixture(chain.running_lo()), control)
@@ -177,7 +177,7 @@ def output_offset(chain):
     time = np.real(vector(plot, plot.scale))
     output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
     period = 1 / LO_FREQUENCY
-    middle = SETTLE + (AVERAGE_PERIODS // 2) * period
+    middle = SETTLE + (periods // 2) * period
     whole = gain.window_mean(time, output, SETTLE, stop, period)
     early = gain.window_mean(time, output, SETTLE, middle, period)
     late = gain.window_mean(time, output, middle, stop, period)

@@ -18,6 +18,7 @@ CHAIN_WINDOW = 200e-9
 IIP3_SLOPE = 3.0
 IIP2_LEVELS = model.IIP3_LEVELS
 IIP2_SLOPE = 2.0
+OFFSET_PERIODS = 10
 LONG_LEVELS = (-40.0, -30.0)
 LONG_RECORD = 10e-6
 
@@ -92,7 +93,8 @@ def bench_iip2(chain):
     """At a seed the sweeps read that die's offsets, imbalance and loads from decks of the whole chain."""
     parameters, decks = build(chain)
     result = slope_checked(model.intercept_pair(decks, 2, IIP2_LEVELS), IIP2_SLOPE, 2)
-    chain_offset, _ = mismatch.output_offset(chain)
+    # ten LO periods, where the mismatch bench takes twenty, as the offset here is only set beside the model's
+    chain_offset, _ = mismatch.output_offset(chain, periods=OFFSET_PERIODS)
     return {
         "iip2_dbm": result["intercept_dbm"], "iip2_low_dbm": result["intercept_low_dbm"],
         "im2_slope": result["slope"],
