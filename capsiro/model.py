@@ -248,8 +248,11 @@ def intercept(levels, power_dbm, order):
 
 def intercept_pair(decks, order, levels_dbm, low=TONE_LOW, high=TONE_HIGH, record=RECORD):
     """Intercept at the higher of two levels, and the product's rise in dB per dB between them."""
-    first, second = (two_tone(decks, f"im{order}_{index}", power, low, high, record)
-                     for index, power in enumerate(levels_dbm))
+    from concurrent.futures import ThreadPoolExecutor
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = [pool.submit(two_tone, decks, f"im{order}_{index}", power, low, high, record)
+                for index, power in enumerate(levels_dbm)]
+        first, second = (job.result() for job in jobs)
     key = "im3" if order == 3 else "im2"
     slope = (second[key] - first[key]) / (levels_dbm[1] - levels_dbm[0])
     return {"intercept_dbm": intercept(second, levels_dbm[1], order),

@@ -12,7 +12,7 @@ gain o--[LNA low-gain steering, static]
 
 ## Results
 
-Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, ss_085C_1v70, ff_m20C_1v90) from `signoff run signoff/capsiro.toml`, the run that CI makes. Every bench simulates the mixer core as extracted from its layout (capacitance only) and the other blocks from their schematics, with estimated wire loads. The noise rows are estimates from .noise over 64 frozen LO phases, as ngspice has no periodic noise analysis.
+Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, ss_085C_1v70, ff_m20C_1v90) from `signoff run signoff/capsiro.toml`, the run that CI makes, here the run that `doc/datasheet.md` names. Every transistor bench simulates the mixer core as extracted from its layout (capacitance only) and the other blocks from their schematics, with estimated wire loads. The model rows are judged on the Verilog-A model, which each model bench builds at its corner from sweeps of those same netlists. The noise rows are estimates from .noise over 64 frozen LO phases, as ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -24,8 +24,10 @@ Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, 
 | DSB noise figure at a 1 MHz IF | 7 dB or less | 4.76 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
 | Noise at 100 kHz over noise at 2 MHz | 6 dB or less | 0.55 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
 | Power at 1.8 V and 27 C | 40 mW or less | 20.7 mW | tt_027C_1v80 | chain | extracted core, schematic rest |
-| IIP3, tones at LO+1.0 and LO+1.2 MHz | -22 dBm or more | not measured | | model_iip3 | the model is not built |
-| Model gain against transistors | within 1 dB | not measured | | model_gain | the model is not built |
+| IIP3, tones at LO+1.0 and LO+1.2 MHz | -22 dBm or more | -16.9 dBm | ss_085C_1v70 | model_iip3 | model |
+| Model gain against transistors at a 10 MHz IF | within 1 dB | 0.59 dB | ff_m20C_1v90 | model_gain | model, and extracted core with schematic rest |
+| IIP2 over ten seeds, stretch | +30 dBm or more | +23.3 dBm, not met | tt_027C_1v80 seed 3 | model_iip2 | model |
+| Input P1dB, stretch | -32 dBm or more | -25.6 dBm | ss_m20C_1v70 | model_p1db | model |
 
 The mixer core's own configuration, `signoff run signoff/mixer_core.toml`, passes DRC (KLayout and Magic), LVS and the locked conversion gain with the core extracted and the rest of the chain as schematic (29.9 dB worst, ff_m20C_1v90). Its planted fault, a quad drain strapped to the wrong output, is caught by LVS.
 
@@ -39,13 +41,37 @@ The chain bench also holds the mixer's own operating rows, at the four corners a
 
 The quad's source node holds 113 to 128 fF over the corners (`c_node_ff`), of which the drawn wiring is 32 fF on `sp` and 32 fF on `sn`, well over the 12 fF that the plan set aside (`signoff/pending`). A 0.1 pF capacitor across the quad gates slows the LO edges so that the node still follows them, for about 0.8 dB of conversion gain. The lowest quad current over the seeds clears its bound by only 1 uA, so the quad current's mismatch is the tightest figure of the design.
 
-Over the ten seeds at tt the transistor chain's IIP2, from two tones of -45 dBm at LO+10 and LO+12 MHz, ranges from 19.6 to 38.2 dBm (`runs/mismatch.md`, `make corners`, extracted core). The IIP2 row itself is judged on the model, which is not built yet.
+Over the ten seeds at tt the model's IIP2 ranges from +23.3 to +49.6 dBm (same run), and half the seeds fall short of the +30 dBm stretch row. The transistor chain's IIP2, from two tones of -45 dBm at LO+10 and LO+12 MHz, ranges from 19.6 to 38.2 dBm over the same seeds (`runs/mismatch.md`, `make corners`, extracted core). The quad pair offsets behind it have a sigma near 4 mV on the extracted core, so an IIP2 of +30 dBm at every seed needs calibration or a larger quad.
 
 The flicker estimate rests on the kit's flicker model of nfet_01v8_lvt, which the quad uses. That model gives about 20 dB less gate-referred flicker at 1 MHz than nfet_01v8 of the same size and current. With nfet_01v8 in the quad and the first front end, the noise figure estimate was 9.8 dB at ss_085C_1v70 and the flicker rise 7.5 dB at tt (see `doc/failures.md`).
 
 The drawn core, 52 by 100 um, from `make layout` (`layout/mixer_core.py`):
 
 ![mixer core layout](doc/mixer_core.png)
+
+## Model
+
+The continuous-time model (`model/capsiro_model.va`, Verilog-A compiled by OpenVAF) carries the linearity rows and the records too long for transistors. It reads like the block equations:
+
+- The pad and input network, the LNA's output network and the balun's coupling are each a bandpass fitted to the `.ac` transfer of the whole chain at the corner, so the devices' capacitances stay in the model.
+- M1, the balun and each transconductor side carry a cubic law from DC sweeps of the real block, the LNA's and balun's scaled to their own a1.
+- Each quad source node is a linear capacitance and conductance from `.op`, and the side current is clipped at zero by a smooth function, which is where the starved quad compresses.
+- Each quad pair switches by tanh((v - offset) / Vk). Vk follows the side current, with a slope fitted to the pair's own conductance split and a curvature fitted to a DC map of the whole core over the LO swing.
+- The LO enters as its measured differential and common-mode waveform at the quad gates, and the loads at their values at the corner.
+
+`capsiro/blocks.py` makes every parameter from decks of the whole `capsiro_i` at the corner and seed of the run, and prints them with their units (`blocks.md` in the run folder). Each model bench sweeps the blocks, compiles the model and runs it, and `model_gain` also runs the transistor chain itself. `make model` writes the card at typical to `build/model/capsiro_card.spice`, records its parameters in `runs/model/blocks.md` and its two-tone output in `runs/model/twotone.csv`.
+
+At tt_027C_1v80 the model is held to the transistor chain under the same stimuli (`linearity` bench, same run). Its own rows bound both differences at 2 dB on either side:
+
+| Figure | Transistors (extracted core) | Model | Model less transistors |
+|---|---|---|---|
+| Gain at a 10 MHz IF, -45 dBm | 30.12 dB | 30.69 dB | +0.57 dB |
+| IIP3, two tones of -45 dBm at LO+10 and LO+12 MHz | -14.48 dBm | -16.06 dBm | -1.58 dB |
+| Input P1dB, one tone at LO+10 MHz | -24.81 dBm | -25.41 dBm | -0.60 dB |
+
+The model's IIP3 bench takes two levels of -56 and -50 dBm a tone, 6 dB apart, and fails unless the third-order products rise 3 dB per dB within 0.5 dB. The IIP2 bench uses the same tones and levels with a 2 dB per dB check, and prints the model's DC output offset beside the chain's at each seed. The model runs at fixed 2 ps steps and reltol 1e-9. With the steps fixed, a card with every polynomial term at zero put the third IF harmonic at -147 dBc, where the step control had put it at -75 dBc (`doc/failures.md`).
+
+The planted faults are `tests/faults/lna_source_coil.patch`, a dropped decimal point in the LNA's source coil, which fails `s11`, and `tests/faults/balun_bias_width.patch`, the bias block's source for the balun's common-gate replica entered at a tenth of its width. The second starves the common-gate half, and the model, which takes the balun's law from a sweep of that balun, reads an IIP3 of -26.8 to -25.3 dBm over the corners, failing `iip3`.
 
 ## Blocks
 
@@ -80,15 +106,19 @@ The project needs `signoff`, the sign-off command, which is installed with the m
 | `make typ` | runs the chain bench at typical and prints its rows |
 | `make corners` | runs the chain, sparam and noise benches at the four corners, the chain over ten mismatch seeds, and the mismatch and two-tone benches at each seed, whose figures it writes to `runs/mismatch.md` |
 | `make crossings` | runs the same benches at four further corners, outside CI (`runs/crossings.md`) |
+| `make model` | sweeps the blocks at typical, writes the model card to `build/model/capsiro_card.spice`, compiles the model with OpenVAF, and records the parameters and the model's two-tone output under `runs/model` |
+| `make iip2-long` | runs 10 us two-tone records on the model at each of the ten seeds and two tone levels, and writes every result, failed seeds too, to `runs/iip2_long.md` |
+| `make curves` | runs the recorded transistor curves at typical (gain over the IF, the band and the LO drive, the gain pin, S11 and the output noise density) into `runs/curves` |
+| `make datasheet` | writes `doc/datasheet.md` and its curves from one signoff run (`RUN=build/signoff/capsiro` by default) and the recorded runs |
 | `make test` | runs the pytest cases, then `signoff run signoff/mixer_core.toml` and `signoff run signoff/capsiro.toml` |
 
-CI runs `.ci/run`, which installs what it needs, builds the tables and runs `make test`.
+CI runs `.ci/run`, which installs what it needs, builds the tables and runs `make test`. OpenVAF, like `signoff`, comes with the machine, and CI fails when it is missing.
 
 Capsiro has no clocked logic, because the gain pin drives one static inverter inside the LNA, so no logic bench or synthesis flow applies.
 
 ## Open items
 
-`signoff/pending` lists what is still open: the Verilog-A model and its benches, the datasheet, the model fault, the source node's wiring against its budget, and one listed miss of the noise bench. That miss is the known-answer case of the quad's offset transfer, whose premise does not hold while the source node follows the LO (`doc/design_review.rst`).
+`signoff/pending` lists what is still open: the source node's wiring against its budget, with its three attempts, and one listed miss of the noise bench. That miss is the known-answer case of the quad's offset transfer, whose premise does not hold while the source node follows the LO (`doc/design_review.rst`). The IIP2 stretch row prints +23.3 dBm at its worst seed and gates nothing.
 
 ## Documents
 
@@ -96,3 +126,7 @@ Capsiro has no clocked logic, because the gain pin drives one static inverter in
 - `doc/failures.md`: each design failure, its cause and its fix
 - `runs/crossings.md`: the crossing runs
 - `runs/mismatch.md`: the mismatch figures and the two-tone IM2 at each of the ten seeds
+- `doc/datasheet.md`: the datasheet, from one named signoff run and the recorded runs
+- `runs/curves.md`: the recorded transistor curves at typical
+- `runs/iip2_long.md`: the long IIP2 records on the model at each seed
+- `runs/model/`: the block parameters of the model at typical and its two-tone output
