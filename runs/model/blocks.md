@@ -50,6 +50,8 @@ These were measured at tt_027C_1v80 on decks of the whole capsiro_i, with the mi
 | quad_fit_error | 0.02071 |  | worst miss in k of the two tanh laws where |k| < 0.8 |
 | quad_beta_12 | 0.34547 |  | exponent of Vk on the side current, from the q1, q2 pair's small-signal split |
 | quad_beta_34 | 0.34547 |  | exponent of Vk on the side current, from the q3, q4 pair's small-signal split |
+| quad_gamma | 0.61627 |  | curvature of ln Vk against ln of the side current, from the core's DC map over the LO swing |
+| core_iip3_v | 1.0992 | V | gate-referred IIP3 amplitude of the core's DC map, quasi-static over the measured LO |
 | lo_diff_1_v | 0.29838 | V | LO fundamental of v(lop) - v(lon), amplitude |
 | lo_diff_3_v | 0.0062218 | V | third harmonic of v(lop) - v(lon), amplitude |
 | lo_diff_3_deg | -135.93 | deg | phase of the third harmonic, arg P3 - 3 arg P1 |
