@@ -182,9 +182,7 @@ def bandpass(gain_peak, f0, q, frequency):
 def switching_fundamental(blocks, vk, offset=0.0, beta=0.0, points=4096):
     """Fundamental amplitude over one LO period of the split of a small change of the side current,
     tanh(u) - beta u sech(u)^2 with u = (v_d - offset) / Vk."""
-    phase = 2 * np.pi * np.arange(points) / points
-    diff = (blocks["lo_diff_1_v"] * np.cos(phase)
-            + blocks["lo_diff_3_v"] * np.cos(3 * phase + np.radians(blocks["lo_diff_3_deg"])))
+    phase, diff = lo_waveform(blocks, points)
     u = (diff - offset) / vk
     switching = np.tanh(u) - beta * u / np.cosh(u) ** 2
     return abs(2 * np.mean(switching * np.exp(-1j * phase)))
