@@ -20,7 +20,7 @@ RAW_NAME = "chain.raw"
 NODE_RAW = "source_node.raw"
 SETTLED_POINTS = 20090         # 200 ns at 10 ps, less a few points
 FIGURES = ("power_mw", "quad_ma", "quad_low_ma", "quad_high_ma", "follow_margin", "tc_sat_margin_v",
-           "inj_sat_margin_v", "cas_sat_margin_v", "quad_vds_min_v", "tc_ma", "inj_ma", "lo_swing_v",
+           "inj_sat_margin_v", "cas_sat_margin_v", "sink_sat_margin_v", "quad_vds_min_v", "tc_ma", "inj_ma", "lo_swing_v",
            "out_cm_v", "c_node_ff", "gain_db", "if_phase_deg")
 
 
@@ -64,7 +64,7 @@ def saves(groups):
              ".save " + " ".join(node(net) for net in ("sp", "sn", "degp", "degn", "injp", "injn")),
              ".save i(vdd) i(vref)"]
     wanted = [(name, "id") for name in netlist.QUADS + ("injp", "injn")]
-    wanted += [(name, "vdsat") for name in ("tcp", "tcn", "injp", "injn", "casp", "casn")]
+    wanted += [(name, "vdsat") for name in ("tcp", "tcn", "injp", "injn", "casp", "casn", "skp", "skn")]
     for name, quantity in wanted:
         lines += [f".save {parameter(element, quantity)}" for element in groups[name]]
     return lines
@@ -133,10 +133,10 @@ def group_sum(plot, groups, name, quantity):
 
 
 def least_margin(plot, groups, names, high, low):
-    """Least over the fingers and the transient of v(high) - v(low) - |vdsat|."""
+    """Least over the fingers and the transient of v(high) - v(low) - |vdsat|, low None for ground."""
     margins = []
     for name, (high_net, low_net) in zip(names, zip(high, low)):
-        headroom = trace(plot, high_net) - trace(plot, low_net)
+        headroom = trace(plot, high_net) - (0 if low_net is None else trace(plot, low_net))
         margins += [np.min(headroom - np.abs(trace(plot, parameter(element, "vdsat")))) for element in groups[name]]
     return min(margins)
 
@@ -187,6 +187,8 @@ def figures(work, groups, node_vectors, wiring, slope):
                                               (node("injp"), node("injn")))
     result["cas_sat_margin_v"] = least_margin(plot, groups, ("casp", "casn"), (node("injp"), node("injn")),
                                               (node("sp"), node("sn")))
+    result["sink_sat_margin_v"] = least_margin(plot, groups, ("skp", "skn"), (node("degp"), node("degn")),
+                                               (None, None))
 
     minima = []
     for name in netlist.QUADS:

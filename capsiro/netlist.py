@@ -165,6 +165,7 @@ GROUP_NETS = {
     "tcp": ("rfp", "sp"), "tcn": ("rfn", "sn"),
     "injp": ("vbinj", "injp"), "injn": ("vbinj", "injn"),
     "casp": ("vbinjc", "sp"), "casn": ("vbinjc", "sn"),
+    "skp": ("vbsink", "degp"), "skn": ("vbsink", "degn"),
 }
 DEGENERATION = ("degp", "degn")
 QUADS = ("q1", "q2", "q3", "q4")
@@ -198,7 +199,7 @@ def junction(element, net):
 def mixer_groups(cells):
     """Active devices of the mixer core by their nets, each group as a list of elements (fingers summed by the caller).
 
-    q1..q4, tcp, tcn, injp, injn, casp and casn by gate and a channel net, degp and degn by the
+    q1..q4, tcp, tcn, injp, injn, casp, casn, skp and skn by gate and a channel net, degp and degn by the
     resistors on those nets. Tied dummies are dropped, and any other device that fits no group fails.
     """
     if MIXER not in cells:

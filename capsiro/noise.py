@@ -14,7 +14,7 @@ SPOT = 1e6
 RISE_HIGH = 2e6
 
 FIXED_KINDS = ("quad", "load", "lo_buffer")
-COMMUTATED_KINDS = ("transconductor", "degeneration", "injection")
+COMMUTATED_KINDS = ("transconductor", "degeneration", "injection", "sink")
 
 
 class NoiseError(ValueError):

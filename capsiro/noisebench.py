@@ -37,7 +37,8 @@ INSTANCES = {MIXER: "xmix", LOAD: "xload", LO_BUFFER: "xlo"}
 # NETLIST
 
 MIXER_KINDS = {"tcp": "transconductor", "tcn": "transconductor", "injp": "injection", "injn": "injection",
-               "casp": "injection", "casn": "injection", "degp": "degeneration", "degn": "degeneration"}
+               "casp": "injection", "casn": "injection", "degp": "degeneration", "degn": "degeneration",
+               "skp": "sink", "skn": "sink"}
 
 
 def classify(cells):

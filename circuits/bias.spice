@@ -1,5 +1,5 @@
 * Bias: cascoded mirrors from the 50 uA reference, and replicas for the mixer and LO buffer
-.subckt bias iref vbn vcas vbcs vbcg vbtc vbinj vbinjc vblo vbtail vdd vss
+.subckt bias iref vbn vcas vbcs vbcg vbtc vbinj vbinjc vbsink vblo vbtail vdd vss
 
 * NMOS REFERENCE
 * 5 kohm holds the cascode gate (iref) 0.25 V above the mirror gate, so every sink works down to about 0.35 V
@@ -39,12 +39,28 @@ xrtcs vbtc tcrd vss sky130_fd_pr__res_high_po w=2 l=16.89
 * two units exactly like the transconductor's, so they share its model bin
 xtcr1 tcrd vbtc tcr1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
 xtcr2 tcrd vbtc tcr1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
-xrtcr1 tcr1 tcr2 sky130_fd_pr__res_generic_po w=2 l=26.28
-xrtcr2 tcr2 tcr3 sky130_fd_pr__res_generic_po w=2 l=26.28
-xrtcr3 tcr3 vss sky130_fd_pr__res_generic_po w=2 l=26.28
-xrtcr4 tcr1 tcr5 sky130_fd_pr__res_generic_po w=2 l=26.28
-xrtcr5 tcr5 tcr6 sky130_fd_pr__res_generic_po w=2 l=26.28
-xrtcr6 tcr6 vss sky130_fd_pr__res_generic_po w=2 l=26.28
+xrtcr1 tcr1_a tcr1_b sky130_fd_pr__res_generic_po w=2 l=26.28
+rhtcr1a tcr1 tcr1_a mrcp1 m=10 $ head, 2 rows of 5 contacts
+rhtcr1b tcr1_b tcr2 mrcp1 m=10
+xrtcr2 tcr2_a tcr2_b sky130_fd_pr__res_generic_po w=2 l=26.28
+rhtcr2a tcr2 tcr2_a mrcp1 m=10 $ head, 2 rows of 5 contacts
+rhtcr2b tcr2_b tcr3 mrcp1 m=10
+xrtcr3 tcr3_a tcr3_b sky130_fd_pr__res_generic_po w=2 l=26.28
+rhtcr3a tcr3 tcr3_a mrcp1 m=10 $ head, 2 rows of 5 contacts
+rhtcr3b tcr3_b tcrlift mrcp1 m=10
+xrtcr4 tcr4_a tcr4_b sky130_fd_pr__res_generic_po w=2 l=26.28
+rhtcr4a tcr1 tcr4_a mrcp1 m=10 $ head, 2 rows of 5 contacts
+rhtcr4b tcr4_b tcr5 mrcp1 m=10
+xrtcr5 tcr5_a tcr5_b sky130_fd_pr__res_generic_po w=2 l=26.28
+rhtcr5a tcr5 tcr5_a mrcp1 m=10 $ head, 2 rows of 5 contacts
+rhtcr5b tcr5_b tcr6 mrcp1 m=10
+xrtcr6 tcr6_a tcr6_b sky130_fd_pr__res_generic_po w=2 l=26.28
+rhtcr6a tcr6 tcr6_a mrcp1 m=10 $ head, 2 rows of 5 contacts
+rhtcr6b tcr6_b tcrlift mrcp1 m=10
+* 100 ohm under both strings lifts the source by 20 mV, for the sinks' saturation
+xrtcrlift tcrlift_a tcrlift_b sky130_fd_pr__res_generic_po w=8 l=15.55
+rhtcrlifta tcrlift tcrlift_a mrcp1 m=46 $ head, 2 rows of 23 contacts
+rhtcrliftb tcrlift_b vss mrcp1 m=46
 
 * INJECTION REPLICA
 * four more fingers on vbtc set the injection replica's current, so the injection follows the transconductor
@@ -52,17 +68,41 @@ xrtcr6 tcr6 vss sky130_fd_pr__res_generic_po w=2 l=26.28
 xrtccs vbinj tccd vss sky130_fd_pr__res_high_po w=2 l=4.93
 xtcc1 tccd vbtc tcc1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
 xtcc2 tccd vbtc tcc1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
-xrtcc1 tcc1 tcc2 sky130_fd_pr__res_generic_po w=2 l=26.28
-xrtcc2 tcc2 tcc3 sky130_fd_pr__res_generic_po w=2 l=26.28
-xrtcc3 tcc3 vss sky130_fd_pr__res_generic_po w=2 l=26.28
-xrtcc4 tcc1 tcc5 sky130_fd_pr__res_generic_po w=2 l=26.28
-xrtcc5 tcc5 tcc6 sky130_fd_pr__res_generic_po w=2 l=26.28
-xrtcc6 tcc6 vss sky130_fd_pr__res_generic_po w=2 l=26.28
+xrtcc1 tcc1_a tcc1_b sky130_fd_pr__res_generic_po w=2 l=26.28
+rhtcc1a tcc1 tcc1_a mrcp1 m=10 $ head, 2 rows of 5 contacts
+rhtcc1b tcc1_b tcc2 mrcp1 m=10
+xrtcc2 tcc2_a tcc2_b sky130_fd_pr__res_generic_po w=2 l=26.28
+rhtcc2a tcc2 tcc2_a mrcp1 m=10 $ head, 2 rows of 5 contacts
+rhtcc2b tcc2_b tcc3 mrcp1 m=10
+xrtcc3 tcc3_a tcc3_b sky130_fd_pr__res_generic_po w=2 l=26.28
+rhtcc3a tcc3 tcc3_a mrcp1 m=10 $ head, 2 rows of 5 contacts
+rhtcc3b tcc3_b tcclift mrcp1 m=10
+xrtcc4 tcc4_a tcc4_b sky130_fd_pr__res_generic_po w=2 l=26.28
+rhtcc4a tcc1 tcc4_a mrcp1 m=10 $ head, 2 rows of 5 contacts
+rhtcc4b tcc4_b tcc5 mrcp1 m=10
+xrtcc5 tcc5_a tcc5_b sky130_fd_pr__res_generic_po w=2 l=26.28
+rhtcc5a tcc5 tcc5_a mrcp1 m=10 $ head, 2 rows of 5 contacts
+rhtcc5b tcc5_b tcc6 mrcp1 m=10
+xrtcc6 tcc6_a tcc6_b sky130_fd_pr__res_generic_po w=2 l=26.28
+rhtcc6a tcc6 tcc6_a mrcp1 m=10 $ head, 2 rows of 5 contacts
+rhtcc6b tcc6_b tcclift mrcp1 m=10
+* 100 ohm under both strings lifts the source by 20 mV, for the sinks' saturation
+xrtcclift tcclift_a tcclift_b sky130_fd_pr__res_generic_po w=8 l=15.55
+rhtcclifta tcclift tcclift_a mrcp1 m=46 $ head, 2 rows of 23 contacts
+rhtccliftb tcclift_b vss mrcp1 m=46
 * 12 of the injection's 58 fingers, so the quad keeps about 35% of the transconductor current
 * Fingers 2.5% wider than the core's lift the quad current by 24 uA, which the drawn core's source node and the LO edge capacitor took away.
-xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44.28 l=1 nf=12 ad=6.42 as=8.03 pd=47.8 ps=59.7
+xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45.2 l=1 nf=12 ad=6.42 as=8.03 pd=47.8 ps=59.7
 * cascode replica at the cascode's current density
 xpcinj vbinj vbinjc pinj pinj sky130_fd_pr__pfet_01v8_lvt w=24.8 l=0.35 nf=4 ad=3.6 as=5.4 pd=27.4 ps=39.6
+
+* SINK GATE
+* one transconductor unit over one sink unit at 100 uA, the core's density, with the sink's gate on
+* the unit's drain, so the replica sink sits at the core's source voltage and not at its own Vgs
+xpmsk psk pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9
+xpcsk vbsink vpc psk vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xtcs vbsink vbtc skd vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xskr skd vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
 
 * INJECTION CASCODE GATE
 * One injection finger at twice its density, so vbinjc sits an overdrive and a half under VDD

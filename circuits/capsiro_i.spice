@@ -7,12 +7,12 @@ xlna die lnaout gain vbn vcas vdd vss lna
 xbalun lnaout rfp rfn vbcs vbcg vbtc vdd vss balun
 
 * MIXER
-xmix rfp rfn lop lon ifp ifn vbinj vbinjc vdd vss mixer_core
+xmix rfp rfn lop lon ifp ifn vbinj vbinjc vbsink vdd vss mixer_core
 xload ifp ifn vdd mixer_load
 
 * LO AND BIAS
 xlo lo lop lon vblo vbtail vdd vss lo_buffer
-xbias iref vbn vcas vbcs vbcg vbtc vbinj vbinjc vblo vbtail vdd vss bias
+xbias iref vbn vcas vbcs vbcg vbtc vbinj vbinjc vbsink vblo vbtail vdd vss bias
 
 * WIRE LOADS
 * estimate for the strap from the drawn core's outputs to the loads, about 60 um of metal 2 a side

@@ -3,7 +3,9 @@
 
 * INPUT NETWORK
 * 50 ohm AC termination at the pin, 10 pF so the MIM adds under 8 ohm of reactance
-xrterm lo term sky130_fd_pr__res_generic_po w=5 l=5.24
+xrterm term_a term_b sky130_fd_pr__res_generic_po w=10 l=9.79
+rhterma lo term_a mrcp1 m=87 $ head, 3 rows of 29 contacts
+rhtermb term_b term mrcp1 m=87
 xcterm term vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 * 35 kohm gate bias, so a pin held through 50 ohm barely moves vblo
 xrbias lo vblo vss sky130_fd_pr__res_high_po w=0.5 l=40
@@ -20,7 +22,9 @@ xrlp ldd lop vdd sky130_fd_pr__res_high_po w=6 l=1.85
 xrln ldd lon vdd sky130_fd_pr__res_high_po w=6 l=1.85
 * 40 ohm shared by both loads lowers the quad-gate common mode by 0.1 V without touching the swing
 * The low-threshold quad sits 0.1 V higher on its gates than a standard one, and the injection cascode needs that back.
-xrcm vdd ldd sky130_fd_pr__res_generic_po w=10 l=8.4
+xrcm cm_a cm_b sky130_fd_pr__res_generic_po w=20 l=10.91
+rhcma vdd cm_a mrcp1 m=174 $ head, 3 rows of 58 contacts
+rhcmb cm_b ldd mrcp1 m=174
 
 * TAIL
 * 2.5 mA at 50 times the bias replica, W trimmed to 86 because the replica sits in a narrower model bin

@@ -1,5 +1,5 @@
 * Current-injection Gilbert core
-.subckt mixer_core rfp rfn lop lon ifp ifn vbinj vbinjc vdd vss
+.subckt mixer_core rfp rfn lop lon ifp ifn vbinj vbinjc vbsink vdd vss
 
 * TRANSCONDUCTOR
 * 1.5 mA a side in 15 units of two 1.4 um fingers, 1/30 of a side per finger as in the bias replica,
@@ -36,19 +36,55 @@ xtcn13 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.8
 xtcn14 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
 xtcn15 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
 
+* SINKS
+* 1.5 mA a side in 15 units, one under each transconductor unit, 100 uA a unit as in the bias replica
+* The sinks fix the sum of each side's current, so the transconductor's second-order common mode
+* sees the sinks' output resistance instead of the degeneration.
+* L 0.5 and 5 um fingers for a saturation voltage near 0.15 V at the 0.2 V that the source sits at
+xskp1 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskp2 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskp3 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskp4 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskp5 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskp6 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskp7 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskp8 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskp9 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskp10 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskp11 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskp12 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskp13 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskp14 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskp15 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskn1 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskn2 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskn3 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskn4 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskn5 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskn6 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskn7 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskn8 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskn9 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskn10 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskn11 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskn12 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskn13 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskn14 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskn15 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+
 * DEGENERATION
-* five 600 ohm units in parallel for 120 ohm a side, against six in series in the replica
-* 2 um wide: at 1 um their mismatch split the two quad sides by up to 55 uA at ss_085C_1v70
-xrdp1 degp vss sky130_fd_pr__res_generic_po w=2 l=26.28
-xrdp2 degp vss sky130_fd_pr__res_generic_po w=2 l=26.28
-xrdp3 degp vss sky130_fd_pr__res_generic_po w=2 l=26.28
-xrdp4 degp vss sky130_fd_pr__res_generic_po w=2 l=26.28
-xrdp5 degp vss sky130_fd_pr__res_generic_po w=2 l=26.28
-xrdn1 degn vss sky130_fd_pr__res_generic_po w=2 l=26.28
-xrdn2 degn vss sky130_fd_pr__res_generic_po w=2 l=26.28
-xrdn3 degn vss sky130_fd_pr__res_generic_po w=2 l=26.28
-xrdn4 degn vss sky130_fd_pr__res_generic_po w=2 l=26.28
-xrdn5 degn vss sky130_fd_pr__res_generic_po w=2 l=26.28
+* five 600 ohm units a side from each source to a floating middle, 240 ohm between the sources,
+* which carry no DC, so their heads and mismatch no longer move the quad current
+xrdp1 degp degm sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdp2 degp degm sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdp3 degp degm sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdp4 degp degm sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdp5 degp degm sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdn1 degn degm sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdn2 degn degm sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdn3 degn degm sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdn4 degn degm sky130_fd_pr__res_generic_po w=2 l=26.28
+xrdn5 degn degm sky130_fd_pr__res_generic_po w=2 l=26.28
 
 * INJECTION
 * 1 mA a side in 58 fingers against 12 in the replica, L 1 and 0.4 V overdrive for a gm near 5 mS,
@@ -65,10 +101,10 @@ xcasn sn vbinjc injn injn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4
 * gm/ID 14.5 at the crossing (make sizing: 23 um)
 * Low-threshold devices: the kit gives them about 20 dB less gate-referred flicker at 1 MHz than
 * nfet_01v8 at the same size and current, and the quad's flicker sets the noise rows.
-xq1 ifn lop sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
-xq2 ifp lon sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
-xq3 ifp lop sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
-xq4 ifn lon sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=4 ad=5.22 as=3.48 pd=37.74 ps=25.16
+xq1 ifn lop sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=4.35 as=3.48 pd=32.9 ps=26.32
+xq2 ifp lon sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=4.35 as=3.48 pd=32.9 ps=26.32
+xq3 ifp lop sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=4.35 as=3.48 pd=32.9 ps=26.32
+xq4 ifn lon sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=4.35 as=3.48 pd=32.9 ps=26.32
 
 * No wire loads here: the drawn core's extraction gives them.
 .ends mixer_core

@@ -25,8 +25,10 @@ def test_swapped_fingers_join_their_group():
         netlist.Element("x8", "sky130_fd_pr__pfet_01v8_lvt", ["injn", "vbinj", "vdd", "vdd"]),
         netlist.Element("x9", "sky130_fd_pr__pfet_01v8_lvt", ["injp", "vbinjc", "sp", "injp"]),
         netlist.Element("x10", "sky130_fd_pr__pfet_01v8_lvt", ["sn", "vbinjc", "injn", "injn"]),
-        netlist.Element("x11", "sky130_fd_pr__res_generic_po", ["degp", "vss"]),
-        netlist.Element("x12", "sky130_fd_pr__res_generic_po", ["degn", "vss"]),
+        netlist.Element("x11", "sky130_fd_pr__res_generic_po", ["degp", "degm"]),
+        netlist.Element("x12", "sky130_fd_pr__res_generic_po", ["degn", "degm"]),
+        netlist.Element("x13", "sky130_fd_pr__nfet_01v8", ["vss", "vbsink", "degp", "vss"]),
+        netlist.Element("x14", "sky130_fd_pr__nfet_01v8", ["degn", "vbsink", "vss", "vss"]),
     ]}
     groups = netlist.mixer_groups(cells)
     assert [element.name for element in groups["q1"]] == ["x0", "x1"]
