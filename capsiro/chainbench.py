@@ -9,15 +9,15 @@ from pathlib import Path
 
 import numpy as np
 
-from capsiro import chain, gain, netlist
+from capsiro import chain, gain, netlist, ngspicelog
 from capsiro.chaindeck import print_figures
 from capsiro.rawfile import RawFileError, find_plot, read_raw, vector
 
 CORE = "xdut.xmix"
-STIMULUS = Path(__file__).resolve().parents[1] / "benches" / "chain.sp"
 TOP = Path("circuits") / "capsiro_i.spice"
 RAW_NAME = "chain.raw"
 NODE_RAW = "source_node.raw"
+LO_POWER_DBM = 0.0
 SETTLED_POINTS = 20090         # 200 ns at 10 ps, less a few points
 FIGURES = ("power_mw", "quad_ma", "quad_low_ma", "quad_high_ma", "follow_margin", "tc_sat_margin_v",
            "inj_sat_margin_v", "cas_sat_margin_v", "sink_sat_margin_v", "quad_vds_min_v", "tc_ma", "inj_ma", "lo_swing_v",
@@ -59,6 +59,43 @@ def source_node_terms(groups, net):
 
 # DECK
 
+def stimulus(rf_dbm=chain.RF_POWER_DBM, lo_dbm=LO_POWER_DBM):
+    """Supplies, the RF and LO sources with their EMF from the available power, and the baseband load."""
+    rf_emf = 2 * gain.available_amplitude(rf_dbm)
+    lo_emf = 2 * gain.available_amplitude(lo_dbm)
+    return [
+        "vdd vdd 0 {vdd}",
+        "vref vref 0 {vdd}",
+        "iref vref iref 50u",
+        "vgain gain 0 {vdd}",
+        f"vrf rfsrc 0 dc 0 sin(0 {rf_emf:.6g} {chain.RF_MHZ:g}meg)",
+        "rrf rfsrc rf 50",
+        "* bench DC block on the LO",
+        f"vlo losrc 0 dc 0 sin(0 {lo_emf:.6g} {chain.LO_MHZ:g}meg)",
+        "rlo losrc lob 50",
+        "clo lob lo 10p",
+        "cifp ifp 0 1p",
+        "cifn ifn 0 1p",
+        "xdut rf lo iref gain ifp ifn vdd 0 capsiro_i",
+        ".options interp",
+    ]
+
+
+def source_emf(text, name):
+    """Amplitude of a sine source in a deck, so the figures can be held to the power they assume."""
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+dc\s+\S+\s+sin\(\s*\S+\s+(\S+)", text, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise BenchError(f"no sine source {name} in the deck")
+    return netlist.value(match.group(1))
+
+
+def check_source(text, rf_dbm=chain.RF_POWER_DBM):
+    expected = 2 * gain.available_amplitude(rf_dbm)
+    found = source_emf(text, "vrf")
+    if abs(found / expected - 1) > 1e-3:
+        raise BenchError(f"the RF source's EMF is {found:.6g} V, not the {expected:.6g} V of {rf_dbm:g} dBm available")
+
+
 def saves(groups):
     lines = [".save v(ifp) v(ifn) v(xdut.rfp) v(xdut.rfn) v(xdut.lop) v(xdut.lon) v(vdd)",
              ".save " + " ".join(node(net) for net in ("sp", "sn", "degp", "degn", "injp", "injn")),
@@ -84,7 +121,7 @@ def deck(root, header, cells_path, groups):
              f".include {header}",
              f".include {cells_path}",
              f".include {root / TOP}",
-             f".include {STIMULUS}",
+             *stimulus(),
              *saves(groups),
              ".control",
              "set num_threads=1",
@@ -103,14 +140,14 @@ def deck(root, header, cells_path, groups):
 
 
 def simulate(work, text):
+    check_source(text)
     path = work / "chain.sp"
     path.write_text(text)
     result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (work / "chain.log").write_text(log)
-    if result.returncode != 0 or re.search(r"^\s*(Error|Warning: can't)|simulation\(s\) aborted|Timestep too small"
-                                           r"|no such vector|not found|could not find",
-                                           log, re.MULTILINE | re.IGNORECASE):
+    if (result.returncode != 0 or ngspicelog.failure(log)
+            or re.search(r"^\s*Warning: can't|no such vector|not found|could not find", log, re.MULTILINE | re.IGNORECASE)):
         raise BenchError(f"ngspice failed, see {work / 'chain.log'}")
     return log
 

@@ -1,18 +1,17 @@
 """Decks of the whole capsiro_i with the chain bench's sources, shared by the command benches."""
 
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from capsiro import netlist
+from capsiro import gain, netlist
+from capsiro.ngspicelog import failure
 
 LO_FREQUENCY = 2140e6
-LO_EMF = 0.6325                # 0 dBm available from 50 ohm
-FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small", re.MULTILINE | re.IGNORECASE)
+LO_EMF = 2 * gain.available_amplitude(0.0)    # 0 dBm available from 50 ohm
 
 
 class BenchError(RuntimeError):
@@ -75,8 +74,10 @@ class ChainDecks:
                                 capture_output=True, text=True, timeout=timeout)
         log = result.stdout + result.stderr
         (self.work / f"{name}.log").write_text(log)
-        if result.returncode != 0 or FAILURE.search(log):
-            raise BenchError(f"ngspice failed in {name}, see {self.work / (name + '.log')}")
+        message = failure(log)
+        if result.returncode != 0 or message:
+            raise BenchError(f"ngspice failed in {name} ({message or 'exit ' + str(result.returncode)}), "
+                             f"see {self.work / (name + '.log')}")
         return log
 
 

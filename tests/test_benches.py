@@ -121,3 +121,21 @@ def test_noise_sources_by_group(core):
     lines = noisebench.offset_lines(quads["q1"], 0.01)
     assert lines == ["alter @m.xdut.xmix.x0.msky130_fd_pr__nfet_01v8_lvt[delvto] = 0.01",
                      "alter @m.xdut.xmix.x1.msky130_fd_pr__nfet_01v8_lvt[delvto] = 0.01"]
+
+
+def test_chain_stimulus_holds_its_power():
+    text = "\n".join(chainbench.stimulus())
+    assert chainbench.source_emf(text, "vrf") == pytest.approx(3.557e-3, rel=1e-3)
+    assert chainbench.source_emf(text, "vlo") == pytest.approx(0.6325, rel=1e-3)
+    chainbench.check_source(text)
+
+
+def test_doubled_rf_source_fails():
+    text = "\n".join(chainbench.stimulus())
+    emf = chainbench.source_emf(text, "vrf")
+    doubled = text.replace(f"sin(0 {emf:.6g} ", f"sin(0 {2 * emf:.6g} ")
+    assert doubled != text
+    with pytest.raises(chainbench.BenchError):
+        chainbench.check_source(doubled)
+    with pytest.raises(chainbench.BenchError):
+        chainbench.check_source(text.replace("vrf ", "vsig "))
