@@ -63,9 +63,9 @@ class ChainDecks:
         return f"vlo losrc 0 dc {level:.6f}\nrlo losrc lo 50"
 
     @staticmethod
-    def running_lo():
+    def running_lo(emf=LO_EMF):
         # bench DC block, as in the chain bench
-        return f"vlo losrc 0 dc 0 sin(0 {LO_EMF} {LO_FREQUENCY})\nrlo losrc lob 50\nclo lob lo 10p"
+        return f"vlo losrc 0 dc 0 sin(0 {emf:.6g} {LO_FREQUENCY})\nrlo losrc lob 50\nclo lob lo 10p"
 
     def run(self, name, body, control, timeout=1200):
         deck = self.work / f"{name}.sp"

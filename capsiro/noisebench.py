@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from capsiro import chain, gain, netlist, noise
-from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks
+from capsiro.chaindeck import LO_EMF, LO_FREQUENCY, BenchError, ChainDecks
 from capsiro.rawfile import RawFileError, read_raw, vector
 
 IF_FREQUENCY = 1e6
@@ -24,9 +24,11 @@ DENSITY_CSV = "noise_density.csv"
 OFFSET_LARGE = 10e-3
 OFFSET_SMALL = 5e-3
 KNOWN_CAPACITANCE = 50e-15
+SLOPE_STEP = 1.2               # LO drive of the second known answer, against the nominal
 SETTLE = 8e-9
 AVERAGE_PERIODS = 9
-IF_SETTLE = 60e-9
+IF_SETTLE = 200e-9             # as the chain bench
+TARGET_SETTLE = 200e-9
 WORKERS = 3
 PIN_OVERDRIVE = 0.8
 
@@ -102,6 +104,25 @@ def output_level(bench, name, lo, before="", extra=""):
     time = np.real(vector(plot, plot.scale))
     output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
     return gain.window_mean(time, output, SETTLE, stop, 1 / LO_FREQUENCY), plot
+
+
+def lo_transient(bench):
+    """Quad-gate waveform of the running LO after the chain bench's 200 ns, for the phase targets."""
+    stop = TARGET_SETTLE + AVERAGE_PERIODS / LO_FREQUENCY
+    saves = ["v(xdut.lop)", "v(xdut.lon)"]
+    bench.run("lo_transient", bench.fixture(bench.running_lo()),
+              f"tran 5p {stop:.12g} {TARGET_SETTLE:.12g} 5p\nwrite lo_transient.raw {' '.join(saves)}")
+    return read_raw(bench.work / "lo_transient.raw")[0]
+
+
+def crossing_slope(plot):
+    """Steepest quad-gate differential slope, V/s, over the averaged periods."""
+    time = np.real(vector(plot, plot.scale))
+    differential = np.real(vector(plot, "v(xdut.lop)") - vector(plot, "v(xdut.lon)"))
+    window = time >= SETTLE
+    if np.count_nonzero(window) < 3:
+        raise BenchError("the offset transient holds no averaged periods")
+    return float(np.max(np.abs(np.gradient(differential[window], time[window]))))
 
 
 def phase_targets(plot):
@@ -216,15 +237,20 @@ def offset_runs(bench, quads, crossing_level):
         jobs[(first, tag)] = (offset, known, running)
     for tag, offset in (("p10f", OFFSET_LARGE), ("m10f", -OFFSET_LARGE)):
         jobs[(first, tag)] = (offset, "", bench.frozen_lo(crossing_level))
+    stronger = bench.running_lo(SLOPE_STEP * LO_EMF)
+    for tag, offset in (("p10s", OFFSET_LARGE), ("m10s", -OFFSET_LARGE)):
+        jobs[(first, tag)] = (offset, "", stronger)
 
     def one(key):
         offset, extra, lo = jobs[key]
         before = "\n".join(offset_lines(quads[key[0]], offset)) + "\n"
-        level, _ = output_level(bench, f"offset_{key[0]}_{key[1]}", lo, before=before, extra=extra)
-        return key, level
+        level, plot = output_level(bench, f"offset_{key[0]}_{key[1]}", lo, before=before, extra=extra)
+        return key, (level, crossing_slope(plot))
 
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        levels = dict(pool.map(one, list(jobs)))
+        runs = dict(pool.map(one, list(jobs)))
+    levels = {key: level for key, (level, _) in runs.items()}
+    slopes = {key: slope for key, (_, slope) in runs.items()}
 
     transfers = {}
     for name in quads:
@@ -237,7 +263,10 @@ def offset_runs(bench, quads, crossing_level):
         print(f"noise bench: {error}", file=sys.stderr)
     raised = (levels[(first, "p10c")] - levels[(first, "m10c")]) / (2 * OFFSET_LARGE)
     frozen = (levels[(first, "p10f")] - levels[(first, "m10f")]) / (2 * OFFSET_LARGE)
-    return transfers, small, raised, frozen, first
+    steeper = (levels[(first, "p10s")] - levels[(first, "m10s")]) / (2 * OFFSET_LARGE)
+    slope_ratio = ((slopes[(first, "p10s")] + slopes[(first, "m10s")])
+                   / (slopes[(first, "p10")] + slopes[(first, "m10")]))
+    return transfers, small, raised, frozen, first, (steeper / transfers[first], slope_ratio)
 
 
 def load_resistance(bench, cells):
@@ -366,8 +395,7 @@ def main(argv=None):
         quads, others = classify(cells)
 
         # phase targets from the running LO
-        _, transient = output_level(bench, "lo_transient", bench.running_lo())
-        targets = phase_targets(transient)
+        targets = phase_targets(lo_transient(bench))
         level, differential = lo_sweep(bench)
         levels = pin_levels(level, differential, targets)
         measured, plots, wide_plots = frozen_phases(bench, levels, args.density)
@@ -375,7 +403,8 @@ def main(argv=None):
 
         crossing = int(np.argmin(np.abs(targets)))
         frozen_transfer = crossing_transfer(bench, levels[crossing], quads)
-        transfers, small, raised, frozen, first = offset_runs(bench, quads, levels[crossing])
+        transfers, small, raised, frozen, first, (transfer_ratio, slope_ratio) = offset_runs(
+            bench, quads, levels[crossing])
         resistance = load_resistance(bench, cells)
         rise = abs(raised) - abs(transfers[first])
         expected_rise = 2 * KNOWN_CAPACITANCE * LO_FREQUENCY * resistance
@@ -413,6 +442,10 @@ def main(argv=None):
     print(f"known_rise = {rise:.4f}")
     print(f"known_rise_expected = {expected_rise:.4f}")
     print(f"known_rise_error_pct = {100 * abs(rise / expected_rise - 1):.3f}")
+    # With the LO running, the transfer follows the time that the pair spends near its crossing.
+    print(f"transfer_ratio = {transfer_ratio:.4f}")
+    print(f"slope_ratio = {slope_ratio:.4f}")
+    print(f"slope_answer_error_pct = {100 * abs(transfer_ratio * slope_ratio - 1):.3f}")
     return 0
 
 

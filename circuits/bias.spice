@@ -47,7 +47,7 @@ rhtcr2a tcr2 tcr2_a mrcp1 m=10 $ head, 2 rows of 5 contacts
 rhtcr2b tcr2_b tcr3 mrcp1 m=10
 xrtcr3 tcr3_a tcr3_b sky130_fd_pr__res_generic_po w=2 l=26.28
 rhtcr3a tcr3 tcr3_a mrcp1 m=10 $ head, 2 rows of 5 contacts
-rhtcr3b tcr3_b tcrlift mrcp1 m=10
+rhtcr3b tcr3_b vss mrcp1 m=10
 xrtcr4 tcr4_a tcr4_b sky130_fd_pr__res_generic_po w=2 l=26.28
 rhtcr4a tcr1 tcr4_a mrcp1 m=10 $ head, 2 rows of 5 contacts
 rhtcr4b tcr4_b tcr5 mrcp1 m=10
@@ -56,11 +56,7 @@ rhtcr5a tcr5 tcr5_a mrcp1 m=10 $ head, 2 rows of 5 contacts
 rhtcr5b tcr5_b tcr6 mrcp1 m=10
 xrtcr6 tcr6_a tcr6_b sky130_fd_pr__res_generic_po w=2 l=26.28
 rhtcr6a tcr6 tcr6_a mrcp1 m=10 $ head, 2 rows of 5 contacts
-rhtcr6b tcr6_b tcrlift mrcp1 m=10
-* 100 ohm under both strings lifts the source by 20 mV, for the sinks' saturation
-xrtcrlift tcrlift_a tcrlift_b sky130_fd_pr__res_generic_po w=8 l=15.55
-rhtcrlifta tcrlift tcrlift_a mrcp1 m=46 $ head, 2 rows of 23 contacts
-rhtcrliftb tcrlift_b vss mrcp1 m=46
+rhtcr6b tcr6_b vss mrcp1 m=10
 
 * INJECTION REPLICA
 * four more fingers on vbtc set the injection replica's current, so the injection follows the transconductor
@@ -76,7 +72,7 @@ rhtcc2a tcc2 tcc2_a mrcp1 m=10 $ head, 2 rows of 5 contacts
 rhtcc2b tcc2_b tcc3 mrcp1 m=10
 xrtcc3 tcc3_a tcc3_b sky130_fd_pr__res_generic_po w=2 l=26.28
 rhtcc3a tcc3 tcc3_a mrcp1 m=10 $ head, 2 rows of 5 contacts
-rhtcc3b tcc3_b tcclift mrcp1 m=10
+rhtcc3b tcc3_b vss mrcp1 m=10
 xrtcc4 tcc4_a tcc4_b sky130_fd_pr__res_generic_po w=2 l=26.28
 rhtcc4a tcc1 tcc4_a mrcp1 m=10 $ head, 2 rows of 5 contacts
 rhtcc4b tcc4_b tcc5 mrcp1 m=10
@@ -85,11 +81,7 @@ rhtcc5a tcc5 tcc5_a mrcp1 m=10 $ head, 2 rows of 5 contacts
 rhtcc5b tcc5_b tcc6 mrcp1 m=10
 xrtcc6 tcc6_a tcc6_b sky130_fd_pr__res_generic_po w=2 l=26.28
 rhtcc6a tcc6 tcc6_a mrcp1 m=10 $ head, 2 rows of 5 contacts
-rhtcc6b tcc6_b tcclift mrcp1 m=10
-* 100 ohm under both strings lifts the source by 20 mV, for the sinks' saturation
-xrtcclift tcclift_a tcclift_b sky130_fd_pr__res_generic_po w=8 l=15.55
-rhtcclifta tcclift tcclift_a mrcp1 m=46 $ head, 2 rows of 23 contacts
-rhtccliftb tcclift_b vss mrcp1 m=46
+rhtcc6b tcc6_b vss mrcp1 m=10
 * 12 of the injection's 58 fingers, so the quad keeps about 35% of the transconductor current
 * Fingers 2.5% wider than the core's lift the quad current by 24 uA, which the drawn core's source node and the LO edge capacitor took away.
 xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45.2 l=1 nf=12 ad=6.42 as=8.03 pd=47.8 ps=59.7
@@ -97,12 +89,19 @@ xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45.2 l=1 nf=12 ad=6.42 as
 xpcinj vbinj vbinjc pinj pinj sky130_fd_pr__pfet_01v8_lvt w=24.8 l=0.35 nf=4 ad=3.6 as=5.4 pd=27.4 ps=39.6
 
 * SINK GATE
-* one transconductor unit over one sink unit at 100 uA, the core's density, with the sink's gate on
-* the unit's drain, so the replica sink sits at the core's source voltage and not at its own Vgs
-xpmsk psk pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=1 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9
-xpcsk vbsink vpc psk vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=0.35 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xtcs vbsink vbtc skd vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
-xskr skd vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+* four transconductor units over four sink units at 100 uA each, the core's density, with the sinks'
+* gate on the units' drain, so the replica sinks sit at the core's source voltage and not at their Vgs
+* Four units, because this replica's mismatch moves both sides' sink current, and with it the quad current three times larger.
+xpmsk psk pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=256 l=1 nf=32 ad=37.12 as=39.44 pd=265.2 ps=281.8
+xpcsk vbsink vpc psk vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=0.35 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
+xtcs1 vbsink vbtc skd vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcs2 vbsink vbtc skd vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcs3 vbsink vbtc skd vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xtcs4 vbsink vbtc skd vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
+xskr1 skd vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskr2 skd vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskr3 skd vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskr4 skd vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * INJECTION CASCODE GATE
 * One injection finger at twice its density, so vbinjc sits an overdrive and a half under VDD

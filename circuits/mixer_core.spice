@@ -40,37 +40,37 @@ xtcn15 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.8
 * 1.5 mA a side in 15 units, one under each transconductor unit, 100 uA a unit as in the bias replica
 * The sinks fix the sum of each side's current, so the transconductor's second-order common mode
 * sees the sinks' output resistance instead of the degeneration.
-* L 0.5 and 5 um fingers for a saturation voltage near 0.15 V at the 0.2 V that the source sits at
-xskp1 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp2 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp3 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp4 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp5 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp6 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp7 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp8 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp9 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp10 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp11 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp12 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp13 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp14 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp15 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn1 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn2 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn3 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn4 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn5 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn6 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn7 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn8 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn9 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn10 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn11 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn12 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn13 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn14 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn15 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+* L 0.5 and five 5 um fingers a unit for a saturation voltage near 0.13 V at the 0.2 V that the source sits at
+xskp1 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskp2 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskp3 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskp4 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskp5 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskp6 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskp7 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskp8 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskp9 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskp10 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskp11 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskp12 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskp13 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskp14 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskp15 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskn1 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskn2 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskn3 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskn4 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskn5 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskn6 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskn7 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskn8 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskn9 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskn10 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskn11 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskn12 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskn13 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskn14 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskn15 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
 
 * DEGENERATION
 * five 600 ohm units a side from each source to a floating middle, 240 ohm between the sources,
