@@ -24,6 +24,9 @@ KNOWN_SHIFT = 5e-3
 # 10 uH across the gates is 126 ohm at the 2 MHz product and 134 kohm at the tones, against about
 # 18 kohm of differential bias feed, so it shorts the differential IF at the gates and leaves RF be.
 TRAP = "ltrap xdut.rfp xdut.rfn 10u"
+# The same 10 uH from each gate to a copy of its bias, low-passed at 160 Hz, shorts the common IF too.
+HOLD = "\n".join(["rhold xdut.vbtc holdlp 1meg", "chold holdlp 0 1n", "ehold hold 0 holdlp 0 1",
+                  "lholdp xdut.rfp hold 10u", "lholdn xdut.rfn hold 10u"])
 
 SAVES = ("v(ifp)", "v(ifn)", "v(xdut.rfp)", "v(xdut.rfn)")
 OUTPUT_FIGURES = ("gain_db", "im2_dbc", "iip2_dbm", "im2_over_floor_db")
@@ -268,12 +271,16 @@ def decomposition(chain, record_path=RECORD):
 
 
 def seed_probe(chain):
-    """The full die at its seed, plain and with the gates' differential IF shorted."""
-    results = run_pool({"plain": guarded(lambda: two_tone(chain, "tone_seed")),
-                        "trap": guarded(lambda: two_tone(chain, "tone_seed_trap", extra=TRAP))})
+    """The full die at its seed, plain, with the gates' differential IF shorted, and with their whole IF held.
+
+    The runs go one after the other, so that signoff -j 3 keeps three ngspice runs at most.
+    """
+    results = {"plain": guarded(lambda: two_tone(chain, "tone_seed"))(),
+               "trap": guarded(lambda: two_tone(chain, "tone_seed_trap", extra=TRAP))(),
+               "hold": guarded(lambda: two_tone(chain, "tone_seed_hold", extra=HOLD))()}
     figures, failures = {}, []
     for kind, result in results.items():
-        prefix = "" if kind == "plain" else "trap_"
+        prefix = "" if kind == "plain" else f"{kind}_"
         if isinstance(result, Exception):
             failures.append(f"{kind}: {result}")
             continue
@@ -312,21 +319,64 @@ def rows_of(figures, seed=""):
     return list(rows.values())
 
 
+def im2_phasor(path):
+    """Output IM2 phasor over the mean tone amplitude; every run has the same sources, so phases compare."""
+    plot = read_raw(path)[0]
+    time = np.real(vector(plot, plot.scale))
+    output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
+    start, stop = twotone.SETTLE, twotone.SETTLE + twotone.RECORD
+    levels = twotone.tone_levels(time, output, start, stop)
+    product = gain.tone_phasor(time, output, twotone.HIGH_OFFSET - twotone.LOW_OFFSET, start, stop)
+    return product / ((levels["low"] + levels["high"]) / 2)
+
+
+def raw_name(case, seed, probe):
+    if probe:
+        return "tone_seed.raw" if case == "full" else f"tone_seed_{case}.raw"
+    return f"tone_{case}.raw" if not seed else f"tone_{case}_{seed}.raw"
+
+
+def superposition(rows):
+    """Each seed's floor plus every mechanism's change from it, against the whole die at that seed (dBc)."""
+    phasors = {(row["case"], row["seed"]): complex(float(row["im2_re_ppm"]), float(row["im2_im_ppm"])) for row in rows
+               if row.get("im2_re_ppm") not in (None, "")}
+    floor = phasors.get(("floor", ""))
+    found = {}
+    for seed in sorted({seed for _, seed in phasors if seed}, key=int):
+        parts = [phasors.get((case, seed)) for case in MECHANISMS]
+        if floor is None or None in parts:
+            continue
+        total = floor + sum(part - floor for part in parts)
+        found[seed] = {"sum_dbc": 20 * np.log10(abs(total) * 1e-6)}
+        if ("full", seed) in phasors:
+            found[seed]["full_dbc"] = 20 * np.log10(abs(phasors[("full", seed)]) * 1e-6)
+    return found
+
+
 def record(arguments):
     rows = []
     for folder in sorted(Path(arguments.spec).glob("decompose/*")):
         log = folder / "command.log"
         if not log.is_file():
             raise DecompositionError(f"{log} does not exist")
-        seed = folder.name.rsplit("_sample_", 1)[1] if "_sample_" in folder.name else ""
-        rows.extend(rows_of(parse_figures(log.read_text(errors="replace")), seed))
+        probe = "_sample_" in folder.name
+        seed = folder.name.rsplit("_sample_", 1)[1] if probe else ""
+        for row in rows_of(parse_figures(log.read_text(errors="replace")), seed):
+            raw = folder / raw_name(row["case"], "" if probe else row["seed"], probe)
+            if raw.is_file():
+                phasor = im2_phasor(raw) * 1e6
+                row.update({"im2_re_ppm": phasor.real, "im2_im_ppm": phasor.imag})
+            rows.append(row)
     if not rows:
         raise DecompositionError(f"{arguments.spec} holds no decompose run")
     with open(arguments.out, "a" if arguments.append else "w", newline="") as stream:
-        writer = csv.DictWriter(stream, fieldnames=("case", "seed") + FIGURES)
+        writer = csv.DictWriter(stream, fieldnames=("case", "seed") + FIGURES + ("im2_re_ppm", "im2_im_ppm"))
         if not arguments.append:
             writer.writeheader()
         writer.writerows(rows)
+    with open(arguments.out, newline="") as stream:
+        for seed, sums in superposition(list(csv.DictReader(stream))).items():
+            print(f"seed {seed}: " + ", ".join(f"{name} {value:.1f}" for name, value in sums.items()))
     return 0
 
 
@@ -341,14 +391,20 @@ def main(argv=None):
     if arguments.command == "record":
         try:
             return record(arguments)
-        except (DecompositionError, OSError) as error:
+        except (DecompositionError, RawFileError, gain.MeasurementError, OSError) as error:
             print(f"decompose record: {error}", file=sys.stderr)
             return 1
 
     chain = ChainDecks.from_environment("decomposition bench")
     try:
-        if os.environ.get("SIGNOFF_SEED"):
+        seed = os.environ.get("SIGNOFF_SEED", "")
+        if seed and int(seed) not in SEEDS:
+            # signoff numbers samples from seed 1, so the seeds below the last probed one run too
+            print("probed = 0")
+            return 0
+        if seed:
             figures, failures = seed_probe(chain)
+            figures["probed"] = 1
         else:
             figures, failures = decomposition(chain)
     except (BenchError, NetlistError, RawFileError, gain.MeasurementError, DecompositionError,

@@ -118,3 +118,14 @@ def test_rows_split_case_and_seed_from_figure_names():
 
 def test_record_of_a_missing_run_fails(tmp_path):
     assert decompose.main(["record", "--spec", str(tmp_path), "--out", str(tmp_path / "out.csv")]) == 1
+
+
+def test_superposition_adds_each_mechanism_change_to_the_floor():
+    def row(case, seed, phasor):
+        return {"case": case, "seed": seed, "im2_re_ppm": str(phasor.real), "im2_im_ppm": str(phasor.imag)}
+    rows = [row("floor", "", 100 + 0j), row("difference", "8", 100 + 300j), row("mean", "8", 400 + 0j),
+            row("tc", "8", 100 + 0j), row("load", "8", 100 + 0j), row("full", "8", 400 + 300j)]
+    sums = decompose.superposition(rows)["8"]
+    assert sums["sum_dbc"] == pytest.approx(20 * np.log10(500e-6))
+    assert sums["full_dbc"] == pytest.approx(sums["sum_dbc"])
+    assert decompose.superposition(rows[:-2]) == {}
