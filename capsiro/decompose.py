@@ -337,7 +337,7 @@ def raw_name(case, seed, probe):
 
 
 def superposition(rows):
-    """Each seed's floor plus every mechanism's change from it, against the whole die at that seed (dBc)."""
+    """Each mechanism's change from the floor, and the floor plus all of them against the whole die at a seed (dBc)."""
     phasors = {(row["case"], row["seed"]): complex(float(row["im2_re_ppm"]), float(row["im2_im_ppm"])) for row in rows
                if row.get("im2_re_ppm") not in (None, "")}
     floor = phasors.get(("floor", ""))
@@ -347,7 +347,8 @@ def superposition(rows):
         if floor is None or None in parts:
             continue
         total = floor + sum(part - floor for part in parts)
-        found[seed] = {"sum_dbc": 20 * np.log10(abs(total) * 1e-6)}
+        found[seed] = {f"{case}_dbc": 20 * np.log10(abs(part - floor) * 1e-6) for case, part in zip(MECHANISMS, parts)}
+        found[seed]["sum_dbc"] = 20 * np.log10(abs(total) * 1e-6)
         if ("full", seed) in phasors:
             found[seed]["full_dbc"] = 20 * np.log10(abs(phasors[("full", seed)]) * 1e-6)
     return found
@@ -365,7 +366,7 @@ def record(arguments):
             raw = folder / raw_name(row["case"], "" if probe else row["seed"], probe)
             if raw.is_file():
                 phasor = im2_phasor(raw) * 1e6
-                row.update({"im2_re_ppm": phasor.real, "im2_im_ppm": phasor.imag})
+                row.update({"im2_re_ppm": round(phasor.real, 2), "im2_im_ppm": round(phasor.imag, 2)})
             rows.append(row)
     if not rows:
         raise DecompositionError(f"{arguments.spec} holds no decompose run")

@@ -124,8 +124,9 @@ def test_superposition_adds_each_mechanism_change_to_the_floor():
     def row(case, seed, phasor):
         return {"case": case, "seed": seed, "im2_re_ppm": str(phasor.real), "im2_im_ppm": str(phasor.imag)}
     rows = [row("floor", "", 100 + 0j), row("difference", "8", 100 + 300j), row("mean", "8", 400 + 0j),
-            row("tc", "8", 100 + 0j), row("load", "8", 100 + 0j), row("full", "8", 400 + 300j)]
+            row("tc", "8", 101 + 0j), row("load", "8", 99 + 0j), row("full", "8", 400 + 300j)]
     sums = decompose.superposition(rows)["8"]
     assert sums["sum_dbc"] == pytest.approx(20 * np.log10(500e-6))
     assert sums["full_dbc"] == pytest.approx(sums["sum_dbc"])
+    assert sums["mean_dbc"] == pytest.approx(20 * np.log10(300e-6))
     assert decompose.superposition(rows[:-2]) == {}
