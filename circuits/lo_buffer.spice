@@ -3,7 +3,7 @@
 
 * INPUT NETWORK
 * 50 ohm AC termination at the pin, 10 pF so the MIM adds under 8 ohm of reactance
-xrterm term_a term_b sky130_fd_pr__res_generic_po w=10 l=9.79
+xrterm term_a term_b sky130_fd_pr__res_generic_po w=10 l=9.79 $ 50 ohm with its heads
 rhterma lo term_a mrcp1 m=87 $ head, 3 rows of 29 contacts
 rhtermb term_b term mrcp1 m=87
 xcterm term vss sky130_fd_pr__cap_mim_m3_1 w=70 l=70
@@ -20,7 +20,8 @@ xinn lop ref tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd
 * 170 ohm: near 0.35 V peak differential
 xrlp ldd lop vdd sky130_fd_pr__res_high_po w=6 l=1.85
 xrln ldd lon vdd sky130_fd_pr__res_high_po w=6 l=1.85
-* 40 ohm shared by both loads lowers the quad-gate common mode by 0.1 V without touching the swing
+* 28 ohm with its heads, shared by both loads, lowers the quad-gate common mode by 70 mV without touching the swing
+* It was 40 ohm before the sinks, which need 30 mV more of the source node.
 * The low-threshold quad sits 0.1 V higher on its gates than a standard one, and the injection cascode needs that back.
 xrcm cm_a cm_b sky130_fd_pr__res_generic_po w=20 l=10.91
 rhcma vdd cm_a mrcp1 m=174 $ head, 3 rows of 58 contacts
