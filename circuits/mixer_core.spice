@@ -41,36 +41,36 @@ xtcn15 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.8
 * The sinks fix the sum of each side's current, so the transconductor's second-order common mode
 * sees the sinks' output resistance instead of the degeneration.
 * L 0.5 and 5 um fingers for a saturation voltage near 0.15 V at the 0.2 V that the source sits at
-xskp1 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp2 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp3 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp4 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp5 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp6 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp7 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp8 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp9 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp10 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp11 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp12 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp13 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp14 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskp15 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn1 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn2 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn3 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn4 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn5 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn6 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn7 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn8 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn9 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn10 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn11 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn12 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn13 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn14 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
-xskn15 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.175 as=2.9 pd=17.9 ps=23.8
+xskp1 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskp2 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskp3 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskp4 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskp5 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskp6 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskp7 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskp8 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskp9 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskp10 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskp11 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskp12 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskp13 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskp14 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskp15 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskn1 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskn2 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskn3 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskn4 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskn5 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskn6 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskn7 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskn8 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskn9 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskn10 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskn11 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskn12 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskn13 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskn14 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
+xskn15 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 nf=3 ad=2.9 as=2.175 pd=21.16 ps=15.87
 
 * DEGENERATION
 * five 600 ohm units a side from each source to a floating middle, 240 ohm between the sources,
@@ -101,10 +101,10 @@ xcasn sn vbinjc injn injn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4
 * gm/ID 14.5 at the crossing (make sizing: 23 um)
 * Low-threshold devices: the kit gives them about 20 dB less gate-referred flicker at 1 MHz than
 * nfet_01v8 at the same size and current, and the quad's flicker sets the noise rows.
-xq1 ifn lop sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=4.35 as=3.48 pd=32.9 ps=26.32
-xq2 ifp lon sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=4.35 as=3.48 pd=32.9 ps=26.32
-xq3 ifp lop sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=4.35 as=3.48 pd=32.9 ps=26.32
-xq4 ifn lon sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=4.35 as=3.48 pd=32.9 ps=26.32
+xq1 ifn lop sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=5.22 as=3.48 pd=39.48 ps=26.32
+xq2 ifp lon sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=5.22 as=3.48 pd=39.48 ps=26.32
+xq3 ifp lop sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=5.22 as=3.48 pd=39.48 ps=26.32
+xq4 ifn lon sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=5.22 as=3.48 pd=39.48 ps=26.32
 
 * No wire loads here: the drawn core's extraction gives them.
 .ends mixer_core

@@ -7,6 +7,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
 
+from capsiro import heads
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GDS_PATH = ROOT / "build" / "gds" / "mixer_core.gds"
 PNG_PATH = ROOT / "doc" / "mixer_core.png"
@@ -34,21 +36,32 @@ PIN_TYPE = 16
 
 # RULES AND PITCHES
 CUT = 0.17         # licon and mcon
+MCON_PITCH = 0.36
 SD = 0.29          # diffusion between gates, as the schematic areas assume
 ISLAND_GAP = 0.27
 STRIP = 0.26       # first-metal strap over a diffusion
+PAD = 0.35         # first-metal pad under a via to a track over the diffusion
 TRACK = 0.30       # second-metal track
 TRACK_PITCH = 0.80
-NODE_PITCH = 1.20  # between the sp and sn tracks
-JUMPER = 0.34      # third-metal jumper
+NODE_PITCH = 1.20  # between the sp and sn tracks of the transconductor
+JUMPER = 0.34      # third-metal jumper and riser
 RING = 0.41        # tap ring width
 FIRST_TRACK = 0.60 # diffusion edge to the first source-drain track
 FIRST_GATE_TRACK = 1.00
+BAR = 0.325        # diffusion edge to the centre of a gate contact bar
 
 # RESISTOR
+# Two rows of licon a head, as many across as heads.contacts_per_row allows, keep each head near
+# 145 / 10 = 14.5 ohm at typical (mrcp1), 2.3% of the 633 ohm body.
 RES_W = 2.0
 RES_L = 26.28
 RES_PITCH = 3.0
+HEAD_ROWS = 2
+HEAD_COLUMNS = heads.contacts_per_row(RES_W)
+HEAD_PITCH = heads.CONTACT + heads.SPACING
+HEAD_GAP = 0.2     # body marker to the first contact row
+HEAD_LENGTH = HEAD_GAP + HEAD_ROWS * HEAD_PITCH - heads.SPACING + heads.ENCLOSURE
+assert heads.head_ohms(RES_W, HEAD_ROWS) < heads.MAX_HEAD_SHARE * 48.2 * RES_L / RES_W
 
 cell = gdstk.Cell("mixer_core")
 tracks = {}
@@ -111,6 +124,11 @@ def draw_tracks():
             continue
         xs = item["x"]
         box(MET2, min(xs) - 0.3, item["y"] - TRACK / 2, max(xs) + 0.3, item["y"] + TRACK / 2)
+
+
+def jog(x, y0, y1):
+    """Second-metal step between two tracks that meet at x."""
+    box(MET2, x - TRACK / 2, y0, x + TRACK / 2, y1)
 
 
 def label(text, layer, x, y, half=0.1):
@@ -181,6 +199,21 @@ def row_width(islands, length):
     return sum(island_width(island, length) for island in islands) + ISLAND_GAP * (len(islands) - 1)
 
 
+def is_dummy(island):
+    sd_nets, gate_nets = island
+    return len(set(sd_nets) | set(gate_nets)) == 1
+
+
+def gate_runs(gate_nets):
+    runs = []
+    for k, net in enumerate(gate_nets):
+        if runs and runs[-1][0] == net and runs[-1][2] == k - 1:
+            runs[-1][2] = k
+        else:
+            runs.append([net, k, k])
+    return runs
+
+
 def finger_row(x0, y0, width, length, islands, kind, gate_up, sd_tracks, gate_tracks, lvt, li_nets=(), gate_side_nets=(), even=None, li_reach=()):
     """Draw islands of fingers; diffusion spans y0 to y0 + width.
 
@@ -215,7 +248,7 @@ def finger_row(x0, y0, width, length, islands, kind, gate_up, sd_tracks, gate_tr
         island_x = x
         total = island_width((sd_nets, gate_nets), length)
         rect(DIFF, x, 0, x + total, width)
-        dummy = len(set(sd_nets) | set(gate_nets)) == 1
+        dummy = is_dummy((sd_nets, gate_nets))
         sd_centres = [x + SD / 2 + k * (SD + length) for k in range(len(sd_nets))]
         gate_left = [x + SD + k * (SD + length) for k in range(len(gate_nets))]
 
@@ -254,13 +287,7 @@ def finger_row(x0, y0, width, length, islands, kind, gate_up, sd_tracks, gate_tr
         # gate fingers and contact bars, one bar for each run of one net
         for xg in gate_left:
             rect(POLY, xg, -0.13, xg + length, width + 0.16)
-        runs = []
-        for k, net in enumerate(gate_nets):
-            if runs and runs[-1][0] == net and runs[-1][2] == k - 1:
-                runs[-1][2] = k
-            else:
-                runs.append([net, k, k])
-        for net, first, last in runs:
+        for net, first, last in gate_runs(gate_nets):
             bar_x0 = gate_left[first]
             bar_x1 = gate_left[last] + length
             if bar_x1 - bar_x0 < 0.27:
@@ -268,7 +295,7 @@ def finger_row(x0, y0, width, length, islands, kind, gate_up, sd_tracks, gate_tr
                 bar_x0, bar_x1 = middle - 0.135, middle + 0.135
             rect(POLY, bar_x0, width + 0.16, bar_x1, width + 0.49)
             contacts = stack(bar_x0 + 0.05, bar_x1 - 0.05, CUT, 0.34)
-            v_cut = width + 0.325
+            v_cut = width + BAR
             for xc in contacts:
                 cut(LICON, xc, gy(v_cut), CUT)
             rect(LI, contacts[0] - CUT / 2 - 0.1, v_cut - CUT / 2, contacts[-1] + CUT / 2 + 0.1, v_cut + CUT / 2)
@@ -287,7 +314,7 @@ def finger_row(x0, y0, width, length, islands, kind, gate_up, sd_tracks, gate_tr
 
         if dummy:
             # dummy gate joined to its own source and drain in local interconnect
-            rect(LI, sd_centres[0] - CUT / 2, width - 0.3, sd_centres[-1] + CUT / 2, width + 0.325 + CUT / 2)
+            rect(LI, sd_centres[0] - CUT / 2, width - 0.3, sd_centres[-1] + CUT / 2, width + BAR + CUT / 2)
 
         x = island_x + total + ISLAND_GAP
 
@@ -299,8 +326,129 @@ def finger_row(x0, y0, width, length, islands, kind, gate_up, sd_tracks, gate_tr
     return x1
 
 
+def strapped_row(x0, y0, width, length, islands, kind, lvt, over, gate_side, gate_tracks, rail=None, full=(), risers=False):
+    """Draw islands of fingers whose sources and drains reach second-metal tracks laid over the diffusion.
+
+    over maps a net to the track over the diffusion that its strips reach. The gate bars on gate_side
+    ("top" or "bottom") have first-metal stubs to gate_tracks. With risers every run gets a second bar
+    on the other side, joined to the same gate track by a third-metal riser. Strips of the nets in full
+    carry first metal along their length and run on to the rail track, on the side away from the gates.
+    """
+    sign = 1 if gate_side == "top" else -1
+    edge = {"top": y0 + width, "bottom": y0}
+    licons = stack(y0 + 0.06, y0 + width - 0.06, CUT, 0.34)
+    strap_low, strap_high = licons[0] - CUT / 2 - 0.08, licons[-1] + CUT / 2 + 0.08
+    mcons = stack(strap_low, strap_high, CUT, MCON_PITCH)
+    implant = NSDM if kind == "n" else PSDM
+    sides = [gate_side] + ([{"top": "bottom", "bottom": "top"}[gate_side]] if risers else [])
+
+    def bar_centre(side):
+        return edge[side] + BAR if side == "top" else edge[side] - BAR
+
+    x = x0
+    for island in islands:
+        sd_nets, gate_nets = island
+        total = island_width(island, length)
+        box(DIFF, x, y0, x + total, y0 + width)
+        dummy = is_dummy(island)
+        sd_centres = [x + SD / 2 + k * (SD + length) for k in range(len(sd_nets))]
+        gate_left = [x + SD + k * (SD + length) for k in range(len(gate_nets))]
+
+        # source and drain strips
+        for xc, net in zip(sd_centres, sd_nets):
+            for y in licons:
+                cut(LICON, xc, y, CUT)
+            box(LI, xc - CUT / 2, strap_low, xc + CUT / 2, strap_high)
+            if net in full:
+                for y in mcons:
+                    cut(MCON, xc, y, CUT)
+                low, high = mcons[0] - CUT / 2 - 0.06, mcons[-1] + CUT / 2 + 0.06
+                if net not in over:
+                    rail_y = tracks[rail]["y"]
+                    low, high = min(low, rail_y), max(high, rail_y)
+                box(MET1, xc - STRIP / 2, low, xc + STRIP / 2, high)
+            if net in over:
+                y = tracks[over[net]]["y"]
+                cut(MCON, xc, y, CUT)
+                box(MET1, xc - STRIP / 2, y - PAD / 2, xc + STRIP / 2, y + PAD / 2)
+                via1(xc, y)
+                touch(over[net], xc)
+
+        # gate fingers
+        poly_low = edge["bottom"] - (0.16 if "bottom" in sides else 0.13)
+        poly_high = edge["top"] + (0.16 if "top" in sides else 0.13)
+        if dummy:
+            poly_low = edge["bottom"] - (0.16 if gate_side == "bottom" else 0.13)
+            poly_high = edge["top"] + (0.16 if gate_side == "top" else 0.13)
+        for xg in gate_left:
+            box(POLY, xg, poly_low, xg + length, poly_high)
+
+        # contact bars, one for each run of one net on each side
+        for net, first, last in gate_runs(gate_nets):
+            bar_x0 = gate_left[first]
+            bar_x1 = gate_left[last] + length
+            if bar_x1 - bar_x0 < 0.27:
+                middle = (bar_x0 + bar_x1) / 2
+                bar_x0, bar_x1 = middle - 0.135, middle + 0.135
+            centre = (bar_x0 + bar_x1) / 2
+            contacts = stack(bar_x0 + 0.05, bar_x1 - 0.05, CUT, 0.34)
+            li_x0, li_x1 = contacts[0] - CUT / 2 - 0.1, contacts[-1] + CUT / 2 + 0.1
+            for side in ([gate_side] if dummy else sides):
+                yc = bar_centre(side)
+                box(POLY, bar_x0, yc - 0.165, bar_x1, yc + 0.165)
+                for xc in contacts:
+                    cut(LICON, xc, yc, CUT)
+                box(LI, li_x0, yc - CUT / 2, li_x1, yc + CUT / 2)
+                if dummy:
+                    continue
+                spots = stack(li_x0, li_x1, CUT, MCON_PITCH)
+                for xc in spots:
+                    cut(MCON, xc, yc, CUT)
+                box(MET1, spots[0] - CUT / 2 - 0.06, yc - 0.145, spots[-1] + CUT / 2 + 0.06, yc + 0.145)
+            if dummy:
+                # dummy gate joined to its own source and drain in local interconnect
+                inner = edge[gate_side] - sign * 0.3
+                box(LI, sd_centres[0] - CUT / 2, inner, sd_centres[-1] + CUT / 2, bar_centre(gate_side) + sign * CUT / 2)
+                continue
+
+            # stubs to the gate track, about one every 2 um
+            name = gate_tracks[net]
+            y_track = tracks[name]["y"]
+            yc = bar_centre(gate_side)
+            if risers:
+                stubs = [centre - 0.2]
+            elif bar_x1 - bar_x0 > 2.0:
+                stubs = stack(bar_x0, bar_x1, CUT, 2.0)
+            else:
+                stubs = [centre]
+            for xc in stubs:
+                box(MET1, xc - STRIP / 2, yc, xc + STRIP / 2, y_track + sign * 0.16)
+                via1(xc, y_track)
+                touch(name, xc)
+            if risers:
+                # the far bar reaches the same track in third metal, across the tracks over the diffusion
+                xr = centre + 0.15
+                yb = bar_centre(sides[1])
+                via1(xr, yb)
+                box(MET2, xr - 0.185, yb - 0.185, xr + 0.185, yb + 0.185)
+                via2(xr, yb)
+                box(MET3, xr - JUMPER / 2, min(yb, y_track) - 0.165, xr + JUMPER / 2, max(yb, y_track) + 0.165)
+                via2(xr, y_track)
+                touch(name, xr)
+
+        x += total + ISLAND_GAP
+
+    x1 = x - ISLAND_GAP
+    box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + width + 0.125)
+    for side in sides:
+        yc = bar_centre(side)
+        box(NPC, x0 - 0.1, yc - 0.185, x1 + 0.1, yc + 0.185)
+    if lvt:
+        box(LVTN, x0 - 0.18, y0 - 0.18, x1 + 0.18, y0 + width + 0.18)
+
+
 def units(pattern, unit_of):
-    """Join two-finger units into islands where neighbouring diffusions share a net."""
+    """Join units into islands where neighbouring diffusions share a net."""
     islands = []
     for key in pattern:
         sd_nets, gate_nets = unit_of[key]
@@ -312,33 +460,52 @@ def units(pattern, unit_of):
     return islands
 
 
-def resistor(xc, y0, top_track, bottom_y):
-    """Poly resistor body from y0 upward, heads strapped to a track above and a rail below."""
-    box(POLY, xc - RES_W / 2, y0 - 0.45, xc + RES_W / 2, y0 + RES_L + 0.45)
+def resistor(xc, y0, top_track):
+    """Poly resistor body from y0 upward, each head in HEAD_ROWS rows of licon.
+
+    The top head is strapped to a track above. The bottom heads share one first-metal bar, returned by bottom_head.
+    """
+    box(POLY, xc - RES_W / 2, y0 - HEAD_LENGTH, xc + RES_W / 2, y0 + RES_L + HEAD_LENGTH)
     box(POLYRES, xc - RES_W / 2, y0, xc + RES_W / 2, y0 + RES_L)
-    heads = int((RES_W - 0.34) / 0.5) + 1
-    offsets = [0.5 * (k - (heads - 1) / 2) for k in range(heads)]
-    for yc in (y0 - 0.285, y0 + RES_L + 0.285):
-        for dx in offsets:
-            cut(LICON, xc + dx, yc, CUT)
-        box(LI, xc + offsets[0] - 0.165, yc - CUT / 2, xc + offsets[-1] + 0.165, yc + CUT / 2)
-        cut(MCON, xc, yc, CUT)
-    y_top = tracks[top_track]["y"]
-    box(MET1, xc - STRIP / 2, y0 + RES_L + 0.285 - CUT / 2 - 0.06, xc + STRIP / 2, y_top + 0.16)
-    via1(xc, y_top)
-    touch(top_track, xc)
-    box(MET1, xc - STRIP / 2, bottom_y, xc + STRIP / 2, y0 - 0.285 + CUT / 2 + 0.06)
+    columns = [xc + HEAD_PITCH * (k - (HEAD_COLUMNS - 1) / 2) for k in range(HEAD_COLUMNS)]
+    li_x0, li_x1 = columns[0] - CUT / 2, columns[-1] + CUT / 2
+    for sign, start in ((-1, y0), (1, y0 + RES_L)):
+        rows = [start + sign * (HEAD_GAP + CUT / 2 + k * HEAD_PITCH) for k in range(HEAD_ROWS)]
+        for y in rows:
+            for x in columns:
+                cut(LICON, x, y, CUT)
+        low, high = min(rows) - CUT / 2 - 0.08, max(rows) + CUT / 2 + 0.08
+        box(LI, li_x0, low, li_x1, high)
+        spot_rows = stack(low, high, CUT, MCON_PITCH)
+        spot_columns = stack(li_x0, li_x1, CUT, MCON_PITCH)
+        for y in spot_rows:
+            for x in spot_columns:
+                cut(MCON, x, y, CUT)
+        head = (spot_columns[0] - CUT / 2 - 0.06, spot_rows[0] - CUT / 2 - 0.06,
+                spot_columns[-1] + CUT / 2 + 0.06, spot_rows[-1] + CUT / 2 + 0.06)
+        box(MET1, *head)
+        if sign > 0:
+            y_top = tracks[top_track]["y"]
+            box(MET1, xc - STRIP / 2, head[1], xc + STRIP / 2, y_top + 0.16)
+            via1(xc, y_top)
+            touch(top_track, xc)
+        else:
+            bottom = head
+    return bottom
 
 
 def resistor_npc(x0, x1, y0):
-    for yc in (y0 - 0.285, y0 + RES_L + 0.285):
-        box(NPC, x0 - RES_W / 2 - 0.1, yc - 0.185, x1 + RES_W / 2 + 0.1, yc + 0.185)
+    for sign, start in ((-1, y0), (1, y0 + RES_L)):
+        near = start + sign * HEAD_GAP
+        far = start + sign * (HEAD_LENGTH - heads.ENCLOSURE)
+        box(NPC, x0 - RES_W / 2 - 0.1, min(near, far) - 0.1, x1 + RES_W / 2 + 0.1, max(near, far) + 0.1)
 
 
 # CIRCUIT
 
 TC_W, TC_L = 1.4, 0.15
-QUAD_W, QUAD_L = 6.0, 0.18
+QUAD_W, QUAD_L = 3.0, 0.18
+SINK_W, SINK_L = 5.0, 0.5
 CAS_W, CAS_L, CAS_NF = 5.0, 0.35, 24
 INJ_W, INJ_L = 3.6, 1.0
 INJ_ROW_UNITS = (15, 14, 14, 15)
@@ -357,14 +524,26 @@ quad_unit = {
     "q3": (["ifp", "sn", "ifp"], ["lop", "lop"]),
     "q4": (["ifn", "sn", "ifn"], ["lon", "lon"]),
 }
-quad_islands = (
-    [nmos_dummy]
-    + units(["q2", "q3"], quad_unit)
-    + units(["q1", "q4"], quad_unit)
-    + units(["q4", "q1"], quad_unit)
-    + units(["q3", "q2"], quad_unit)
-    + [nmos_dummy]
-)
+# Common centroid in islands of two units, so that every device gets 1.5 drain strips a unit.
+QUAD_PAIRS = [("q2", "q3"), ("q1", "q4"), ("q4", "q1"), ("q3", "q2")] * 2
+quad_islands = [nmos_dummy] + [island for pair in QUAD_PAIRS for island in units(pair, quad_unit)] + [nmos_dummy]
+
+# Gate resistance of a quad device at typical: poly 48.2 ohm/sq, mrcp1 145.3 ohm a licon.
+# A 3 um by 0.18 um finger fed from both ends gives 48.2 * 3 / 0.18 / 12 = 67 ohm.
+# A run of two fingers has two licons a bar and two bars, 145.3 / 4 = 36 ohm.
+# Four runs a device: (67 / 2 + 36) / 4 = 17 ohm (24 ohm at 55.8 ohm/sq and 243 ohm a licon).
+QUAD_GATE_OHMS = (48.2 * QUAD_W / QUAD_L / 12 / 2 + 145.28 / 4) / 4
+assert QUAD_GATE_OHMS < 50
+
+sink_pair = {
+    "p": (["degp", "vss", "degp", "vss", "degn", "vss", "degn"], ["vbsink"] * 6),
+    "n": (["degn", "vss", "degn", "vss", "degp", "vss", "degp"], ["vbsink"] * 6),
+}
+# 15 pairs of units, each island one unit a side around a shared source, mirrored in turn
+sink_rows = [
+    [nmos_dummy] + [sink_pair["pn"[k % 2]] for k in range(8)] + [nmos_dummy],
+    [nmos_dummy] + [sink_pair["np"[k % 2]] for k in range(7)] + [nmos_dummy],
+]
 
 cascode_islands = {
     side: [([inj if k % 2 == 0 else node for k in range(CAS_NF + 1)], ["vbinjc"] * CAS_NF)]
@@ -380,88 +559,28 @@ inj_rows = [
 ]
 
 # FLOORPLAN, bottom to top
+# Injection in its own well at the bottom, the NMOS rows in one p-tap ring, and the band on top
+# with the quad between its cascodes. LO leaves on the top edge, IF on the two flanks at one
+# height, and no port route reaches sp or sn.
 
 tc_half = row_width(tc_islands, TC_L) / 2
 quad_half = row_width(quad_islands, QUAD_L) / 2
-nmos_x = tc_half + 3.0
-deg_jump_x = tc_half + 1.0
-node_jump_x = quad_half + 1.2
-
-y = 0.0
-nmos_bottom = y
-y += RING + 1.0
-res_y0 = y + 0.45
-y = res_y0 + RES_L + 0.285 + 0.6 + TRACK_PITCH / 2
-track("degp_r", y)
-track("degn_r", y + TRACK_PITCH)
-y += 2 * TRACK_PITCH + 0.2
-for k, name in enumerate(["degn", "degp", "rfn", "rfp"]):
-    track(name, y + k * TRACK_PITCH)
-tc_y0 = tracks["rfp"]["y"] + FIRST_GATE_TRACK
-track("sp_t", tc_y0 + TC_W + FIRST_TRACK)
-track("sn_t", tracks["sp_t"]["y"] + NODE_PITCH)
-# the tap bar between the two rows also takes every dummy
-track("vss_bar", tracks["sn_t"]["y"] + 1.6, rail=True)
-for k, name in enumerate(["ifp", "ifn"]):
-    track(name, tracks["vss_bar"]["y"] + 1.8 + k * TRACK_PITCH)
-# sn is the nearer track at the quad and sp at the transconductor, which balances the two nodes
-track("sp_q", tracks["ifn"]["y"] + TRACK_PITCH)
-track("sn_q", tracks["sp_q"]["y"] + NODE_PITCH)
-quad_y0 = tracks["sn_q"]["y"] + FIRST_TRACK
-track("lop", quad_y0 + QUAD_W + FIRST_GATE_TRACK)
-track("lon", tracks["lop"]["y"] + TRACK_PITCH)
-nmos_top = tracks["lon"]["y"] + 1.2
-
-finger_row(
-    -tc_half, tc_y0, TC_W, TC_L, tc_islands, "n", False,
-    {"degp": "degp", "degn": "degn", "sp": "sp_t", "sn": "sn_t", "vss": "vss_bar"}, {"rfp": "rfp", "rfn": "rfn"}, False,
-    li_nets={"sp", "sn", "vss"}, gate_side_nets={"degp", "degn"}, li_reach={"sp", "sn"},
-    even={"rfp": "rfn", "degp": "degn"},
-)
-finger_row(
-    -quad_half, quad_y0, QUAD_W, QUAD_L, quad_islands, "n", True,
-    {"ifp": "ifp", "ifn": "ifn", "sp": "sp_q", "sn": "sn_q", "vss": "vss_bar"}, {"lop": "lop", "lon": "lon"}, True,
-    li_nets={"ifp", "ifn", "vss"}, even={"lop": "lon", "ifn": "ifp"},
-)
-nmos = ring(-nmos_x - RING, nmos_bottom, nmos_x + RING, nmos_top + RING, "p")
-tap_bar(-nmos_x - RING, nmos_x + RING, tracks["vss_bar"]["y"])
-for k in range(10):
-    top = "degp_r" if k % 2 == 0 else "degn_r"
-    resistor((k - 4.5) * RES_PITCH, res_y0, top, nmos["bottom"])
-resistor_npc(-4.5 * RES_PITCH, 4.5 * RES_PITCH, res_y0)
-jumper(-deg_jump_x, ["degp_r", "degp"])
-jumper(deg_jump_x, ["degn_r", "degn"])
-
-# cascodes, one well each, mirrored about the centre
+sink_half = max(row_width(row, SINK_L) for row in sink_rows) / 2
+inner_half = max(tc_half, sink_half, 4.5 * RES_PITCH + RES_W / 2)
+spine_x = inner_half + 0.8
+nmos_x = spine_x + 1.0
 cas_width = row_width(cascode_islands["p"], CAS_L)
-cas_inner = 2.1
-cas_bottom = nmos_top + RING + 1.5
-cas_y0 = cas_bottom + RING + 0.6 + FIRST_TRACK + 2 * TRACK_PITCH
-track("injp_c", cas_y0 - FIRST_TRACK - TRACK_PITCH)
-track("injn_c", cas_y0 - FIRST_TRACK - TRACK_PITCH)
-track("sp_c", cas_y0 - FIRST_TRACK)
-track("sn_c", cas_y0 - FIRST_TRACK)
-track("vbinjc", cas_y0 + CAS_W + FIRST_GATE_TRACK)
-cas_top = tracks["vbinjc"]["y"] + 0.9
-wells = {}
-for side, sign in (("p", -1), ("n", 1)):
-    x_near = sign * cas_inner
-    x_far = sign * (cas_inner + cas_width)
-    finger_row(
-        min(x_near, x_far), cas_y0, CAS_W, CAS_L, cascode_islands[side], "p", True,
-        {"inj" + side: "inj" + side + "_c", "s" + side: "s" + side + "_c"}, {"vbinjc": "vbinjc"}, True,
-        li_nets={"inj" + side, "s" + side}, li_reach={"inj" + side, "s" + side},
-    )
-    xa, xb = sorted((x_near - sign * (RING + 0.8), x_far + sign * (RING + 0.8)))
-    wells[side] = ring(xa, cas_bottom, xb, cas_top + RING, "n")
-    tie("inj" + side + "_c", wells[side]["left"])
-    tie("inj" + side + "_c", wells[side]["right"])
-jumper(-node_jump_x, ["sp_c", "sp_q", "sp_t"])
-jumper(node_jump_x, ["sn_c", "sn_q", "sn_t"])
+lo_x = quad_half - 0.4         # LO exits, over the dummies
+sn_jog_x = quad_half + 0.5
+node_riser_x = quad_half + 1.0
+if_jog_x = quad_half + 1.6
+cas_near = if_jog_x + 0.8 + 0.18 + RING + 0.8
+cas_far = cas_near + cas_width
+inj_spine_x = cas_far + 0.8 + RING + 0.18 + 0.8
 
 # injection pair, ABBA in four rows of one well
 inj_half = max(row_width(row, INJ_L) for row in inj_rows) / 2
-inj_bottom = cas_top + RING + 1.8
+inj_bottom = 0.0
 y = inj_bottom + RING + 0.6
 for index, row in enumerate(inj_rows):
     for k, name in enumerate(["injn", "injp", "vdd"]):
@@ -480,20 +599,157 @@ rows = range(len(inj_rows))
 for index in rows:
     tie(f"vdd_{index}", inj["left"])
     tie(f"vdd_{index}", inj["right"])
-jumper(-inj_half - 0.6, [f"vbinj_{index}" for index in rows])
-jumper(inj_half + 0.6, [f"vbinj_{index}" for index in rows])
-inj_jump_x = cas_inner + cas_width / 2
-jumper(-inj_jump_x, [f"injp_{index}" for index in rows] + ["injp_c"])
-jumper(inj_jump_x, [f"injn_{index}" for index in rows] + ["injn_c"])
+vbinj_x = inj_half + 0.6
+jumper(-vbinj_x, [f"vbinj_{index}" for index in rows])
+jumper(vbinj_x, [f"vbinj_{index}" for index in rows])
+
+# resistors, their heads on degm below and on degp or degn above
+nmos_bottom = inj_top + RING + 1.5
+res_y0 = nmos_bottom + RING + 0.6 + HEAD_LENGTH
+res_top = res_y0 + RES_L + HEAD_LENGTH
+track("degp_r", res_top + 0.6)
+track("degn_r", res_top + 0.6 + TRACK_PITCH)
+
+# sinks in two rows around their gate track, sources on the tap bars outside
+track("vss_1", tracks["degn_r"]["y"] + TRACK_PITCH, rail=True)
+sink_a = tracks["vss_1"]["y"] + 0.9
+track("degp_a", sink_a + 2.15)
+track("degn_a", sink_a + 2.85)
+track("vbsink", sink_a + SINK_W + BAR + 0.675)
+sink_b = tracks["vbsink"]["y"] + 0.675 + BAR
+track("degp_b", sink_b + 2.15)
+track("degn_b", sink_b + 2.85)
+track("vss_2", sink_b + SINK_W + 0.9, rail=True)
+
+# transconductor, gates and degeneration below, source node tracks above
+y = tracks["vss_2"]["y"] + TRACK_PITCH
+for k, name in enumerate(["degn", "degp", "rfn", "rfp"]):
+    track(name, y + k * TRACK_PITCH)
+tc_y0 = tracks["rfp"]["y"] + FIRST_GATE_TRACK
+# sn nearer at the transconductor and sp at the quad, which balances the two nodes
+track("sn_t", tc_y0 + TC_W + FIRST_TRACK)
+track("sp_t", tracks["sn_t"]["y"] + NODE_PITCH)
+track("vss_bar", tracks["sp_t"]["y"] + 1.0, rail=True)
+nmos_top = tracks["vss_bar"]["y"] + RING / 2
+
+# band: the cascode wells reach below the quad, so the quad sits clear of the ring
+quad_y0 = nmos_top + 0.125 + 0.3 + 0.18 + RING + 0.45 + TRACK + 0.675 + BAR + 0.1
+track("sp", quad_y0 + 0.4)
+track("sn", quad_y0 + 1.1)
+track("ifn", quad_y0 + 1.8)
+track("ifp", quad_y0 + 2.5)
+track("lop", quad_y0 + QUAD_W + 1.0)
+track("lon", quad_y0 + QUAD_W + 1.7)
+track("sn_c", tracks["sp"]["y"])
+cas_y0 = quad_y0 + 0.1
+track("vbinjc", cas_y0 - BAR - 0.725)
+track("injp_c", cas_y0 + 3.4)
+track("injn_c", cas_y0 + 3.4)
+cas_bottom = tracks["vbinjc"]["y"] - TRACK / 2 - 0.45 - RING
+cas_top = cas_y0 + CAS_W + 0.5 + RING
+if_y = cas_top + 0.18 + 0.45 + TRACK / 2
+top_y = if_y + 0.6
+
+finger_row(
+    -tc_half, tc_y0, TC_W, TC_L, tc_islands, "n", False,
+    {"degp": "degp", "degn": "degn", "sp": "sp_t", "sn": "sn_t", "vss": "vss_bar"}, {"rfp": "rfp", "rfn": "rfn"}, False,
+    li_nets={"sp", "sn", "vss"}, gate_side_nets={"degp", "degn"}, li_reach={"sp", "sn"},
+    even={"rfp": "rfn", "degp": "degn"},
+)
+for index, (row_y0, side, rail) in enumerate(((sink_a, "top", "vss_1"), (sink_b, "bottom", "vss_2"))):
+    name = "ab"[index]
+    strapped_row(
+        -row_width(sink_rows[index], SINK_L) / 2, row_y0, SINK_W, SINK_L, sink_rows[index], "n", False,
+        {"degp": f"degp_{name}", "degn": f"degn_{name}"}, side, {"vbsink": "vbsink"}, rail=rail, full={"vss"},
+    )
+strapped_row(
+    -quad_half, quad_y0, QUAD_W, QUAD_L, quad_islands, "n", True,
+    {"sp": "sp", "sn": "sn", "ifn": "ifn", "ifp": "ifp"}, "top", {"lop": "lop", "lon": "lon"},
+    rail="vss_bar", full={"vss"}, risers=True,
+)
+nmos = ring(-nmos_x - RING, nmos_bottom, nmos_x + RING, nmos_top, "p")
+tap_bar(-nmos_x - RING, nmos_x + RING, tracks["vss_1"]["y"])
+tap_bar(-nmos_x - RING, nmos_x + RING, tracks["vss_2"]["y"])
+
+degm = [resistor((k - 4.5) * RES_PITCH, res_y0, "degp_r" if k % 2 == 0 else "degn_r") for k in range(10)]
+box(MET1, degm[0][0], degm[0][1], degm[-1][2], degm[0][3])
+resistor_npc(-4.5 * RES_PITCH, 4.5 * RES_PITCH, res_y0)
+
+# degeneration spines, degp on the left and degn on the right
+jumper(-spine_x, ["degp_r", "degp_a", "degp_b", "degp"])
+jumper(spine_x, ["degn_r", "degn_a", "degn_b", "degn"])
+
+# source nodes: transconductor to the quad and on to the cascode, all in second metal but one riser each
+jumper(-node_riser_x, ["sp_t", "sp"])
+touch("sn", sn_jog_x)
+touch("sn_c", sn_jog_x)
+jog(sn_jog_x, tracks["sn_c"]["y"] - TRACK / 2, tracks["sn"]["y"] + TRACK / 2)
+jumper(node_riser_x, ["sn_t", "sn_c"])
+
+# cascodes, one well each, mirrored about the centre
+wells = {}
+for side, sign in (("p", -1), ("n", 1)):
+    node = "sp" if side == "p" else "sn_c"
+    strapped_row(
+        min(sign * cas_near, sign * cas_far), cas_y0, CAS_W, CAS_L, cascode_islands[side], "p", True,
+        {"inj" + side: "inj" + side + "_c", "s" + side: node}, "bottom", {"vbinjc": "vbinjc"},
+    )
+    xa, xb = sorted((sign * (cas_near - 0.8 - RING), sign * (cas_far + 0.8 + RING)))
+    wells[side] = ring(xa, cas_bottom, xb, cas_top, "n")
+    tie("inj" + side + "_c", wells[side]["left"])
+    tie("inj" + side + "_c", wells[side]["right"])
+
+# injection to the cascodes along the flanks, outside the cascode wells
+jumper(-inj_spine_x, [f"injp_{index}" for index in rows] + ["injp_c"])
+jumper(inj_spine_x, [f"injn_{index}" for index in rows] + ["injn_c"])
+
+# LO leaves upward over the dummies
+touch("lop", -lo_x)
+touch("lon", lo_x)
+for name, x in (("lop", -lo_x), ("lon", lo_x)):
+    via2(x, tracks[name]["y"])
+    box(MET3, x - JUMPER / 2, tracks[name]["y"] - 0.165, x + JUMPER / 2, top_y)
+
+# IF steps up beside the quad and leaves on the flanks above the cascode wells
+for name, sign in (("ifp", -1), ("ifn", 1)):
+    touch(name, sign * if_jog_x)
+    jog(sign * if_jog_x, tracks[name]["y"] - TRACK / 2, if_y + TRACK / 2)
+
+# transconductor gates leave on the flanks at one height
+rf_jog_x = tc_half + 0.5
+touch("rfn", rf_jog_x)
+touch("rfp", -rf_jog_x)
+jog(rf_jog_x, tracks["rfn"]["y"] - TRACK / 2, tracks["rfp"]["y"] + TRACK / 2)
+touch("vbsink", -sink_half)
 
 draw_tracks()
 
 # PORTS
-for name in ("rfp", "rfn", "lop", "lon", "ifp", "ifn", "vbinjc"):
-    label(name, MET2, 0.0, tracks[name]["y"])
-label("vbinj", MET2, 0.0, tracks["vbinj_3"]["y"])
-label("vdd", MET2, 0.0, tracks["vdd_3"]["y"])
-label("vss", MET1, 0.0, nmos["bottom"])
+# Every port runs out to the cell's edge; the pairs are mirrored about the centre line.
+(left, bottom), (right, top) = cell.bounding_box()
+
+
+def edge_wire(name, y, x_from, side):
+    x_edge = left if side < 0 else right
+    box(MET2, x_edge, y - TRACK / 2, x_from, y + TRACK / 2)
+    label(name, MET2, x_edge + 0.15 if side < 0 else x_edge - 0.15, y)
+
+
+edge_wire("ifp", if_y, -if_jog_x, -1)
+edge_wire("ifn", if_y, if_jog_x, 1)
+edge_wire("rfp", tracks["rfp"]["y"], -rf_jog_x, -1)
+edge_wire("rfn", tracks["rfp"]["y"], rf_jog_x - TRACK / 2, 1)
+edge_wire("vbsink", tracks["vbsink"]["y"], -sink_half, -1)
+edge_wire("vbinjc", tracks["vbinjc"]["y"], -cas_near, -1)
+vss_y = res_y0 + RES_L / 2
+via1(nmos["left"], vss_y)
+edge_wire("vss", vss_y, nmos["left"] + 0.2, -1)
+label("lop", MET3, -lo_x, top - 0.15)
+label("lon", MET3, lo_x, top - 0.15)
+box(MET3, -vbinj_x - JUMPER / 2, bottom, -vbinj_x + JUMPER / 2, tracks["vbinj_0"]["y"])
+label("vbinj", MET3, -vbinj_x, bottom + 0.15)
+box(MET1, -0.5, bottom, 0.5, inj["bottom"])
+label("vdd", MET1, 0.0, bottom + 0.15)
 
 GDS_PATH.parent.mkdir(parents=True, exist_ok=True)
 library = gdstk.Library(unit=1e-6, precision=1e-9)
@@ -505,7 +761,7 @@ colours = {
     NWELL: ("#d9d2a6", 1), DIFF: ("#3a9a3a", 2), TAP: ("#6a4a9a", 2), POLY: ("#c83030", 3),
     POLYRES: ("#f0a000", 4), MET1: ("#3060d0", 5), MET2: ("#d060d0", 6), MET3: ("#30b0b0", 7),
 }
-figure, axes = plt.subplots(figsize=(6, 6), dpi=100)
+figure, axes = plt.subplots(figsize=(6, 8), dpi=100)
 for layer, (colour, order) in colours.items():
     shapes = [p.points for p in cell.polygons if (p.layer, p.datatype) == layer]
     if shapes:
