@@ -725,7 +725,7 @@ touch("vbsink", -sink_half)
 draw_tracks()
 
 # PORTS
-# Every port runs out to the cell's edge; the pairs are mirrored about the centre line.
+# Every port runs out to the cell's edge, and the pairs are mirrored about the centre line.
 (left, bottom), (right, top) = cell.bounding_box()
 
 
