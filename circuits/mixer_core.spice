@@ -37,7 +37,7 @@ xtcn14 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.8
 xtcn15 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
 
 * SINKS
-* 1.5 mA a side in 15 units, one under each transconductor unit, 100 uA a unit as in the bias replica
+* 1.5 mA a side in 15 units, 100 uA a unit as in the bias replica
 * The sinks fix the sum of each side's current, so the transconductor's second-order common mode
 * sees the sinks' output resistance instead of the degeneration.
 * L 0.5 and five 5 um fingers a unit for a saturation voltage near 0.13 V at the 0.2 V that the source sits at
@@ -101,10 +101,10 @@ xcasn sn vbinjc injn injn sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=24 ad=17.4
 * gm/ID 14.5 at the crossing (make sizing: 23 um)
 * Low-threshold devices: the kit gives them about 20 dB less gate-referred flicker at 1 MHz than
 * nfet_01v8 at the same size and current, and the quad's flicker sets the noise rows.
-xq1 ifn lop sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=4.35 as=3.48 pd=32.9 ps=26.32
-xq2 ifp lon sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=4.35 as=3.48 pd=32.9 ps=26.32
-xq3 ifp lop sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=4.35 as=3.48 pd=32.9 ps=26.32
-xq4 ifn lon sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=4.35 as=3.48 pd=32.9 ps=26.32
+xq1 ifn lop sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=5.22 as=3.48 pd=39.48 ps=26.32
+xq2 ifp lon sp vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=5.22 as=3.48 pd=39.48 ps=26.32
+xq3 ifp lop sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=5.22 as=3.48 pd=39.48 ps=26.32
+xq4 ifn lon sn vss sky130_fd_pr__nfet_01v8_lvt w=24 l=0.18 nf=8 ad=5.22 as=3.48 pd=39.48 ps=26.32
 
 * No wire loads here: the drawn core's extraction gives them.
 .ends mixer_core
