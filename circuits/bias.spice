@@ -30,8 +30,7 @@ xpcbcg vbcg vpc pbcg vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as
 
 * TRANSCONDUCTOR REPLICA
 * four transconductor fingers at 200 uA over two strings of three degeneration units, 2/15 of a side
-* Four fingers rather than one, because the quad current is the difference of this replica's copy
-* and the injection, so the replica's own mismatch reaches the quad about three times larger.
+* It sets the transconductor's gate, and with it the sinks' drain near 0.2 V. The sinks set the current.
 xpmtc ptc pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=132.6 ps=149.2
 xpctc vbtc vpc ptc vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=0.35 nf=8 ad=9.28 as=11.6 pd=66.3 ps=82.9
 * 3 kohm drops the replica's drain to the 0.35 V that the transconductor sees, so DIBL does not skew the ratio
@@ -59,32 +58,20 @@ rhtcr6a tcr6 tcr6_a mrcp1 m=10 $ head, 2 rows of 5 contacts
 rhtcr6b tcr6_b vss mrcp1 m=10
 
 * INJECTION REPLICA
-* four more fingers on vbtc set the injection replica's current, so the injection follows the transconductor
-* 1 kohm does the same for them
-xrtccs vbinj tccd vss sky130_fd_pr__res_high_po w=2 l=4.93
-xtcc1 tccd vbtc tcc1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
-xtcc2 tccd vbtc tcc1 vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.812 pd=3.38 ps=6.76
-xrtcc1 tcc1_a tcc1_b sky130_fd_pr__res_generic_po w=2 l=26.28
-rhtcc1a tcc1 tcc1_a mrcp1 m=10 $ head, 2 rows of 5 contacts
-rhtcc1b tcc1_b tcc2 mrcp1 m=10
-xrtcc2 tcc2_a tcc2_b sky130_fd_pr__res_generic_po w=2 l=26.28
-rhtcc2a tcc2 tcc2_a mrcp1 m=10 $ head, 2 rows of 5 contacts
-rhtcc2b tcc2_b tcc3 mrcp1 m=10
-xrtcc3 tcc3_a tcc3_b sky130_fd_pr__res_generic_po w=2 l=26.28
-rhtcc3a tcc3 tcc3_a mrcp1 m=10 $ head, 2 rows of 5 contacts
-rhtcc3b tcc3_b vss mrcp1 m=10
-xrtcc4 tcc4_a tcc4_b sky130_fd_pr__res_generic_po w=2 l=26.28
-rhtcc4a tcc1 tcc4_a mrcp1 m=10 $ head, 2 rows of 5 contacts
-rhtcc4b tcc4_b tcc5 mrcp1 m=10
-xrtcc5 tcc5_a tcc5_b sky130_fd_pr__res_generic_po w=2 l=26.28
-rhtcc5a tcc5 tcc5_a mrcp1 m=10 $ head, 2 rows of 5 contacts
-rhtcc5b tcc5_b tcc6 mrcp1 m=10
-xrtcc6 tcc6_a tcc6_b sky130_fd_pr__res_generic_po w=2 l=26.28
-rhtcc6a tcc6 tcc6_a mrcp1 m=10 $ head, 2 rows of 5 contacts
-rhtcc6b tcc6_b vss mrcp1 m=10
-* 12 of the injection's 58 fingers, so the quad keeps about 35% of the transconductor current
-* Fingers 2.5% wider than the core's lift the quad current by 24 uA, which the drawn core's source node and the LO edge capacitor took away.
-xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=45.2 l=1 nf=12 ad=6.42 as=8.03 pd=47.8 ps=59.7
+* 200 uA from the NMOS reference, so the injection, like the sinks, is a mirror of iref alone
+* A copy of the transconductor replica set it before the sinks, and its small devices then moved
+* the injection alone, about 50 uA of quad current over the seeds.
+xnminj1 ninj ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xnminj2 ninj ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xnminj3 ninj ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xnminj4 ninj ngate vss vss sky130_fd_pr__nfet_01v8 w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xncinj1 vbinj iref ninj vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xncinj2 vbinj iref ninj vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xncinj3 vbinj iref ninj vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xncinj4 vbinj iref ninj vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* 12 of the injection's 58 fingers at 200 uA, so the quad keeps near 0.56 mA, the middle of its window
+* Fingers 3% wider than the core's, trimmed on the chain bench to centre the quad current.
+xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44.53 l=1 nf=12 ad=6.42 as=8.03 pd=47.8 ps=59.7
 * cascode replica at the cascode's current density
 xpcinj vbinj vbinjc pinj pinj sky130_fd_pr__pfet_01v8_lvt w=24.8 l=0.35 nf=4 ad=3.6 as=5.4 pd=27.4 ps=39.6
 
