@@ -3,6 +3,9 @@ CONFIG = signoff/capsiro.toml
 TYPICAL = tt_027C_1v80
 RUN ?= build/signoff/capsiro
 CORNERS = tt_027C_1v80 ss_m20C_1v70 ss_085C_1v70 ff_m20C_1v90
+JOBS ?= 4
+SPACE := $(subst ,, )
+COMMA := ,
 
 .PHONY: test venv tables sizing layout model typ corners crossings curves datasheet iip2-long
 
@@ -35,18 +38,15 @@ typ: $(PYTHON) layout
 	cat build/typ/spec/table.md
 
 corners: $(PYTHON) layout
-	for corner in $(CORNERS); do \
-		for bench in chain sparam noise; do \
-			signoff sim $(CONFIG) $$bench --corner $$corner || exit 1; \
-		done; \
-	done
-	signoff sim $(CONFIG) chain --corner $(TYPICAL) --samples 10
+	signoff sim $(CONFIG) chain sparam noise --corner $(subst $(SPACE),$(COMMA),$(CORNERS)) -j $(JOBS) --out build/corners
+	signoff sim $(CONFIG) chain --corner $(TYPICAL),ss_085C_1v70 --samples 10 -j $(JOBS) --out build/seeds
 	# The record is written from whatever ran, failed seeds included, before a failed sim stops make.
-	signoff sim $(CONFIG) mismatch --corner $(TYPICAL) --samples 10 --out build/mismatch; mismatch=$$?; \
-	signoff sim $(CONFIG) twotone --corner $(TYPICAL) --samples 10 --out build/twotone; twotone=$$?; \
+	signoff sim $(CONFIG) mismatch --corner $(TYPICAL) --samples 10 -j $(JOBS) --out build/mismatch; mismatch=$$?; \
+	signoff sim $(CONFIG) twotone --corner $(TYPICAL) --samples 10 -j $(JOBS) --out build/twotone; twotone=$$?; \
+	signoff sim $(CONFIG) noise --corner $(TYPICAL) --samples 10 -j $(JOBS) --out build/noise_seeds; noise=$$?; \
 	$(PYTHON) -m capsiro.mismatchrecord --mismatch build/mismatch/spec --twotone build/twotone/spec \
-		--out runs/mismatch || exit 1; \
-	test $$mismatch -eq 0 && test $$twotone -eq 0
+		--noise build/noise_seeds/spec --out runs/mismatch || exit 1; \
+	test $$mismatch -eq 0 && test $$twotone -eq 0 && test $$noise -eq 0
 
 crossings: $(PYTHON) layout
 	for corner in ss_m20C_1v70_rclow ff_085C_1v70 ff_085C_1v70_rchigh ff_m20C_1v90_rchigh; do \

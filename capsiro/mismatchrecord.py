@@ -23,6 +23,11 @@ COLUMNS = [  # figure, heading, digits
     ("iip2_dbm", "IIP2 (dBm)", 1),
     ("im2_over_floor_db", "IM2 over floor (dB)", 1),
 ]
+NOISE_FIGURES = ("nf_dsb_db", "flicker_rise_db")
+NOISE_COLUMNS = [
+    ("nf_dsb_db", "DSB NF estimate (dB)", 2),
+    ("flicker_rise_db", "flicker rise estimate (dB)", 2),
+]
 
 
 class RecordError(RuntimeError):
@@ -110,14 +115,16 @@ def core_source(spec_folder):
     return "extracted from its layout (capacitance only)" if "extracted by Magic" in text else "simulated from its schematic"
 
 
-def markdown(rows, source="simulated from its schematic"):
+def markdown(rows, source="simulated from its schematic", noise=False):
+    columns = COLUMNS + (NOISE_COLUMNS if noise else [])
+    benches = "`mismatch`, `twotone` and `noise` benches" if noise else "`mismatch` and `twotone` benches"
     corners = sorted({row["corner"] for row in rows if row["corner"]})
     failed = [row for row in rows if row["failures"]]
     lines = [
         "# Mismatch seeds of the I channel",
         "",
         "Each row is one fixed mismatch seed of the whole `capsiro_i` at "
-        f"{', '.join(corners) or 'an unknown corner'}, read by the `mismatch` and `twotone` benches. "
+        f"{', '.join(corners) or 'an unknown corner'}, read by the {benches}. "
         "Every deck instantiates the chain as the chain bench does, so each seed is the chain's own die. "
         f"The mixer core is {source}, and the other blocks are simulated from their schematics.",
         "",
@@ -133,20 +140,25 @@ def markdown(rows, source="simulated from its schematic"):
         "- The two tones sit at LO+10 and LO+12 MHz, -45 dBm available each, and the IM2 is read at 2 MHz on "
         "the differential output over 500 ns after 200 ns of settling. IIP2 is referred to the available "
         "power of one tone. The floor is the larger of the fourth-order bins at 4 and 18 MHz.",
+    ]
+    if noise:
+        lines.append("- The noise figures are the noise bench's estimates (frozen LO phases and the offset "
+                     "transfer with the LO running), as ngspice has no periodic noise analysis.")
+    lines += [
         "",
         "## Seeds",
         "",
-        "| Seed | " + " | ".join(heading for _, heading, _ in COLUMNS) + " | Status |",
-        "|---|" + "---|" * len(COLUMNS) + "---|",
+        "| Seed | " + " | ".join(heading for _, heading, _ in columns) + " | Status |",
+        "|---|" + "---|" * len(columns) + "---|",
     ]
     for row in rows:
         status = "; ".join(f"{bench} failed: {reason}" for bench, reason in row["failures"].items()) or "ok"
-        lines.append(f"| {row['seed']} | " + " | ".join(cell(row, name, digits) for name, _, digits in COLUMNS)
+        lines.append(f"| {row['seed']} | " + " | ".join(cell(row, name, digits) for name, _, digits in columns)
                      + f" | {status} |")
 
     lines += ["", "## Spread", "",
               "| Figure | Mean | Sigma | Least | Greatest |", "|---|---|---|---|---|"]
-    for name, heading, digits in COLUMNS:
+    for name, heading, digits in columns:
         spread = statistics(rows, name)
         if spread:
             lines.append(f"| {heading} | " + " | ".join(f"{value:.{digits}f}" for value in spread) + " |")
@@ -154,7 +166,7 @@ def markdown(rows, source="simulated from its schematic"):
     if failed:
         lines.append(f"{len(failed)} of {len(rows)} seeds have a failed run, listed in the Status column.")
     else:
-        lines.append(f"All {len(rows)} seeds ran both benches.")
+        lines.append(f"All {len(rows)} seeds ran every bench.")
     return "\n".join(lines) + "\n"
 
 
@@ -162,19 +174,23 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m capsiro.mismatchrecord")
     parser.add_argument("--mismatch", required=True, help="spec folder of the mismatch bench's sim")
     parser.add_argument("--twotone", required=True, help="spec folder of the twotone bench's sim")
+    parser.add_argument("--noise", help="spec folder of the noise bench's sim at the same seeds")
     parser.add_argument("--out", default="runs/mismatch", help="path of the record without its suffix")
     arguments = parser.parse_args(argv)
     try:
         source = core_source(arguments.mismatch)
         benches = {"mismatch": (read_bench(arguments.mismatch, "mismatch", mismatch.FIGURES), mismatch.FIGURES),
                    "twotone": (read_bench(arguments.twotone, "twotone", twotone.FIGURES), twotone.FIGURES)}
+        if arguments.noise:
+            benches["noise"] = (read_bench(arguments.noise, "noise", NOISE_FIGURES), NOISE_FIGURES)
     except RecordError as error:
         print(f"mismatch record: {error}", file=sys.stderr)
         return 1
     rows = merge(benches)
     out = Path(arguments.out)
-    write_csv(out.with_suffix(".csv"), rows, mismatch.FIGURES + twotone.FIGURES)
-    out.with_suffix(".md").write_text(markdown(rows, source))
+    figures = mismatch.FIGURES + twotone.FIGURES + (NOISE_FIGURES if arguments.noise else ())
+    write_csv(out.with_suffix(".csv"), rows, figures)
+    out.with_suffix(".md").write_text(markdown(rows, source, noise=bool(arguments.noise)))
     print(f"wrote {out.with_suffix('.md')} and {out.with_suffix('.csv')}: {len(rows)} seeds, "
           f"{sum(1 for row in rows if row['failures'])} with a failed run")
     return 0

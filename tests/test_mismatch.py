@@ -95,3 +95,30 @@ def test_intercepts_from_a_known_record():
     assert figures["im2_over_floor_db"] == pytest.approx(30, abs=0.05)
     available = 10 ** ((-45 - 30) / 20) * 10  # sqrt(2 * 50 ohm * P)
     assert figures["gain_db"] == pytest.approx(20 * np.log10(fundamental / available), abs=0.01)
+
+
+def write_runs(folder, bench, seeds, lines):
+    for seed in seeds:
+        run = folder / bench / f"tt_027C_1v80_sample_{seed}"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(lines(seed))
+
+
+def test_record_takes_the_noise_estimate_beside_each_seed(tmp_path):
+    from capsiro import mismatch, mismatchrecord, twotone
+
+    figures = {name: 1.0 for name in mismatch.FIGURES}
+    write_runs(tmp_path / "m", "mismatch", (1, 2), lambda seed: "".join(f"{n} = {v}\n" for n, v in figures.items()))
+    write_runs(tmp_path / "t", "twotone", (1, 2),
+               lambda seed: "".join(f"{name} = {seed}\n" for name in twotone.FIGURES))
+    write_runs(tmp_path / "n", "noise", (1,), lambda seed: "nf_dsb_db = 4.5\nflicker_rise_db = 0.7\n")
+    benches = {"mismatch": (mismatchrecord.read_bench(tmp_path / "m", "mismatch", mismatch.FIGURES), mismatch.FIGURES),
+               "twotone": (mismatchrecord.read_bench(tmp_path / "t", "twotone", twotone.FIGURES), twotone.FIGURES),
+               "noise": (mismatchrecord.read_bench(tmp_path / "n", "noise", mismatchrecord.NOISE_FIGURES),
+                         mismatchrecord.NOISE_FIGURES)}
+    rows = mismatchrecord.merge(benches)
+    assert rows[0]["values"]["flicker_rise_db"] == 0.7 and not rows[0]["failures"]
+    assert rows[1]["failures"] == {"noise": "no run"}
+    text = mismatchrecord.markdown(rows, noise=True)
+    assert "flicker rise estimate (dB)" in text and "| 0.70 |" in text
+    assert "1 of 2 seeds have a failed run" in text
