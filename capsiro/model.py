@@ -261,8 +261,8 @@ def intercept_pair(decks, order, levels_dbm, low=TONE_LOW, high=TONE_HIGH, recor
 # COMPRESSION
 
 COMPRESSION_OFFSET = 1.0e6
-COMPRESSION_REFERENCE_DBM = -40.0
-COMPRESSION_LEVELS = tuple(np.arange(-30.0, -7.0, 2.0))
+COMPRESSION_LEVELS = tuple(np.arange(-45.0, -7.5, 1.0))
+COMPRESSION_WORKERS = 2
 
 
 def one_tone_gain(decks, name, offset, power_dbm, settle=SETTLE, periods=1):
@@ -287,17 +287,23 @@ def one_db_point(levels, gains, reference):
     return levels[index - 1] + share * (levels[index] - levels[index - 1])
 
 
-def compression(decks, offset=COMPRESSION_OFFSET, reference_dbm=COMPRESSION_REFERENCE_DBM,
-                levels=COMPRESSION_LEVELS, settle=SETTLE, periods=1):
-    """Gains over rising levels until the gain is 1 dB down; returns the P1dB and the sweep."""
-    reference = one_tone_gain(decks, "compression_ref", offset, reference_dbm, settle, periods)
+def compression(decks, offset=COMPRESSION_OFFSET, levels=COMPRESSION_LEVELS, settle=SETTLE, periods=1):
+    """Gains over rising levels until the gain is 1 dB under the first level's; returns the P1dB and the sweep.
+
+    The sweep starts well under the specification's limit, so a compression point just above it is read.
+    """
+    from concurrent.futures import ThreadPoolExecutor
     swept, gains = [], []
-    for index, level in enumerate(levels):
-        swept.append(level)
-        gains.append(one_tone_gain(decks, f"compression_{index}", offset, level, settle, periods))
-        if reference - gains[-1] >= 1.0:
-            break
-    return {"p1db_dbm": one_db_point(swept, gains, reference), "gain_db": reference,
+    with ThreadPoolExecutor(max_workers=COMPRESSION_WORKERS) as pool:
+        for first in range(0, len(levels), COMPRESSION_WORKERS):
+            batch = levels[first:first + COMPRESSION_WORKERS]
+            jobs = [pool.submit(one_tone_gain, decks, f"compression_{first + index}", offset, level, settle, periods)
+                    for index, level in enumerate(batch)]
+            swept += list(batch)
+            gains += [job.result() for job in jobs]
+            if gains[0] - min(gains) >= 1.0:
+                break
+    return {"p1db_dbm": one_db_point(swept, gains, gains[0]), "gain_db": gains[0],
             "levels": swept, "gains": gains}
 
 

@@ -128,6 +128,27 @@ def test_one_db_point_needs_a_bracket():
         model.one_db_point([-30, -28], [30.0, 29.9], 30.0)
 
 
+def test_compression_reads_a_point_just_above_the_limit(monkeypatch):
+    # cubic law whose gain is 1 dB under its -45 dBm gain at -31 dBm, just above the -32 dBm limit
+    def amplitude_squared(level):
+        return gain.available_amplitude(level) ** 2
+
+    drop = 10 ** (-1 / 20)
+    ratio = (1 - drop) / (0.75 * (amplitude_squared(-31.0) - drop * amplitude_squared(-45.0)))
+    calls = []
+
+    def cubic_gain(decks, name, offset, power_dbm, settle, periods):
+        calls.append(power_dbm)
+        return 30.0 + 20 * np.log10(1 - 0.75 * ratio * amplitude_squared(power_dbm))
+
+    monkeypatch.setattr(model, "one_tone_gain", cubic_gain)
+    result = model.compression(None)
+    assert result["p1db_dbm"] == pytest.approx(-31.0, abs=0.02)
+    assert min(calls) == -45.0
+    assert np.diff(sorted(calls)) == pytest.approx(np.ones(len(calls) - 1))
+    assert max(calls) <= -29.0
+
+
 # CARD
 
 def test_card_from_a_blocks_table(tmp_path):
