@@ -108,6 +108,76 @@ def test_model_compresses_where_the_clip_puts_it(decks):
     assert small - at_point == pytest.approx(compression_db(one_db), abs=0.15)
 
 
+# TWO TONES
+# Every law linear but the transconductor's, and a hard-switched LO with no harmonics, so the
+# quad only commutates and the products at the IF are those of the gates' law.
+
+KNOWN = dict(CASE, tc_g3_p_a_per_v3=-0.03, tc_g3_n_a_per_v3=-0.03, quad_beta_12=0.0, quad_beta_34=0.0,
+             lo_diff_1_v=0.6, lo_diff_3_v=0.0, lo_cm_2_v=0.0)
+
+
+def front_gain(card, frequency):
+    """Transconductor gates' differential over the source EMF."""
+    return (card["input_gain"] * abs(model.bandpass(1, card["input_f0_hz"], card["input_q"], frequency))
+            * abs(model.bandpass(card["lna_gain"], card["lna_f0_hz"], card["lna_q"], frequency))
+            * abs(model.bandpass(card["balun_gain"], card["balun_f0_hz"], card["balun_q"], frequency)))
+
+
+def available_dbm(emf):
+    return 10 * np.log10((emf / 2) ** 2 / (2 * gain.SOURCE_RESISTANCE)) + 30
+
+
+def lo_means(card):
+    """LO-cycle means and fundamentals of each pair's switching, tanh((v - offset) / Vk)."""
+    phase, differential = model.lo_waveform(card)
+    means, fundamentals = [], []
+    for pair in ("12", "34"):
+        k = np.tanh((differential - card[f"quad_offset_{pair}_v"]) / card[f"quad_vk_{pair}_v"])
+        means.append(np.mean(k))
+        fundamentals.append(abs(2 * np.mean(k * np.exp(-1j * phase))))
+    return means, fundamentals
+
+
+@pytest.fixture(scope="module")
+def known_decks(tmp_path_factory):
+    def build(name, card):
+        work = tmp_path_factory.mktemp(name)
+        return model.ModelDecks(work, model.compile_model(work), card)
+    return build
+
+
+@needs_tools
+def test_iip3_of_a_cubic_transconductor(known_decks):
+    # Each side's gate carries half the differential, so the side amplitude at the intercept is
+    # sqrt(4/3 g1 / |g3|), referred to the EMF through the front end at the tones' centre.
+    side = np.sqrt(4 / 3 * KNOWN["tc_g1_p_s"] / abs(KNOWN["tc_g3_p_a_per_v3"]))
+    centre = model.LO_FREQUENCY + (model.TONE_LOW + model.TONE_HIGH) / 2
+    expected = available_dbm(2 * side / front_gain(KNOWN, centre))
+    result = model.intercept_pair(known_decks("cubic", KNOWN), 3, model.IIP3_LEVELS)
+    assert result["slope"] == pytest.approx(3.0, abs=0.05)
+    assert result["intercept_dbm"] == pytest.approx(expected, abs=0.2)
+    assert result["intercept_low_dbm"] == pytest.approx(expected, abs=0.2)
+
+
+@needs_tools
+def test_iip2_of_a_quad_offset(known_decks):
+    # A square law puts g2 a^2 / 4 at the tone spacing on both sides alike, and only the pairs'
+    # unequal LO-cycle means pass it to the IF. The tones reach the IF through the fundamental
+    # of the switching and the source node's divider.
+    card = dict(KNOWN, tc_g3_p_a_per_v3=0.0, tc_g3_n_a_per_v3=0.0, tc_g2_p_a_per_v2=0.04,
+                tc_g2_n_a_per_v2=0.04, quad_offset_12_v=5e-3, quad_offset_34_v=-5e-3)
+    centre = model.LO_FREQUENCY + (model.TONE_LOW + model.TONE_HIGH) / 2
+    omega = 2 * np.pi * centre
+    divider = abs(card["source_g_p_s"] / (card["source_g_p_s"] + 1j * omega * card["source_c_p_f"]))
+    means, fundamentals = lo_means(card)
+    gate = (2 * card["tc_g1_p_s"] * divider * np.mean(fundamentals)
+            / (card["tc_g2_p_a_per_v2"] * abs(means[1] - means[0])))
+    expected = available_dbm(gate / front_gain(card, centre))
+    result = model.intercept_pair(known_decks("offset", card), 2, model.IIP3_LEVELS)
+    assert result["slope"] == pytest.approx(2.0, abs=0.05)
+    assert result["intercept_dbm"] == pytest.approx(expected, abs=0.2)
+
+
 # AGREEMENT
 
 def test_model_two_db_low_reads_two_db():
