@@ -60,10 +60,13 @@ PARAMETERS = (
     ("quad_offset_12_v", "V", "offset of the q1, q2 pair's tanh law"),
     ("quad_offset_34_v", "V", "offset of the q3, q4 pair's tanh law"),
     ("quad_fit_error", "", "worst miss in k of the two tanh laws where |k| < 0.8"),
-    ("quad_beta_12", "", "exponent of Vk on the side current, from the q1, q2 pair's small-signal split"),
-    ("quad_beta_34", "", "exponent of Vk on the side current, from the q3, q4 pair's small-signal split"),
-    ("quad_gamma", "", "curvature of ln Vk against ln of the side current, from the core's DC map over the LO swing"),
+    ("quad_beta_12", "", "d ln Vk / d ln I of the q1, q2 pair at the bias, from its small-signal split"),
+    ("quad_beta_34", "", "d ln Vk / d ln I of the q3, q4 pair at the bias, from its small-signal split"),
+    ("quad_vk_sub_v", "V", "Vk of the quad's law as the side current falls to zero, near 2 n Vt"),
+    ("quad_vk_power", "", "power of the side current in Vk less quad_vk_sub_v"),
+    ("quad_vk_law_error", "", "worst relative miss of that law over the held-LO sweeps at 0.1 to 2 times the bias"),
     ("core_iip3_v", "V", "gate-referred IIP3 amplitude of the core's DC map, quasi-static over the measured LO"),
+    ("law_iip3_v", "V", "the same amplitude from the model's core law"),
     ("lo_diff_1_v", "V", "LO fundamental of v(lop) - v(lon), amplitude"),
     ("lo_diff_3_v", "V", "third harmonic of v(lop) - v(lon), amplitude"),
     ("lo_diff_3_deg", "deg", "phase of the third harmonic, arg P3 - 3 arg P1"),
@@ -110,7 +113,17 @@ MAP_SWING = 0.4                # LO differential covered, beyond the largest mea
 MAP_SPAN = 0.08                # gate differential, each way
 MAP_STEP = 10e-3
 MAP_DEGREE = 5
-GAMMA_RANGE = (-4.0, 4.0)
+
+# VK LAW
+CURRENT_RATIOS = (0.1, 0.2, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0)   # side p over its bias, side n moves the other way
+CURRENT_SPAN = 0.6             # gate differential of the side current sweep at the crossing, each way
+CURRENT_STEP = 10e-3
+CURRENT_PIN_LIMIT = 0.97       # the LO sweeps span the pin levels where |k| at the bias stays under this
+CURRENT_PIN_STEP = 6e-3
+CURRENT_DECKS = 2
+CURRENT_TANH_TOLERANCE = 0.05  # the tanh fit misses by 0.03 at twice the bias
+VK_LAW_TOLERANCE = 0.03
+POWER_RANGE = (0.25, 4.0)
 
 # LO
 SETTLE = 10e-9
@@ -578,8 +591,8 @@ def quad_switching(chain, core, coarse):
 
 
 # CORE MAP
-# The quad's law is fitted at its bias current, so its cubic term over the LO cycle is taken from a DC
-# map of the whole core: the gate differential swept at held LO levels across the swing.
+# A DC map of the whole core, the gate differential swept at held LO levels across the swing, whose
+# third-order conversion over the measured LO is printed beside the model's core law.
 
 def map_levels(coarse):
     level, differential, _ = coarse
@@ -589,9 +602,7 @@ def map_levels(coarse):
     return np.interp(targets, differential[order], level[order])
 
 
-def core_map(chain, core, levels):
-    """First- and third-order coefficients of I(ifp) - I(ifn) against the gate differential at each level."""
-    quad_saves = [f"@m.{path}[id]" for side in SIDES for path, _ in core.quad_fingers[side]]
+def gate_forcing():
     forced = [entry for entry in FORCED if entry[0] in ("rfp", "rfn")]
     extra = ["vsweep sweep 0 dc 0"]
     for tag, net, scale in forced:
@@ -599,11 +610,23 @@ def core_map(chain, core, levels):
     control = ["op"]
     for tag, net, _ in forced:
         control += [f"let base_{tag} = v(xdut.{net})", f"alter vbase_{tag} dc = base_{tag}"]
-    control += [f"save v(xdut.lop) v(xdut.lon) {' '.join(quad_saves)}"]
-    control += engaged([tag for tag, _, _ in forced], True) + [NO_OP_ITERATION]
+    return extra, control, [tag for tag, _, _ in forced]
+
+
+def core_map(chain, core, levels, crossing):
+    """First- and third-order coefficients of I(ifp) - I(ifn) against the gate differential at each level.
+
+    The same deck sweeps the gates over a wide span with the LO pin at the crossing, for the Vk law's levels.
+    """
+    quad_saves = [f"@m.{path}[id]" for side in SIDES for path, _ in core.quad_fingers[side]]
+    extra, control, tags = gate_forcing()
+    control += [f"save v(xdut.lop) v(xdut.lon) v(ifp) v(ifn) v(xdut.xmix.sp) v(xdut.xmix.sn) {' '.join(quad_saves)}"]
+    control += engaged(tags, True) + [NO_OP_ITERATION]
     for index, level in enumerate(levels):
         control += [f"alter vlo dc = {level:.6f}", f"dc vsweep {-MAP_SPAN:.6g} {MAP_SPAN:.6g} {MAP_STEP:.6g}",
                     f"write core_map_{index}.raw"]
+    control += [f"alter vlo dc = {crossing:.6f}",
+                f"dc vsweep {-CURRENT_SPAN:.6g} {CURRENT_SPAN:.6g} {CURRENT_STEP:.6g}", "write side_currents.raw"]
     chain.run("core_map", chain.fixture(chain.held_lo(levels[0]), extra="\n".join(extra)), "\n".join(control))
 
     differentials, first, third = [], [], []
@@ -628,22 +651,138 @@ def law_coefficients(blocks, levels):
     return np.array([row[1] for row in rows]), np.array([row[3] for row in rows])
 
 
-def fit_gamma(blocks, mapped):
-    """gamma that gives the model's core the map's third-order conversion over the measured LO."""
-    from scipy.optimize import brentq
+def core_intercepts(blocks, mapped):
+    """Gate-referred IIP3 amplitudes of the core map and of the model's core law, over the measured LO."""
     levels, first, third = mapped
-    target_first, target_third = model.conversion_terms(levels, first, third, blocks)
-    target = target_third / target_first
+    amplitudes = []
+    for coefficients in ((first, third), law_coefficients(blocks, levels)):
+        terms = model.conversion_terms(levels, *coefficients, blocks)
+        amplitudes.append(float(np.sqrt(4 / 3 * abs(terms[0] / terms[1]))))
+    return tuple(amplitudes)
 
-    def miss(gamma):
-        law_first, law_third = law_coefficients(dict(blocks, quad_gamma=gamma), levels)
-        terms = model.conversion_terms(levels, law_first, law_third, blocks)
-        return terms[1] / terms[0] - target
 
-    low, high = GAMMA_RANGE
-    if np.sign(miss(low)) == np.sign(miss(high)):
-        raise BenchError(f"no gamma in {low} to {high} gives the core map's third-order conversion")
-    return brentq(miss, low, high, xtol=1e-4), float(np.sqrt(4 / 3 * abs(1 / target)))
+# VK LAW
+# The pair's tanh is fitted at its bias, while P1dB drives the side current through zero every cycle.
+# Vk is measured from held-LO sweeps at gate differentials that set side p from 0.1 to 2 times its
+# bias, and the same sweeps carry side n from near twice its bias down. Moving the sides the other
+# way keeps the outputs near their common mode, where a common shift would put the quad in triode.
+
+def current_levels(work, core, ratios=CURRENT_RATIOS):
+    """Gate differentials that put side p's current at each ratio of its value at zero differential."""
+    plot = read_raw(work / "side_currents.raw")[0]
+    differential = swept(plot, -CURRENT_SPAN, CURRENT_SPAN, CURRENT_STEP)
+    current = quad_side_current(plot, core.quad_fingers["p"], "sp")
+    bias = np.interp(0.0, differential, current)
+    # only the stretch about zero where the current rises, as a starved side flattens out
+    low = high = int(np.argmin(np.abs(differential)))
+    while low > 0 and current[low - 1] < current[low]:
+        low -= 1
+    while high < len(current) - 1 and current[high + 1] > current[high]:
+        high += 1
+    differential, current = differential[low:high + 1], current[low:high + 1]
+    targets = bias * np.asarray(ratios, dtype=float)
+    if targets.min() < current[0] or targets.max() > current[-1]:
+        raise BenchError(f"the gate sweep sets side p from {current[0]:.3g} to {current[-1]:.3g} A, "
+                         f"short of {targets.min():.3g} to {targets.max():.3g} A")
+    return np.interp(targets, current, differential)
+
+
+def law_span(coarse, limit=CURRENT_PIN_LIMIT):
+    """Pin levels about the crossing where every pair's |k| at the bias stays under the limit, a coarse step wider."""
+    level, _, currents = coarse
+    inside = np.ones(len(level), dtype=bool)
+    for pair in mismatch.PAIRS:
+        inside &= np.abs(pair_share(currents, pair)) < limit
+    centre = int(np.argmin(np.abs(level - np.mean(mismatch.crossing_levels(coarse)))))
+    if not inside[centre]:
+        raise BenchError("the pairs are not between their states at the crossing")
+    low = high = centre
+    while low > 0 and inside[low - 1]:
+        low -= 1
+    while high < len(level) - 1 and inside[high + 1]:
+        high += 1
+    start = np.floor((level[low] - COARSE_STEP) / CURRENT_PIN_STEP) * CURRENT_PIN_STEP
+    stop = np.ceil((level[high] + COARSE_STEP) / CURRENT_PIN_STEP) * CURRENT_PIN_STEP
+    return max(start, 0.0), stop
+
+
+def current_sweeps(chain, core, differentials, span):
+    """Pair currents over the LO pin at each gate differential, outputs tied as in the fine sweep."""
+    start, stop = span
+    extra, head, tags = gate_forcing()
+    extra.append(mismatch.TIE)
+    saves = ["v(xdut.lop)", "v(xdut.lon)"] + [mismatch.id_vector(path) for signed in core.quad.values()
+                                              for path, _ in signed]
+
+    def deck(number, indices):
+        control = head + [f"save {' '.join(saves)}"] + engaged(tags, True) + [NO_OP_ITERATION]
+        for index in indices:
+            control += [f"alter vsweep dc = {differentials[index]:.6f}",
+                        f"dc vlo {start:.6f} {stop:.6f} {CURRENT_PIN_STEP:.6g}", f"write vk_law_{index}.raw"]
+        chain.run(f"vk_law_{number}", chain.fixture(chain.held_lo(start), extra="\n".join(extra)),
+                  "\n".join(control))
+
+    groups = [list(range(len(differentials)))[number::CURRENT_DECKS] for number in range(CURRENT_DECKS)]
+    with ThreadPoolExecutor(max_workers=CURRENT_DECKS) as pool:
+        for job in [pool.submit(deck, number, indices) for number, indices in enumerate(groups) if indices]:
+            job.result()
+
+    sweeps = []
+    for index in range(len(differentials)):
+        sweep = mismatch.read_sweep(chain.work / f"vk_law_{index}.raw", core.quad)
+        finished(sweep[0], start, stop, CURRENT_PIN_STEP)
+        sweeps.append(sweep)
+    return sweeps
+
+
+def sweep_vk(sweeps):
+    """Side current and Vk of each pair in each sweep, as arrays by pair."""
+    points = {pair: ([], []) for pair in mismatch.PAIRS}
+    for _, differential, currents in sweeps:
+        for pair, (first, second) in mismatch.PAIRS.items():
+            share = pair_share(currents, pair)
+            if not (min(share[0], share[-1]) < -TANH_LIMIT and max(share[0], share[-1]) > TANH_LIMIT):
+                raise BenchError(f"a Vk law sweep leaves pair {pair} between {share[0]:.3f} and {share[-1]:.3f}")
+            vk, _, worst = fit_tanh(differential, share)
+            if worst > CURRENT_TANH_TOLERANCE:
+                raise BenchError(f"tanh fit of pair {pair} in a Vk law sweep misses by {worst:.3f}")
+            inside = np.abs(share) < TANH_LIMIT
+            points[pair][0].append(float(np.mean((currents[first] + currents[second])[inside])))
+            points[pair][1].append(vk)
+    return {pair: (np.array(current), np.array(vk)) for pair, (current, vk) in points.items()}
+
+
+def fit_vk_law(points, bias_index):
+    """quad_vk_sub_v and quad_vk_power shared by the pairs, each pair taken about its own point at the bias.
+
+    points maps each pair to its side currents and Vk, and bias_index picks the sweep at zero gate
+    differential. Returns the two and the worst relative miss.
+    """
+    ratios, measured, bias_vk = [], [], []
+    for current, vk in points.values():
+        ratios.append(current / current[bias_index])
+        measured.append(vk)
+        bias_vk.append(np.full(len(vk), vk[bias_index]))
+    ratios, measured, bias_vk = (np.concatenate(values) for values in (ratios, measured, bias_vk))
+
+    def miss(p):
+        return model.vk_law(ratios, bias_vk, p[0], p[1]) / measured - 1
+
+    # Vk at no current stays under every pair's Vk at the bias, so the law rises with the current
+    ceiling = 0.98 * bias_vk.min()
+    result = least_squares(miss, [0.6 * bias_vk.min(), 1.0],
+                           bounds=([1e-3, POWER_RANGE[0]], [ceiling, POWER_RANGE[1]]))
+    vk_sub, power = result.x
+    return float(vk_sub), float(power), float(np.max(np.abs(miss(result.x))))
+
+
+def vk_law(chain, core, coarse):
+    differentials = current_levels(chain.work, core)
+    points = sweep_vk(current_sweeps(chain, core, differentials, law_span(coarse)))
+    vk_sub, power, worst = fit_vk_law(points, list(CURRENT_RATIOS).index(1.0))
+    if worst > VK_LAW_TOLERANCE:
+        raise BenchError(f"the Vk law misses the held-LO sweeps by {worst:.3f}, over {VK_LAW_TOLERANCE}")
+    return {"quad_vk_sub_v": vk_sub, "quad_vk_power": power, "quad_vk_law_error": worst}
 
 
 # LO AT THE QUAD GATES
@@ -680,16 +819,19 @@ def measure(chain):
         figures.update(operating_figures(core, point))
         return figures
 
-    # The held deck and the LO transient run beside the quad sweeps, and the core map beside the fine sweep.
+    # The held deck and the LO transient run beside the quad sweeps, the core map beside the fine sweep,
+    # and the Vk law's two decks after them.
     with ThreadPoolExecutor(max_workers=2) as pool:
         held_job = pool.submit(lambda: {**held(), **lo_drive(chain)})
         coarse = quad_coarse(chain, core)
+        crossing = float(np.mean(mismatch.crossing_levels(coarse)))
         with ThreadPoolExecutor(max_workers=1) as side:
-            map_job = side.submit(core_map, chain, core, map_levels(coarse))
+            map_job = side.submit(core_map, chain, core, map_levels(coarse), crossing)
             figures = quad_switching(chain, core, coarse)
             mapped = map_job.result()
+        figures.update(vk_law(chain, core, coarse))
         figures.update(held_job.result())
-    figures["quad_gamma"], figures["core_iip3_v"] = fit_gamma(figures, mapped)
+    figures["core_iip3_v"], figures["law_iip3_v"] = core_intercepts(figures, mapped)
     missing = [name for name in NAMES if name not in figures]
     if missing:
         raise BenchError(f"no value for {', '.join(missing)}")

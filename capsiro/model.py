@@ -32,7 +32,7 @@ CARD = {
     "source_g_p": "source_g_p_s", "source_g_n": "source_g_n_s",
     "quad_vk_12": "quad_vk_12_v", "quad_vk_34": "quad_vk_34_v",
     "quad_offset_12": "quad_offset_12_v", "quad_offset_34": "quad_offset_34_v",
-    "quad_beta_12": "quad_beta_12", "quad_beta_34": "quad_beta_34", "quad_gamma": "quad_gamma",
+    "quad_vk_sub": "quad_vk_sub_v", "quad_vk_power": "quad_vk_power",
     "load_p": "load_p_ohm", "load_n": "load_n_ohm", "out_c_p": "out_c_p_f", "out_c_n": "out_c_n_f",
 }
 LO_PARAMETERS = ("lo_diff_1_v", "lo_diff_3_v", "lo_diff_3_deg", "lo_cm_v", "lo_cm_2_v", "lo_cm_2_deg", "vdd_v")
@@ -130,17 +130,26 @@ class ModelDecks:
 
 # QUASI-STATIC CORE
 
+def vk_law(ratio, vk_bias, vk_sub, power):
+    """Vk of a pair at a side current of ratio times its bias, as the Verilog-A writes it."""
+    return vk_sub + (vk_bias - vk_sub) * np.maximum(ratio, 1e-9) ** power
+
+
+def vk_slope(blocks, pair):
+    """d ln Vk / d ln I of the law at the bias."""
+    vk = blocks[f"quad_vk_{pair}_v"]
+    return blocks["quad_vk_power"] * (vk - blocks["quad_vk_sub_v"]) / vk
+
+
 def core_law(blocks, lo_differential, gate_differential):
     """I(ifp) - I(ifn) of the model's core for DC gate and LO differentials, as the Verilog-A writes it."""
     vp, vn = gate_differential / 2, -gate_differential / 2
     sides = []
     for side, pair, v in (("p", "12", vp), ("n", "34", vn)):
-        bias, width = blocks[f"quad_{side}_a"], blocks["clip_width_a"]
+        bias = blocks[f"quad_{side}_a"]
         current = bias + (blocks[f"tc_g1_{side}_s"] * v + blocks[f"tc_g2_{side}_a_per_v2"] * v ** 2
                           + blocks[f"tc_g3_{side}_a_per_v3"] * v ** 3)
-        x = np.log((current + width) / (bias + width))
-        vk = blocks[f"quad_vk_{pair}_v"] * np.exp(blocks[f"quad_beta_{pair}"] * (bias + width) / bias * x
-                                                  + blocks["quad_gamma"] * x * x)
+        vk = vk_law(current / bias, blocks[f"quad_vk_{pair}_v"], blocks["quad_vk_sub_v"], blocks["quad_vk_power"])
         sides.append(current * np.tanh((lo_differential - blocks[f"quad_offset_{pair}_v"]) / vk))
     return -sides[0] + sides[1]
 
@@ -195,7 +204,7 @@ def small_signal_gain_db(blocks, rf_frequency, if_frequency):
              * abs(bandpass(blocks["balun_gain"], blocks["balun_f0_hz"], blocks["balun_q"], rf_frequency)))
     omega = 2 * np.pi * rf_frequency
     divider = abs(blocks["source_g_p_s"] / (blocks["source_g_p_s"] + 1j * omega * blocks["source_c_p_f"]))
-    switching = switching_fundamental(blocks, blocks["quad_vk_12_v"], beta=blocks["quad_beta_12"])
+    switching = switching_fundamental(blocks, blocks["quad_vk_12_v"], beta=vk_slope(blocks, "12"))
     load = blocks["load_p_ohm"]
     pole = abs(1 / (1 + 2j * np.pi * if_frequency * load * (OUTPUT_LOAD + blocks["out_c_p_f"])))
     # front is the gates' differential over the EMF, and each side carries half of it

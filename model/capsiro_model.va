@@ -47,9 +47,8 @@ module capsiro_model(rf, lop, lon, ifp, ifn, vdd);
     parameter real quad_vk_34 = 30e-3 from (0:inf);
     parameter real quad_offset_12 = 0;
     parameter real quad_offset_34 = 0;
-    parameter real quad_beta_12 = 0 from [0:1];         // Vk goes as the side current to the beta
-    parameter real quad_beta_34 = 0 from [0:1];
-    parameter real quad_gamma = 0;                       // curvature of ln Vk against ln of the side current
+    parameter real quad_vk_sub = 30e-3 from (0:inf);   // Vk as the side current falls to zero
+    parameter real quad_vk_power = 1 from [0.25:4];     // Vk less quad_vk_sub goes as the side current to this
 
     // LOADS
     parameter real load_p = 900 from (0:inf);
@@ -64,7 +63,7 @@ module capsiro_model(rf, lop, lon, ifp, ifn, vdd);
         softplus = w * (max(x / w, 0) + ln(1 + exp(-abs(x / w))));
     endfunction
 
-    real w0, x, y, vp, vn, itc_p, itc_n, vcm, up, un, iq_p, iq_n, lp, ln_n, vk12, vk34, k12, k34;
+    real w0, x, y, vp, vn, itc_p, itc_n, vcm, up, un, iq_p, iq_n, vk12, vk34, k12, k34;
 
     analog begin
         // input match and M1 gate-source voltage, referred to the source EMF
@@ -103,14 +102,11 @@ module capsiro_model(rf, lop, lon, ifp, ifn, vdd);
         I(sn) <+ source_c_n * ddt(V(sn)) + iq_n - quad_n - itc_n - source_c_n * ddt(vcm);
 
         // quad: q1 lop to ifn and q2 lon to ifp on sp, q3 lop to ifp and q4 lon to ifn on sn
-        // A pair out of weak inversion splits a change of its current more softly than the current
-        // itself, so its Vk follows the side current: ln Vk = ln Vk0 + beta x + gamma x^2, with x the log
-        // of the side current over its bias. The clip width keeps Vk finite at cut-off, and beta is scaled
-        // so that the slope at the bias is the fitted one.
-        lp = ln((iq_p + clip_width) / (quad_p + clip_width));
-        ln_n = ln((iq_n + clip_width) / (quad_n + clip_width));
-        vk12 = quad_vk_12 * exp(quad_beta_12 * (quad_p + clip_width) / quad_p * lp + quad_gamma * lp * lp);
-        vk34 = quad_vk_34 * exp(quad_beta_34 * (quad_n + clip_width) / quad_n * ln_n + quad_gamma * ln_n * ln_n);
+        // A pair out of weak inversion splits its current more softly as the current grows, and in
+        // weak inversion Vk settles at 2 n Vt. Vk therefore runs from quad_vk_sub at no current through
+        // the fitted Vk at the bias. The ratio is held off zero so that a power under one keeps a finite slope.
+        vk12 = quad_vk_sub + (quad_vk_12 - quad_vk_sub) * pow(max(iq_p / quad_p, 1e-9), quad_vk_power);
+        vk34 = quad_vk_sub + (quad_vk_34 - quad_vk_sub) * pow(max(iq_n / quad_n, 1e-9), quad_vk_power);
         k12 = tanh((V(lop, lon) - quad_offset_12) / vk12);
         k34 = tanh((V(lop, lon) - quad_offset_34) / vk34);
         I(ifp) <+ iq_p * (1 - k12) / 2 + iq_n * (1 + k34) / 2;

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from capsiro.blocks import (NAMES, PARAMETERS, BenchError, bandpass, bandpass_error_db, clip_region, fit_beta,
-                            fit_bandpass, fit_softplus, fit_tanh, harmonic_phase_deg, quad_side_current,
+                            fit_bandpass, fit_softplus, fit_tanh, fit_vk_law, harmonic_phase_deg, quad_side_current,
                             softplus, symmetric_span, taylor)
 from capsiro.rawfile import Plot
 
@@ -119,15 +119,30 @@ def test_beta_from_a_known_split():
     assert fit_beta(differential, split, 0.12, 0.002) == pytest.approx(0.4, rel=1e-6)
 
 
-def test_gamma_from_a_core_map_of_the_law_itself():
+def test_core_map_of_the_law_itself_gives_the_law_intercept():
     import json
     from pathlib import Path
     from capsiro import blocks
     card = json.loads((Path(__file__).parent / "cases" / "model_blocks.json").read_text())
     card.update(quad_vk_12_v=0.127, quad_vk_34_v=0.127, lo_diff_1_v=0.3, lo_diff_3_v=0.006,
-                quad_beta_12=0.35, quad_beta_34=0.35)
+                quad_vk_sub_v=0.081, quad_vk_power=0.93, tc_g3_p_a_per_v3=-3.3e-3, tc_g3_n_a_per_v3=-3.3e-3)
     levels = np.linspace(-0.4, 0.4, 13)
-    first, third = blocks.law_coefficients(dict(card, quad_gamma=0.7), levels)
-    gamma, amplitude = blocks.fit_gamma(card, (levels, first, third))
-    assert gamma == pytest.approx(0.7, abs=1e-3)
-    assert amplitude > 0
+    first, third = blocks.law_coefficients(card, levels)
+    core, law = blocks.core_intercepts(card, (levels, first, third))
+    assert core == pytest.approx(law, rel=1e-9)
+    assert 0.1 < core < 10
+
+
+@pytest.mark.parametrize("vk_sub, power", [(0.081, 0.93), (0.07, 0.5), (0.05, 1.6)])
+def test_vk_law_fit_returns_a_known_law(vk_sub, power):
+    from capsiro import model
+    ratios = np.array([0.1, 0.2, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0])
+    points = {}
+    for pair, bias_current, bias_vk in (("q12", 564e-6, 0.127), ("q34", 570e-6, 0.129)):
+        currents = bias_current * (ratios if pair == "q12" else ratios[::-1] * 0.9 + 0.1)
+        currents[5] = bias_current
+        points[pair] = (currents, model.vk_law(currents / bias_current, bias_vk, vk_sub, power))
+    found_sub, found_power, worst = fit_vk_law(points, 5)
+    assert found_sub == pytest.approx(vk_sub, rel=1e-5)
+    assert found_power == pytest.approx(power, rel=1e-5)
+    assert worst < 1e-6

@@ -112,7 +112,7 @@ def test_model_compresses_where_the_clip_puts_it(decks):
 # Every law linear but the transconductor's, and a hard-switched LO with no harmonics, so the
 # quad only commutates and the products at the IF are those of the gates' law.
 
-KNOWN = dict(CASE, tc_g3_p_a_per_v3=-0.03, tc_g3_n_a_per_v3=-0.03, quad_beta_12=0.0, quad_beta_34=0.0,
+KNOWN = dict(CASE, tc_g3_p_a_per_v3=-0.03, tc_g3_n_a_per_v3=-0.03, quad_vk_sub_v=CASE["quad_vk_12_v"],
              lo_diff_1_v=0.6, lo_diff_3_v=0.0, lo_cm_2_v=0.0)
 
 
@@ -219,6 +219,18 @@ def test_compression_reads_a_point_just_above_the_limit(monkeypatch):
     assert max(calls) <= -29.0
 
 
+# VK LAW
+
+def test_vk_law_is_bounded_as_the_side_current_falls():
+    ratios = np.array([0.0, 1e-12, 0.1, 1.0, 2.0])
+    vk = model.vk_law(ratios, 0.127, 0.081, 0.93)
+    assert vk[0] == pytest.approx(0.081) and vk[1] == pytest.approx(0.081, rel=1e-6)
+    assert vk[3] == pytest.approx(0.127)
+    assert np.all(np.diff(vk) >= 0)
+    assert model.vk_slope(dict(quad_vk_12_v=0.127, quad_vk_sub_v=0.081, quad_vk_power=0.93), "12") \
+        == pytest.approx(0.93 * 0.046 / 0.127)
+
+
 # CARD
 
 def test_card_from_a_blocks_table(tmp_path):
@@ -227,7 +239,7 @@ def test_card_from_a_blocks_table(tmp_path):
     table.write_text(f"# Block parameters\n\n| Name | Value | Unit | Meaning |\n|---|---|---|---|\n{rows}\n")
     read = model.read_table(table)
     assert read == pytest.approx(CASE)
-    assert "quad_beta_12=0.5" in model.card(read)
+    assert "quad_vk_sub=0.02" in model.card(read)
 
 
 def test_card_fails_on_a_missing_parameter():
