@@ -37,6 +37,9 @@ PARAMETERS = (
     ("balun_g1", "V/V", "a1 of the balun's low-frequency law, v(dcg) - v(dcs) against the common input"),
     ("balun_g2_per_v", "1/V", "a2/a1 of the balun's law"),
     ("balun_g3_per_v2", "1/V2", "a3/a1 of the balun's law"),
+    ("balun_input_ohm", "ohm", "the balun's input resistance at the common-gate source, at DC"),
+    ("balun_driven_g2_per_v", "1/V", "a2/a1 of the balun's law with a current driven into the common-gate source"),
+    ("balun_driven_g3_per_v2", "1/V2", "a3/a1 of that law, against the current times the input resistance"),
     ("tc_bias_v", "V", "transconductor gate voltage at the operating point"),
     ("tc_p_a", "A", "transconductor current of side p at the bias"),
     ("tc_n_a", "A", "transconductor current of side n at the bias"),
@@ -96,6 +99,8 @@ TC_SPAN = 0.6                  # differential, so each gate moves by half
 TC_STEP = 10e-3
 TC_DEGREE = 7
 LAW_TOLERANCE = 2e-3           # worst residual over the law's peak-to-peak
+BALUN_SPAN = 0.8               # current driven into the common-gate source each way, over that device's bias
+BALUN_POINTS = 32              # steps each way
 
 # QUAD
 COARSE_STEP = mismatch.COARSE_STEP
@@ -145,7 +150,21 @@ NO_OP_ITERATION = "option noopiter"
 OPEN = "1e12"
 CLOSED = "1m"
 
+# The LNA drives the balun as a current. A second balun sweep drives a current into the common-gate
+# source, with the common-source gate made to follow that node as the coupling capacitors do in band.
+# Its law is printed and not carded, because in the model it put the IM3 at the transconductor gates
+# 13 dB over the transistors' at tt, where the forced-voltage law is 4 dB over. A DC sweep loads the
+# node's second-order swing alike at the difference and the double frequency, which the chain does not.
+# The follower hangs open and the current stays at zero outside that sweep.
+BALUN_DRIVE = ("vbalun balun_drive 0 dc 0",
+               "ginject 0 xdut.xbalun.scg balun_drive 0 1",
+               "vbase_driven base_driven 0 dc 0",
+               "vbase_follow base_follow 0 dc 0",
+               "efollow follow_gcs base_follow xdut.xbalun.scg base_driven 1",
+               f"rfollow follow_gcs xdut.xbalun.gcs {OPEN}")
+
 LNA_INSTANCE = "xdut.xlna"
+BALUN_INSTANCE = "xdut.xbalun"
 SIDES = {"p": ("sp", "tcp", ("q1", "q2"), "degp"), "n": ("sn", "tcn", ("q3", "q4"), "degn")}
 TOP = Path("circuits") / "capsiro_i.spice"
 
@@ -279,10 +298,10 @@ def group_sum(plot, vectors):
     return sum(trace(plot, name) for name in vectors)
 
 
-def lna_device(cells):
-    devices = [element for element in cells["lna"] if element.name == "xm1"]
+def named_device(cells, cell, name):
+    devices = [element for element in cells[cell] if element.name == name]
     if len(devices) != 1:
-        raise BenchError("xm1 is not in the lna subcircuit")
+        raise BenchError(f"{name} is not in the {cell} subcircuit")
     return devices[0]
 
 
@@ -308,7 +327,8 @@ class Core:
         netlist.check_parsed(chain.netlist, netlist.MIXER)
         self.groups = netlist.mixer_groups(self.cells)
         self.top = netlist.subcircuits(chain.root / TOP)
-        self.m1 = lna_device(self.cells).path(LNA_INSTANCE)
+        self.m1 = named_device(self.cells, "lna", "xm1").path(LNA_INSTANCE)
+        self.cg = named_device(self.cells, "balun", "xmcg").path(BALUN_INSTANCE)
         self.loads = mismatch.load_currents(self.cells)
         self.quad = {name: mismatch.fingers(self.groups[name], net)
                      for name, net in (("q1", "sp"), ("q2", "sp"), ("q3", "sn"), ("q4", "sn"))}
@@ -330,6 +350,7 @@ def operating_lines(core):
     for net in ("xlna.gate", "xlna.src", "xbalun.gcs", "xbalun.scg", "rfp", "rfn"):
         lines += echo(net.replace(".", "_"), f"v(xdut.{net})")
     lines += echo("m1_id", f"@m.{core.m1}[id]")
+    lines += echo("cg_id", f"abs(@m.{core.cg}[id])")
     lines += echo("vdd_level", "v(vdd)")
     for side, (net, _, _, _) in SIDES.items():
         terms = " + ".join(source_node_terms(core.groups, net))
@@ -361,7 +382,7 @@ def core_deck(chain, core):
     law_saves = ["v(xdut.xbalun.dcg)", "v(xdut.xbalun.dcs)", "v(ifp)", "v(ifn)", f"@m.{core.m1}[id]"]
     law_saves += [f"v(xdut.xmix.{net})" for net in ("sp", "sn", "degp", "degn")]
 
-    extra = ["vsweep sweep 0 dc 0"]
+    extra = ["vsweep sweep 0 dc 0", *BALUN_DRIVE]
     for tag, net, scale in FORCED:
         extra += forcing(tag, f"xdut.{net}", scale)
         law_saves.append(f"v(xdut.{net})")
@@ -369,8 +390,13 @@ def core_deck(chain, core):
     op_lines, op_names = operating_lines(core)
     points, start, stop = AC_SWEEP
     control = ["op", *op_lines]
+    # the balun's current span follows the common-gate device's bias, kept as variables past the .op plot
+    control += [f"let balun_high = {BALUN_SPAN} * cg_id", f"let balun_step = balun_high / {BALUN_POINTS}",
+                'set balun_high = "$&balun_high"', 'set balun_low = "-$&balun_high"',
+                'set balun_step = "$&balun_step"']
     for tag, net, _ in FORCED:
         control += [f"let base_{tag} = v(xdut.{net})", f"alter vbase_{tag} dc = base_{tag}"]
+    control += ["alter vbase_driven dc = base_scg", "alter vbase_follow dc = base_gcs"]
     control += [f"save {' '.join(AC_SAVES)}",
                 f"ac lin {points} {start:.6g} {stop:.6g}",
                 "write front_ac.raw",
@@ -380,6 +406,8 @@ def core_deck(chain, core):
         control += engaged(tags, True)
         control += [f"dc vsweep {-span:.6g} {span:.6g} {step:.6g}", f"write {name}.raw"]
         control += engaged(tags, False)
+    control += [f"alter rfollow resistance = {CLOSED}", "dc vbalun $balun_low $balun_high $balun_step",
+                "write balun_driven_law.raw", f"alter rfollow resistance = {OPEN}"]
 
     fixture = chain.fixture(chain.held_lo(chain.vdd), rf="vrf rfsrc 0 dc 0 ac 1", extra="\n".join(extra))
     log = chain.run("core", fixture, "\n".join(control))
@@ -482,6 +510,17 @@ def laws(work, core, point):
     out = trace(plot, "v(xdut.xbalun.dcg)") - trace(plot, "v(xdut.xbalun.dcs)")
     a = checked_taylor("balun law", common, out - np.interp(0, common, out))
     figures.update({"balun_g1": a[1], "balun_g2_per_v": a[2] / a[1], "balun_g3_per_v2": a[3] / a[1]})
+
+    plot = read_raw(work / "balun_driven_law.raw")[0]
+    span = BALUN_SPAN * point["cg_id"]
+    current = swept(plot, -span, span, span / BALUN_POINTS)
+    source = trace(plot, "v(xdut.xbalun.scg)")
+    resistance = checked_taylor("balun input", current, source - np.interp(0, current, source))[1]
+    # the model's LNA output is linear in the LNA's current, so the law is taken against current times resistance
+    out = trace(plot, "v(xdut.xbalun.dcg)") - trace(plot, "v(xdut.xbalun.dcs)")
+    a = checked_taylor("driven balun law", current * resistance, out - np.interp(0, current, out))
+    figures.update({"balun_input_ohm": resistance, "balun_driven_g2_per_v": a[2] / a[1],
+                    "balun_driven_g3_per_v2": a[3] / a[1]})
 
     plot = read_raw(work / "tc_law.raw")[0]
     differential = swept(plot, -LAWS["tc_law"][1], LAWS["tc_law"][1], LAWS["tc_law"][2])

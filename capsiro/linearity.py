@@ -7,7 +7,7 @@ import numpy as np
 from capsiro import chain, gain, model, modelbench, twotone
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
 from capsiro.netlist import NetlistError
-from capsiro.rawfile import RawFileError
+from capsiro.rawfile import RawFileError, read_raw, vector
 
 # TWO TONES
 TONE_DBM = twotone.TONE_DBM
@@ -42,6 +42,7 @@ def level_name(level_dbm):
 
 
 FIGURES = ("gain_db", "iip3_dbm", "im3_dbc", "p1db_dbm") + tuple(level_name(level) for level in COMPRESSION_DBM)
+GATE_FIGURES = ("gate_im3_dbc", "gate_iip3_dbm")
 
 
 # ARITHMETIC
@@ -70,6 +71,12 @@ def p1db(levels_dbm, gains_db, drop_db=COMPRESSION_DROP_DB):
             return float(levels[index - 1] + fraction * (levels[index] - levels[index - 1]))
     raise LinearityError(f"gain falls at most {np.max(drop):.2f} dB from {levels[0]:g} to {levels[-1]:g} dBm, "
                          f"so no pair of levels brackets {drop_db:g} dB")
+
+
+def gate_figures(levels, tone_dbm=TONE_DBM):
+    """IM3 against the tones at the transconductor gates, and the input IIP3 that it alone gives."""
+    im3_dbc = levels["im3"] - levels["fundamental"]
+    return {"gate_im3_dbc": im3_dbc, "gate_iip3_dbm": tone_dbm - im3_dbc / 2}
 
 
 def reference_figures(gains, intercepts):
@@ -134,27 +141,52 @@ def run_pool(jobs):
             raise
 
 
+def transistor_two_tone(chain_decks):
+    """The two-tone bench's run with the transconductor gates saved as well.
+
+    Returns the output's product levels as the two-tone bench reads them, and the gates' third order.
+    """
+    emf = 2 * gain.available_amplitude(TONE_DBM)
+    low, high = (LO_FREQUENCY + offset for offset in TONE_OFFSETS)
+    rf = (f"vrf rfsrc rfsum dc 0 sin(0 {emf:.6g} {low:.10g})\n"
+          f"vrf2 rfsum 0 dc 0 sin(0 {emf:.6g} {high:.10g})")
+    start, stop = TWO_TONE_SETTLE, TWO_TONE_SETTLE + TWO_TONE_RECORD
+    control = (f"option reltol={twotone.RELTOL}\nsave v(ifp) v(ifn) v(xdut.rfp) v(xdut.rfn)\n"
+               f"tran {twotone.STEP:.6g} {stop:.12g} {start - 1e-9:.12g} {twotone.MAX_STEP:.6g}\n"
+               "write linearity_twotone.raw")
+    chain_decks.run("linearity_twotone", chain_decks.fixture(chain_decks.running_lo(), rf=rf), control, timeout=1200)
+    plot = read_raw(chain_decks.work / "linearity_twotone.raw")[0]
+    time = np.real(vector(plot, plot.scale))
+    output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
+    gates = np.real(vector(plot, "v(xdut.rfp)") - vector(plot, "v(xdut.rfn)"))
+    return twotone.tone_levels(time, output, start, stop), model.third_order(time, gates, low, high, start, stop)
+
+
 def transistor_reference(chain_decks):
     """Two tones and the compression sweep on the transistor chain, one deck each."""
-    jobs = {"twotone": lambda: twotone.run(chain_decks)}
+    jobs = {"twotone": lambda: transistor_two_tone(chain_decks)}
     for level in (SMALL_SIGNAL_DBM,) + COMPRESSION_DBM:
         jobs[level] = lambda level=level: compression_gain(chain_decks, level)
     results = run_pool(jobs)
 
-    intercepts = twotone.intercepts(results.pop("twotone"), TONE_DBM)
-    return reference_figures(results, intercepts)
+    levels, gates = results.pop("twotone")
+    figures = reference_figures(results, twotone.intercepts(levels, TONE_DBM))
+    figures.update(gate_figures(gates))
+    return figures
 
 
 def model_reference(decks):
     """The same two tones and compression levels on the model."""
-    levels = model.two_tone(decks, "linearity_twotone", TONE_DBM, low=TONE_OFFSETS[0], high=TONE_OFFSETS[1],
-                            record=TWO_TONE_RECORD)
-    im3_dbc = levels["im3"] - levels["fundamental"]
-    intercepts = {"iip3_dbm": model.intercept(levels, TONE_DBM, 3), "im3_dbc": im3_dbc}
+    levels = model.two_tone_gates(decks, "linearity_twotone", TONE_DBM, low=TONE_OFFSETS[0], high=TONE_OFFSETS[1],
+                                  record=TWO_TONE_RECORD)
+    output = levels["output"]
+    intercepts = {"iip3_dbm": model.intercept(output, TONE_DBM, 3), "im3_dbc": output["im3"] - output["fundamental"]}
     gains = {level: model.one_tone_gain(decks, f"linearity_{level_tag(level)}", COMPRESSION_OFFSET, level,
                                         periods=round(COMPRESSION_WINDOW * COMPRESSION_OFFSET))
              for level in (SMALL_SIGNAL_DBM,) + COMPRESSION_DBM}
-    return reference_figures(gains, intercepts)
+    figures = reference_figures(gains, intercepts)
+    figures.update(gate_figures(levels["gates"]))
+    return figures
 
 
 def main():
@@ -175,7 +207,10 @@ def main():
     figures = dict(transistor)
     figures.update({f"model_{name}": value for name, value in modelled.items()})
     figures.update(differences)
-    names = FIGURES + tuple(f"model_{name}" for name in FIGURES) + tuple(sorted(differences))
+    figures["gate_iip3_difference_signed_db"] = modelled["gate_iip3_dbm"] - transistor["gate_iip3_dbm"]
+    shown = FIGURES + GATE_FIGURES
+    names = (shown + tuple(f"model_{name}" for name in shown) + tuple(sorted(differences))
+             + ("gate_iip3_difference_signed_db",))
     return print_figures(figures, names, "linearity bench")
 
 

@@ -37,6 +37,8 @@ CARD = {
 }
 LO_PARAMETERS = ("lo_diff_1_v", "lo_diff_3_v", "lo_diff_3_deg", "lo_cm_v", "lo_cm_2_v", "lo_cm_2_deg", "vdd_v")
 OUTPUT_LOAD = 1e-12
+INSTANCE = "nmodel"
+GATES = f"v({INSTANCE}#tc)"    # the transconductor gates' differential, an inner node of the model
 
 
 def compile_model(work, source=SOURCE):
@@ -102,18 +104,24 @@ class ModelDecks:
             lo_sources(self.blocks),
             "cifp ifp 0 1p",
             "cifn ifn 0 1p",
-            "nmodel rf lop lon ifp ifn vdd capsiro",
+            f"{INSTANCE} rf lop lon ifp ifn vdd capsiro",
             self.card,
         ])
 
     def run(self, name, tones, stop, start=0.0, max_step=None, timeout=900):
         """Transient of the differential output; returns time and v(ifp) - v(ifn)."""
+        time, vectors = self.run_vectors(name, tones, stop, start, max_step, timeout)
+        return time, vectors["v(ifp)"] - vectors["v(ifn)"]
+
+    def run_vectors(self, name, tones, stop, start=0.0, max_step=None, timeout=900, probes=()):
+        """Transient with the outputs and the probes saved; returns time and each vector by name."""
         from capsiro.rawfile import read_raw, vector
         max_step = max_step or MAX_STEP
+        names = ("v(ifp)", "v(ifn)") + tuple(probes)
         # A step chosen by the local error follows the signal, and that alone put odd IF harmonics
         # and IM3 near -90 dBc on a linear card. trtol=1000 holds every step at max_step.
         # interp keeps only the save grid in the raw file.
-        control = (f"option reltol={RELTOL} abstol=1e-15 vntol=1e-9 trtol=1000 interp\nsave v(ifp) v(ifn)\n"
+        control = (f"option reltol={RELTOL} abstol=1e-15 vntol=1e-9 trtol=1000 interp\nsave {' '.join(names)}\n"
                    f"tran {SAVE_STEP:.6g} {stop:.12g} {start:.12g} {max_step:.6g}\nwrite {name}.raw")
         deck = self.work / f"{name}.sp"
         deck.write_text(f"* {self.title} {name}\n{self.deck(tones)}\n.control\n{control}\n.endc\n.end\n")
@@ -125,7 +133,7 @@ class ModelDecks:
             raise BenchError(f"ngspice failed in {name}, see {self.work / (name + '.log')}")
         plot = read_raw(self.work / f"{name}.raw")[0]
         time = np.real(vector(plot, plot.scale))
-        return time, np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
+        return time, {probe: np.real(vector(plot, probe)) for probe in names}
 
 
 # QUASI-STATIC CORE
@@ -246,6 +254,24 @@ def two_tone(decks, name, power_dbm, low=TONE_LOW, high=TONE_HIGH, record=RECORD
                    level_db(time, output, 2 * high - low, start, stop)),
     }
     return levels
+
+
+def third_order(time, signal, low, high, start, stop):
+    """Mean fundamental and the larger IM3 product in dBV of two tones at low and high."""
+    fundamental = (level_db(time, signal, low, start, stop) + level_db(time, signal, high, start, stop)) / 2
+    im3 = max(level_db(time, signal, 2 * low - high, start, stop), level_db(time, signal, 2 * high - low, start, stop))
+    return {"fundamental": fundamental, "im3": im3}
+
+
+def two_tone_gates(decks, name, power_dbm, low=TONE_LOW, high=TONE_HIGH, record=RECORD):
+    """Fundamental and IM3 in dBV at the differential output and, at RF, at the transconductor gates."""
+    stop = SETTLE + record
+    start = stop - record
+    time, vectors = decks.run_vectors(name, [(LO_FREQUENCY + offset, power_dbm) for offset in (low, high)],
+                                      stop, start=SETTLE - 1e-9, probes=(GATES,))
+    output = vectors["v(ifp)"] - vectors["v(ifn)"]
+    return {"output": third_order(time, output, low, high, start, stop),
+            "gates": third_order(time, vectors[GATES], LO_FREQUENCY + low, LO_FREQUENCY + high, start, stop)}
 
 
 def intercept(levels, power_dbm, order):

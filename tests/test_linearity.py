@@ -100,3 +100,9 @@ def test_compare_on_a_model_two_db_high():
 def test_compare_fails_on_a_missing_figure(model):
     with pytest.raises(LinearityError, match="model has no finite p1db_dbm"):
         compare({"iip3_dbm": -14.4, "p1db_dbm": -24.8}, model)
+
+
+def test_gate_figures_refer_the_gates_im3_to_the_input():
+    figures = linearity.gate_figures({"fundamental": -30.0, "im3": -90.0}, tone_dbm=-45.0)
+    assert figures["gate_im3_dbc"] == pytest.approx(-60.0)
+    assert figures["gate_iip3_dbm"] == pytest.approx(-15.0)
