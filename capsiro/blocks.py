@@ -156,7 +156,8 @@ CLOSED = "1m"
 # 13 dB over the transistors' at tt, where the forced-voltage law is 4 dB over. A DC sweep loads the
 # node's second-order swing alike at the difference and the double frequency, which the chain does not.
 # The follower hangs open and the current stays at zero outside that sweep.
-BALUN_DRIVE = ("vbalun balun_drive 0 dc 0",
+BALUN_DRIVE = ("vbalun balun_unit 0 dc 0",
+               "ebalun balun_drive 0 balun_unit 0 1",
                "ginject 0 xdut.xbalun.scg balun_drive 0 1",
                "vbase_driven base_driven 0 dc 0",
                "vbase_follow base_follow 0 dc 0",
@@ -390,10 +391,8 @@ def core_deck(chain, core):
     op_lines, op_names = operating_lines(core)
     points, start, stop = AC_SWEEP
     control = ["op", *op_lines]
-    # the balun's current span follows the common-gate device's bias, kept as variables past the .op plot
-    control += [f"let balun_high = {BALUN_SPAN} * cg_id", f"let balun_step = balun_high / {BALUN_POINTS}",
-                'set balun_high = "$&balun_high"', 'set balun_low = "-$&balun_high"',
-                'set balun_step = "$&balun_step"']
+    # the driven balun sweep runs over +-1 and its current scales with the common-gate device's bias
+    control += [f"let balun_span = {BALUN_SPAN} * cg_id", "alter ebalun gain = $&balun_span"]
     for tag, net, _ in FORCED:
         control += [f"let base_{tag} = v(xdut.{net})", f"alter vbase_{tag} dc = base_{tag}"]
     control += ["alter vbase_driven dc = base_scg", "alter vbase_follow dc = base_gcs"]
@@ -406,7 +405,7 @@ def core_deck(chain, core):
         control += engaged(tags, True)
         control += [f"dc vsweep {-span:.6g} {span:.6g} {step:.6g}", f"write {name}.raw"]
         control += engaged(tags, False)
-    control += [f"alter rfollow resistance = {CLOSED}", "dc vbalun $balun_low $balun_high $balun_step",
+    control += [f"alter rfollow resistance = {CLOSED}", f"dc vbalun -1 1 {1 / BALUN_POINTS:.9g}",
                 "write balun_driven_law.raw", f"alter rfollow resistance = {OPEN}"]
 
     fixture = chain.fixture(chain.held_lo(chain.vdd), rf="vrf rfsrc 0 dc 0 ac 1", extra="\n".join(extra))
@@ -512,8 +511,7 @@ def laws(work, core, point):
     figures.update({"balun_g1": a[1], "balun_g2_per_v": a[2] / a[1], "balun_g3_per_v2": a[3] / a[1]})
 
     plot = read_raw(work / "balun_driven_law.raw")[0]
-    span = BALUN_SPAN * point["cg_id"]
-    current = swept(plot, -span, span, span / BALUN_POINTS)
+    current = BALUN_SPAN * point["cg_id"] * swept(plot, -1, 1, 1 / BALUN_POINTS)
     source = trace(plot, "v(xdut.xbalun.scg)")
     resistance = checked_taylor("balun input", current, source - np.interp(0, current, source))[1]
     # the model's LNA output is linear in the LNA's current, so the law is taken against current times resistance
