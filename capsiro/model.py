@@ -32,11 +32,13 @@ CARD = {
     "source_g_p": "source_g_p_s", "source_g_n": "source_g_n_s",
     "quad_vk_12": "quad_vk_12_v", "quad_vk_34": "quad_vk_34_v",
     "quad_offset_12": "quad_offset_12_v", "quad_offset_34": "quad_offset_34_v",
-    "quad_beta_12": "quad_beta_12", "quad_beta_34": "quad_beta_34", "quad_gamma": "quad_gamma",
+    "quad_vk_sub": "quad_vk_sub_v", "quad_vk_power": "quad_vk_power",
     "load_p": "load_p_ohm", "load_n": "load_n_ohm", "out_c_p": "out_c_p_f", "out_c_n": "out_c_n_f",
 }
 LO_PARAMETERS = ("lo_diff_1_v", "lo_diff_3_v", "lo_diff_3_deg", "lo_cm_v", "lo_cm_2_v", "lo_cm_2_deg", "vdd_v")
 OUTPUT_LOAD = 1e-12
+INSTANCE = "nmodel"
+GATES = f"v({INSTANCE}#tc)"    # the transconductor gates' differential, an inner node of the model
 
 
 def compile_model(work, source=SOURCE):
@@ -102,18 +104,24 @@ class ModelDecks:
             lo_sources(self.blocks),
             "cifp ifp 0 1p",
             "cifn ifn 0 1p",
-            "nmodel rf lop lon ifp ifn vdd capsiro",
+            f"{INSTANCE} rf lop lon ifp ifn vdd capsiro",
             self.card,
         ])
 
     def run(self, name, tones, stop, start=0.0, max_step=None, timeout=900):
         """Transient of the differential output; returns time and v(ifp) - v(ifn)."""
+        time, vectors = self.run_vectors(name, tones, stop, start, max_step, timeout)
+        return time, vectors["v(ifp)"] - vectors["v(ifn)"]
+
+    def run_vectors(self, name, tones, stop, start=0.0, max_step=None, timeout=900, probes=()):
+        """Transient with the outputs and the probes saved; returns time and each vector by name."""
         from capsiro.rawfile import read_raw, vector
         max_step = max_step or MAX_STEP
+        names = ("v(ifp)", "v(ifn)") + tuple(probes)
         # A step chosen by the local error follows the signal, and that alone put odd IF harmonics
         # and IM3 near -90 dBc on a linear card. trtol=1000 holds every step at max_step.
         # interp keeps only the save grid in the raw file.
-        control = (f"option reltol={RELTOL} abstol=1e-15 vntol=1e-9 trtol=1000 interp\nsave v(ifp) v(ifn)\n"
+        control = (f"option reltol={RELTOL} abstol=1e-15 vntol=1e-9 trtol=1000 interp\nsave {' '.join(names)}\n"
                    f"tran {SAVE_STEP:.6g} {stop:.12g} {start:.12g} {max_step:.6g}\nwrite {name}.raw")
         deck = self.work / f"{name}.sp"
         deck.write_text(f"* {self.title} {name}\n{self.deck(tones)}\n.control\n{control}\n.endc\n.end\n")
@@ -125,22 +133,31 @@ class ModelDecks:
             raise BenchError(f"ngspice failed in {name}, see {self.work / (name + '.log')}")
         plot = read_raw(self.work / f"{name}.raw")[0]
         time = np.real(vector(plot, plot.scale))
-        return time, np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
+        return time, {probe: np.real(vector(plot, probe)) for probe in names}
 
 
 # QUASI-STATIC CORE
+
+def vk_law(ratio, vk_bias, vk_sub, power):
+    """Vk of a pair at a side current of ratio times its bias, as the Verilog-A writes it."""
+    return vk_sub + (vk_bias - vk_sub) * np.maximum(ratio, 1e-9) ** power
+
+
+def vk_slope(blocks, pair):
+    """d ln Vk / d ln I of the law at the bias."""
+    vk = blocks[f"quad_vk_{pair}_v"]
+    return blocks["quad_vk_power"] * (vk - blocks["quad_vk_sub_v"]) / vk
+
 
 def core_law(blocks, lo_differential, gate_differential):
     """I(ifp) - I(ifn) of the model's core for DC gate and LO differentials, as the Verilog-A writes it."""
     vp, vn = gate_differential / 2, -gate_differential / 2
     sides = []
     for side, pair, v in (("p", "12", vp), ("n", "34", vn)):
-        bias, width = blocks[f"quad_{side}_a"], blocks["clip_width_a"]
+        bias = blocks[f"quad_{side}_a"]
         current = bias + (blocks[f"tc_g1_{side}_s"] * v + blocks[f"tc_g2_{side}_a_per_v2"] * v ** 2
                           + blocks[f"tc_g3_{side}_a_per_v3"] * v ** 3)
-        x = np.log((current + width) / (bias + width))
-        vk = blocks[f"quad_vk_{pair}_v"] * np.exp(blocks[f"quad_beta_{pair}"] * (bias + width) / bias * x
-                                                  + blocks["quad_gamma"] * x * x)
+        vk = vk_law(current / bias, blocks[f"quad_vk_{pair}_v"], blocks["quad_vk_sub_v"], blocks["quad_vk_power"])
         sides.append(current * np.tanh((lo_differential - blocks[f"quad_offset_{pair}_v"]) / vk))
     return -sides[0] + sides[1]
 
@@ -195,7 +212,7 @@ def small_signal_gain_db(blocks, rf_frequency, if_frequency):
              * abs(bandpass(blocks["balun_gain"], blocks["balun_f0_hz"], blocks["balun_q"], rf_frequency)))
     omega = 2 * np.pi * rf_frequency
     divider = abs(blocks["source_g_p_s"] / (blocks["source_g_p_s"] + 1j * omega * blocks["source_c_p_f"]))
-    switching = switching_fundamental(blocks, blocks["quad_vk_12_v"], beta=blocks["quad_beta_12"])
+    switching = switching_fundamental(blocks, blocks["quad_vk_12_v"], beta=vk_slope(blocks, "12"))
     load = blocks["load_p_ohm"]
     pole = abs(1 / (1 + 2j * np.pi * if_frequency * load * (OUTPUT_LOAD + blocks["out_c_p_f"])))
     # front is the gates' differential over the EMF, and each side carries half of it
@@ -239,6 +256,24 @@ def two_tone(decks, name, power_dbm, low=TONE_LOW, high=TONE_HIGH, record=RECORD
     return levels
 
 
+def third_order(time, signal, low, high, start, stop):
+    """Mean fundamental and the larger IM3 product in dBV of two tones at low and high."""
+    fundamental = (level_db(time, signal, low, start, stop) + level_db(time, signal, high, start, stop)) / 2
+    im3 = max(level_db(time, signal, 2 * low - high, start, stop), level_db(time, signal, 2 * high - low, start, stop))
+    return {"fundamental": fundamental, "im3": im3}
+
+
+def two_tone_gates(decks, name, power_dbm, low=TONE_LOW, high=TONE_HIGH, record=RECORD):
+    """Fundamental and IM3 in dBV at the differential output and, at RF, at the transconductor gates."""
+    stop = SETTLE + record
+    start = stop - record
+    time, vectors = decks.run_vectors(name, [(LO_FREQUENCY + offset, power_dbm) for offset in (low, high)],
+                                      stop, start=SETTLE - 1e-9, probes=(GATES,))
+    output = vectors["v(ifp)"] - vectors["v(ifn)"]
+    return {"output": third_order(time, output, low, high, start, stop),
+            "gates": third_order(time, vectors[GATES], LO_FREQUENCY + low, LO_FREQUENCY + high, start, stop)}
+
+
 def intercept(levels, power_dbm, order):
     product = levels["im3" if order == 3 else "im2"]
     return power_dbm + (levels["fundamental"] - product) / (order - 1)
@@ -261,8 +296,8 @@ def intercept_pair(decks, order, levels_dbm, low=TONE_LOW, high=TONE_HIGH, recor
 # COMPRESSION
 
 COMPRESSION_OFFSET = 1.0e6
-COMPRESSION_REFERENCE_DBM = -40.0
-COMPRESSION_LEVELS = tuple(np.arange(-30.0, -7.0, 2.0))
+COMPRESSION_LEVELS = tuple(np.arange(-45.0, -7.5, 1.0))
+COMPRESSION_WORKERS = 2
 
 
 def one_tone_gain(decks, name, offset, power_dbm, settle=SETTLE, periods=1):
@@ -287,17 +322,23 @@ def one_db_point(levels, gains, reference):
     return levels[index - 1] + share * (levels[index] - levels[index - 1])
 
 
-def compression(decks, offset=COMPRESSION_OFFSET, reference_dbm=COMPRESSION_REFERENCE_DBM,
-                levels=COMPRESSION_LEVELS, settle=SETTLE, periods=1):
-    """Gains over rising levels until the gain is 1 dB down; returns the P1dB and the sweep."""
-    reference = one_tone_gain(decks, "compression_ref", offset, reference_dbm, settle, periods)
+def compression(decks, offset=COMPRESSION_OFFSET, levels=COMPRESSION_LEVELS, settle=SETTLE, periods=1):
+    """Gains over rising levels until the gain is 1 dB under the first level's; returns the P1dB and the sweep.
+
+    The sweep starts well under the specification's limit, so a compression point just above it is read.
+    """
+    from concurrent.futures import ThreadPoolExecutor
     swept, gains = [], []
-    for index, level in enumerate(levels):
-        swept.append(level)
-        gains.append(one_tone_gain(decks, f"compression_{index}", offset, level, settle, periods))
-        if reference - gains[-1] >= 1.0:
-            break
-    return {"p1db_dbm": one_db_point(swept, gains, reference), "gain_db": reference,
+    with ThreadPoolExecutor(max_workers=COMPRESSION_WORKERS) as pool:
+        for first in range(0, len(levels), COMPRESSION_WORKERS):
+            batch = levels[first:first + COMPRESSION_WORKERS]
+            jobs = [pool.submit(one_tone_gain, decks, f"compression_{first + index}", offset, level, settle, periods)
+                    for index, level in enumerate(batch)]
+            swept += list(batch)
+            gains += [job.result() for job in jobs]
+            if gains[0] - min(gains) >= 1.0:
+                break
+    return {"p1db_dbm": one_db_point(swept, gains, gains[0]), "gain_db": gains[0],
             "levels": swept, "gains": gains}
 
 
