@@ -1,18 +1,15 @@
 """The chain's Verilog-A model: compile, card, decks and the figures taken on it."""
 
-import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from capsiro import gain
+from capsiro import gain, ngspicelog
 from capsiro.chaindeck import LO_FREQUENCY, BenchError
 
 SOURCE = Path(__file__).resolve().parents[1] / "model" / "capsiro_model.va"
 MODULE = "capsiro_model"
-FAILURE = re.compile(r"^\s*Error|simulation\(s\) aborted|Timestep too small",
-                     re.MULTILINE | re.IGNORECASE)
 RELTOL = 1e-9
 MAX_STEP = 2e-12
 SETTLE = 100e-9
@@ -129,7 +126,7 @@ class ModelDecks:
                                 capture_output=True, text=True, timeout=timeout)
         log = result.stdout + result.stderr
         (self.work / f"{name}.log").write_text(log)
-        if result.returncode != 0 or FAILURE.search(log):
+        if result.returncode != 0 or ngspicelog.failure(log):
             raise BenchError(f"ngspice failed in {name}, see {self.work / (name + '.log')}")
         plot = read_raw(self.work / f"{name}.raw")[0]
         time = np.real(vector(plot, plot.scale))

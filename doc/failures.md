@@ -9,6 +9,9 @@ Each entry gives what failed, the cause and the fix. Figures are schematic simul
 
 - Ten mismatch seeds at tt spread the quad current from 0.45 to 0.66 mA a side, outside the 0.49 to 0.63 mA bounds. Both sides moved together, so the bias replicas set it: the transconductor replica and the finger that sets the injection were single 1.4 um fingers, and an error in either reaches the quad current about three times larger. Each is now two units exactly like the transconductor's (four fingers at 200 uA), which brought the spread to 0.53 to 0.61 mA for 0.3 mA more bias current.
 
+- With the sinks, the transconductor current is set by the sinks, while the injection still followed a copy of the transconductor replica (two 1.4 um units over their degeneration strings). The errors of those small devices moved the injection alone, and no longer cancelled against the transconductor current, so the quad current spread from 0.530 to 0.627 mA over ten seeds at ss_085C_1v70 and from 0.517 to 0.601 mA over the corners. The injection replica now takes 200 uA from the NMOS reference (four L 2 mirror units), so the sinks and the injection are both mirrors of iref. The quad current holds 0.567 to 0.585 mA over the corners and 0.520 to 0.612 mA over the seeds at tt and ss_085C_1v70 (chain bench, schematic).
+- The sink gate's replica was first one transconductor unit over one sink unit. Its own mismatch moves both sides' sinks together, and the quad current three times larger, so it is now four units of each at 400 uA.
+
 ## LO buffer
 
 - The first noise bench could not freeze the LO. The pin's 3 kohm bias resistor dragged vblo and the reference gate with the pin, so the DC sweep of the pin was not monotonic and the frozen quad-gate voltage missed its target by 269 mV at tt. The bias resistor is now 35 kohm, and the bench inverts the sweep only on its rising branch through the crossing.
@@ -22,6 +25,10 @@ Each entry gives what failed, the cause and the fix. Figures are schematic simul
 - The first drawn core left 33.9 fF of wiring on `sp` and 33.3 fF on `sn` against a 12 fF budget. Most of it is coupling between the straps inside the wide devices: the cascode's source to its drain (9.7 fF), the quad drains (5 to 6 fF), `sp` to `sn` (5.4 fF) and the transconductor sources (2.8 fF). Local-interconnect straps, degeneration taken out on the gate side and a reversed track order had already brought it down from 62 fF. With the extracted core the source node reached 130 fF at ss_085C_1v70 and the follow margin fell to 1.03. A lower LO load (145 and 135 ohm, common mode held) cut the swing by 8 and 12% but raised the margin only to 1.06 and 1.08, because the steepest edge comes from the harmonics. A 0.1 pF MIM across the quad gates slows the edges instead and gives 1.32 for 0.8 dB of gain, and the injection replica's fingers, made 2% wider, return the 15 uA of quad current that the capacitor and the larger node took. Margin 1.36, quad current 0.526 to 0.620 mA (ss_085C_1v70 to ff_m20C_1v90, chain bench on the extracted core).
 - With the mixer's seeds run at ss_085C_1v70 as well, one seed left the lower quad side at 0.480 mA against 0.49 mA, with the other side at 0.535 mA. The mismatch bench showed that the two sides' degeneration differed by up to 3.5% at 1 um width, and the current imbalance followed it. Degeneration units of 2 um by 26.28 um (the same 600 ohm, in the core and in both replicas) brought that seed to 0.489 mA, and the injection replica made 2.5% rather than 2% wider to 0.491 mA, 1 uA inside the bound, while the fast corner's quad current rose to 0.625 mA against 0.63 mA (`signoff run signoff/capsiro.toml`, extracted core). The quad current's spread over corners and seeds now fills its window, and the next lever is the corner drift of the transconductor current with its drain voltage.
 - The models bin on total width, so narrow fingers with a large nf are extrapolated (30 fingers of 1.2 um drew 45 uA a finger against 34.6 uA for one finger). The transconductor is therefore built from units of two 1.4 um fingers that share the replica's bin.
+
+- The kit's generic poly resistor is sheet resistance alone. Every generic unit outside the drawn core now carries two heads from the kit's `mrcp1` and its contact count, and the short units were widened so each head stays under 5% of its unit: the LO buffer's common-mode resistor (w 20, three rows of 58 contacts, 0.8 ohm a head) and termination (w 10, three rows), and the balun loads (w 6, two rows). Their bodies were shortened by the heads' typical value, so the typical figures did not move.
+- The transconductor's second-order current is a common mode, which the pair offsets' difference passes to the output (IIP2 = 41 dBm - 20 log10(|dVos| / 1 mV) on the first core). Two sinks at the transconductor sources, with the degeneration between the sources, block it. With 15 sink units of w 15 (L 0.5) a side at the 0.2 V that the sources sit at, the sinks kept only 51 to 57 mV of saturation at tt, ss_085C_1v70 and ff_m20C_1v90, and the transconductor 72 mV at ss_085C_1v70. A 100 ohm lift under the transconductor replica's strings moved 20 mV from one to the other but left one seed at ss_085C_1v70 with 31 mV of transconductor margin. The sinks are now w 25 (five 5 um fingers a unit) with no lift, and the LO buffer's common-mode resistor fell from 40 to 28 ohm to raise the source node by 30 mV. Sinks keep 74 mV and the transconductor 78 mV or more over the corners and the seeds (chain bench, schematic). The injection cascode's margin at the fast and hot crossing corner falls by the same 30 mV (`runs/crossings.md`).
+- The sinks and a 65 MHz high-pass ahead of the transconductor gates did not bring the transistor IIP2 to +30 dBm at every seed (attempt 1: 20.4 to 50.0 dBm over ten seeds, schematic, with the one-unit sink replica). At seed 10 the seed's quad offsets alone on a die without mismatch gave 20.9 dBm with the real sinks and 21.1 dBm with ideal current sinks in their place, while the output's common-mode IM2 fell from 157 to 36 uV. The offset difference therefore passes a second-order current that the sinks do not carry. Twice the quad width (attempt 2) gave +1.2 dB with the same offsets, and 20% more LO drive (attempt 3) +1.5 dB, which fits the quad's own second order, the RF current modulating each pair's switching, that falls only with the square root of the quad's size and with the crossing slope. Neither was kept: the wider quad takes follow margin and the LO slope must stay within 10% for the LO buffer that is rebuilt next. The row stays open in `signoff/pending` with its best figure (`runs/decomposition.md`, `runs/mismatch.md`).
 
 ## Layout
 
