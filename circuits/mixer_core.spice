@@ -41,36 +41,36 @@ xtcn15 sn rfn degn vss sky130_fd_pr__nfet_01v8 w=2.8 l=0.15 nf=2 ad=0.406 as=0.8
 * The sinks fix the sum of each side's current, so the transconductor's second-order common mode
 * sees the sinks' output resistance instead of the degeneration.
 * L 0.5 and five 5 um fingers a unit for a saturation voltage near 0.13 V at the 0.2 V that the source sits at
-xskp1 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskp2 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskp3 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskp4 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskp5 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskp6 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskp7 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskp8 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskp9 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskp10 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskp11 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskp12 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskp13 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskp14 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskp15 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskn1 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskn2 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskn3 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskn4 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskn5 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskn6 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskn7 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskn8 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskn9 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskn10 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskn11 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskn12 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskn13 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskn14 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
-xskn15 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=4.35 pd=31.74 ps=31.74
+xskp1 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskp2 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskp3 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskp4 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskp5 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskp6 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskp7 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskp8 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskp9 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskp10 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskp11 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskp12 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskp13 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskp14 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskp15 degp vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskn1 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskn2 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskn3 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskn4 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskn5 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskn6 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskn7 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskn8 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskn9 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskn10 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskn11 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskn12 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskn13 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskn14 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
+xskn15 degn vbsink vss vss sky130_fd_pr__nfet_01v8 w=25 l=0.5 nf=5 ad=4.35 as=3.625 pd=31.74 ps=26.45
 
 * DEGENERATION
 * five 600 ohm units a side from each source to a floating middle, 240 ohm between the sources,

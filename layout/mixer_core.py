@@ -505,7 +505,7 @@ def resistor_npc(x0, x1, y0):
 
 TC_W, TC_L = 1.4, 0.15
 QUAD_W, QUAD_L = 3.0, 0.18
-SINK_W, SINK_L = 5.0, 0.5
+SINK_W, SINK_L, SINK_NF = 5.0, 0.5, 5
 CAS_W, CAS_L, CAS_NF = 5.0, 0.35, 24
 INJ_W, INJ_L = 3.6, 1.0
 INJ_ROW_UNITS = (15, 14, 14, 15)
@@ -535,14 +535,21 @@ quad_islands = [nmos_dummy] + [island for pair in QUAD_PAIRS for island in units
 QUAD_GATE_OHMS = (48.2 * QUAD_W / QUAD_L / 12 / 2 + 145.28 / 4) / 4
 assert QUAD_GATE_OHMS < 50
 
+
+
+def sink_unit(drain):
+    return [drain if k % 2 == 0 else "vss" for k in range(SINK_NF + 1)]
+
+
 sink_pair = {
-    "p": (["degp", "vss", "degp", "vss", "degn", "vss", "degn"], ["vbsink"] * 6),
-    "n": (["degn", "vss", "degn", "vss", "degp", "vss", "degp"], ["vbsink"] * 6),
+    "p": (sink_unit("degp") + sink_unit("degn")[::-1][1:], ["vbsink"] * 2 * SINK_NF),
+    "n": (sink_unit("degn") + sink_unit("degp")[::-1][1:], ["vbsink"] * 2 * SINK_NF),
 }
-# 15 pairs of units, each island one unit a side around a shared source, mirrored in turn
+# 15 pairs of units in three rows, each island one unit a side around a shared source, mirrored in turn
 sink_rows = [
-    [nmos_dummy] + [sink_pair["pn"[k % 2]] for k in range(8)] + [nmos_dummy],
-    [nmos_dummy] + [sink_pair["np"[k % 2]] for k in range(7)] + [nmos_dummy],
+    [nmos_dummy] + [sink_pair["pn"[k % 2]] for k in range(5)] + [nmos_dummy],
+    [nmos_dummy] + [sink_pair["np"[k % 2]] for k in range(5)] + [nmos_dummy],
+    [nmos_dummy] + [sink_pair["pn"[k % 2]] for k in range(5)] + [nmos_dummy],
 ]
 
 cascode_islands = {
@@ -610,7 +617,7 @@ res_top = res_y0 + RES_L + HEAD_LENGTH
 track("degp_r", res_top + 0.6)
 track("degn_r", res_top + 0.6 + TRACK_PITCH)
 
-# sinks in two rows around their gate track, sources on the tap bars outside
+# sinks in three rows, the lower two around a shared gate track, sources on the tap bars
 track("vss_1", tracks["degn_r"]["y"] + TRACK_PITCH, rail=True)
 sink_a = tracks["vss_1"]["y"] + 0.9
 track("degp_a", sink_a + 2.15)
@@ -620,9 +627,13 @@ sink_b = tracks["vbsink"]["y"] + 0.675 + BAR
 track("degp_b", sink_b + 2.15)
 track("degn_b", sink_b + 2.85)
 track("vss_2", sink_b + SINK_W + 0.9, rail=True)
+sink_c = tracks["vss_2"]["y"] + 0.9
+track("degp_c", sink_c + 2.15)
+track("degn_c", sink_c + 2.85)
+track("vbsink_c", sink_c + SINK_W + BAR + 0.675)
 
 # transconductor, gates and degeneration below, source node tracks above
-y = tracks["vss_2"]["y"] + TRACK_PITCH
+y = tracks["vbsink_c"]["y"] + TRACK_PITCH
 for k, name in enumerate(["degn", "degp", "rfn", "rfp"]):
     track(name, y + k * TRACK_PITCH)
 tc_y0 = tracks["rfp"]["y"] + FIRST_GATE_TRACK
@@ -656,11 +667,12 @@ finger_row(
     li_nets={"sp", "sn", "vss"}, gate_side_nets={"degp", "degn"}, li_reach={"sp", "sn"},
     even={"rfp": "rfn", "degp": "degn"},
 )
-for index, (row_y0, side, rail) in enumerate(((sink_a, "top", "vss_1"), (sink_b, "bottom", "vss_2"))):
-    name = "ab"[index]
+sink_places = ((sink_a, "top", "vss_1", "vbsink"), (sink_b, "bottom", "vss_2", "vbsink"), (sink_c, "top", "vss_2", "vbsink_c"))
+for index, (row_y0, side, rail, gate) in enumerate(sink_places):
+    name = "abc"[index]
     strapped_row(
         -row_width(sink_rows[index], SINK_L) / 2, row_y0, SINK_W, SINK_L, sink_rows[index], "n", False,
-        {"degp": f"degp_{name}", "degn": f"degn_{name}"}, side, {"vbsink": "vbsink"}, rail=rail, full={"vss"},
+        {"degp": f"degp_{name}", "degn": f"degn_{name}"}, side, {"vbsink": gate}, rail=rail, full={"vss"},
     )
 strapped_row(
     -quad_half, quad_y0, QUAD_W, QUAD_L, quad_islands, "n", True,
@@ -676,8 +688,8 @@ box(MET1, degm[0][0], degm[0][1], degm[-1][2], degm[0][3])
 resistor_npc(-4.5 * RES_PITCH, 4.5 * RES_PITCH, res_y0)
 
 # degeneration spines, degp on the left and degn on the right
-jumper(-spine_x, ["degp_r", "degp_a", "degp_b", "degp"])
-jumper(spine_x, ["degn_r", "degn_a", "degn_b", "degn"])
+jumper(-spine_x, ["degp_r", "degp_a", "degp_b", "degp_c", "degp"])
+jumper(spine_x, ["degn_r", "degn_a", "degn_b", "degn_c", "degn"])
 
 # source nodes: transconductor to the quad and on to the cascode, all in second metal but one riser each
 jumper(-node_riser_x, ["sp_t", "sp"])
@@ -720,7 +732,7 @@ rf_jog_x = tc_half + 0.5
 touch("rfn", rf_jog_x)
 touch("rfp", -rf_jog_x)
 jog(rf_jog_x, tracks["rfn"]["y"] - TRACK / 2, tracks["rfp"]["y"] + TRACK / 2)
-touch("vbsink", -sink_half)
+jumper(-sink_half, ["vbsink", "vbsink_c"])
 
 draw_tracks()
 
