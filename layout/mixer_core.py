@@ -53,13 +53,17 @@ BAR = 0.325        # diffusion edge to the centre of a gate contact bar
 # RESISTOR
 # Two rows of licon a head, as many across as heads.contacts_per_row allows, keep each head near
 # 145 / 10 = 14.5 ohm at typical (mrcp1), 2.3% of the 633 ohm body.
+# The first row touches the body marker, because even 0.2 um of poly between them added about
+# 10 ohm a head in Magic's rc extraction. Four vias lift the top head to its track.
 RES_W = 2.0
 RES_L = 26.28
 RES_PITCH = 3.0
 HEAD_ROWS = 2
 HEAD_COLUMNS = heads.contacts_per_row(RES_W)
 HEAD_PITCH = heads.CONTACT + heads.SPACING
-HEAD_GAP = 0.2     # body marker to the first contact row
+HEAD_GAP = 0.0     # body marker to the first contact row
+HEAD_VIAS = 4
+VIA1_PITCH = 0.32
 HEAD_LENGTH = HEAD_GAP + HEAD_ROWS * HEAD_PITCH - heads.SPACING + heads.ENCLOSURE
 assert heads.head_ohms(RES_W, HEAD_ROWS) < heads.MAX_HEAD_SHARE * 48.2 * RES_L / RES_W
 
@@ -486,9 +490,11 @@ def resistor(xc, y0, top_track):
         box(MET1, *head)
         if sign > 0:
             y_top = tracks[top_track]["y"]
-            box(MET1, xc - STRIP / 2, head[1], xc + STRIP / 2, y_top + 0.16)
-            via1(xc, y_top)
-            touch(top_track, xc)
+            vias = [xc + VIA1_PITCH * (k - (HEAD_VIAS - 1) / 2) for k in range(HEAD_VIAS)]
+            box(MET1, vias[0] - 0.16, head[1], vias[-1] + 0.16, y_top + 0.16)
+            for x in vias:
+                via1(x, y_top)
+                touch(top_track, x)
         else:
             bottom = head
     return bottom
