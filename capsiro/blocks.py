@@ -129,6 +129,7 @@ CURRENT_DECKS = 2
 CURRENT_TANH_TOLERANCE = 0.05  # the tanh fit misses by 0.03 at twice the bias
 VK_LAW_TOLERANCE = 0.03
 POWER_RANGE = (0.25, 4.0)
+FIT_RATIO_FLOOR = 0.9           # of the lowest ratio, for a side that lands just under it
 
 # LO
 SETTLE = 10e-9
@@ -795,12 +796,19 @@ def fit_vk_law(points, bias_index):
     points maps each pair to its side currents and Vk, and bias_index picks the sweep at zero gate
     differential. Returns the two and the worst relative miss.
     """
+    # The sinks hold the two sides' sum, so the sweep that puts side p at twice its bias leaves side n
+    # with almost no current, where a pair has no Vk. Only points within the swept range are fitted.
+    lowest = FIT_RATIO_FLOOR * min(CURRENT_RATIOS)
     ratios, measured, bias_vk = [], [], []
     for current, vk in points.values():
-        ratios.append(current / current[bias_index])
-        measured.append(vk)
-        bias_vk.append(np.full(len(vk), vk[bias_index]))
+        ratio = current / current[bias_index]
+        kept = ratio >= lowest
+        ratios.append(ratio[kept])
+        measured.append(vk[kept])
+        bias_vk.append(np.full(np.count_nonzero(kept), vk[bias_index]))
     ratios, measured, bias_vk = (np.concatenate(values) for values in (ratios, measured, bias_vk))
+    if len(ratios) < 2 * len(CURRENT_RATIOS) - 2:
+        raise BenchError(f"only {len(ratios)} held-LO points lie within the Vk law's range")
 
     def miss(p):
         return model.vk_law(ratios, bias_vk, p[0], p[1]) / measured - 1

@@ -146,3 +146,16 @@ def test_vk_law_fit_returns_a_known_law(vk_sub, power):
     assert found_sub == pytest.approx(vk_sub, rel=1e-5)
     assert found_power == pytest.approx(power, rel=1e-5)
     assert worst < 1e-6
+
+
+def test_vk_law_fit_leaves_out_a_side_with_no_current():
+    from capsiro import model
+    ratios = np.array([0.1, 0.2, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0])
+    points = {"q12": (564e-6 * ratios, model.vk_law(ratios, 0.127, 0.081, 0.93))}
+    mirrored = 2.0 - ratios          # sides that sum to a constant, side n at zero when p is at twice
+    vk = model.vk_law(mirrored, 0.129, 0.081, 0.93)
+    vk[-1] = 0.5 * 0.081             # a pair with no current has no Vk to fit
+    points["q34"] = (570e-6 * mirrored, vk)
+    found_sub, found_power, worst = fit_vk_law(points, 5)
+    assert found_sub == pytest.approx(0.081, rel=1e-5)
+    assert worst < 1e-6
