@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import least_squares
+from scipy.optimize import brentq, least_squares
 
 from capsiro import chainbench, gain, mismatch, model, netlist
 from capsiro.chainbench import parameter, source_node_terms, trace
@@ -45,12 +45,12 @@ PARAMETERS = (
     ("tc_n_a", "A", "transconductor current of side n at the bias"),
     ("quad_p_a", "A", "quad current of side p (q1 and q2) at the bias"),
     ("quad_n_a", "A", "quad current of side n (q3 and q4) at the bias"),
-    ("tc_g1_p_s", "S", "a1 of side p's transconductor current against its own gate voltage"),
+    ("tc_g1_p_s", "S", "a1 of side p's transconductor current against its own gate voltage, scaled to RF"),
     ("tc_g2_p_a_per_v2", "A/V2", "a2 of side p's transconductor current law"),
-    ("tc_g3_p_a_per_v3", "A/V3", "a3 of side p's transconductor current law"),
-    ("tc_g1_n_s", "S", "a1 of side n's transconductor current against its own gate voltage"),
+    ("tc_g3_p_a_per_v3", "A/V3", "a3 of side p's transconductor current law, scaled to the core map"),
+    ("tc_g1_n_s", "S", "a1 of side n's transconductor current against its own gate voltage, scaled to RF"),
     ("tc_g2_n_a_per_v2", "A/V2", "a2 of side n's transconductor current law"),
-    ("tc_g3_n_a_per_v3", "A/V3", "a3 of side n's transconductor current law"),
+    ("tc_g3_n_a_per_v3", "A/V3", "a3 of side n's transconductor current law, scaled to the core map"),
     ("tc_fit_low_v", "V", "lower end of the gate swing over which the transconductor laws are fitted"),
     ("tc_fit_high_v", "V", "upper end of that swing"),
     ("clip_width_a", "A", "width w of the quad side's clip w ln(1 + exp(x / w)) near cut-off"),
@@ -69,7 +69,9 @@ PARAMETERS = (
     ("quad_vk_power", "", "power of the side current in Vk less quad_vk_sub_v"),
     ("quad_vk_law_error", "", "worst relative miss of that law over the held-LO sweeps at 0.1 to 2 times the bias"),
     ("core_iip3_v", "V", "gate-referred IIP3 amplitude of the core's DC map, quasi-static over the measured LO"),
-    ("law_iip3_v", "V", "the same amplitude from the model's core law"),
+    ("law_iip3_v", "V", "the same amplitude from the model's core law before its a3 is scaled"),
+    ("tc_g3_core_scale", "", "scale on both transconductor sides' a3 that gives the core law the core map's IIP3"),
+    ("tc_rf_scale", "", "transconductor's gate-source share at 2.15 GHz over that in DC, applied to its whole law"),
     ("lo_diff_1_v", "V", "LO fundamental of v(lop) - v(lon), amplitude"),
     ("lo_diff_3_v", "V", "third harmonic of v(lop) - v(lon), amplitude"),
     ("lo_diff_3_deg", "deg", "phase of the third harmonic, arg P3 - 3 arg P1"),
@@ -129,6 +131,7 @@ CURRENT_DECKS = 2
 CURRENT_TANH_TOLERANCE = 0.05  # the tanh fit misses by 0.03 at twice the bias
 VK_LAW_TOLERANCE = 0.03
 POWER_RANGE = (0.25, 4.0)
+CUBIC_SCALE_RANGE = (0.05, 50.0)
 FIT_RATIO_FLOOR = 0.9           # of the lowest ratio, for a side that lands just under it
 
 # LO
@@ -141,7 +144,8 @@ FORCED = (("gate", "xlna.gate", 1), ("gcs", "xbalun.gcs", 1), ("scg", "xbalun.sc
 LAWS = {"lna_law": (("gate",), LAW_SPAN, LAW_STEP),
         "balun_law": (("gcs", "scg"), LAW_SPAN, LAW_STEP),
         "tc_law": (("rfp", "rfn"), TC_SPAN, TC_STEP)}
-AC_SAVES = ("v(xdut.xlna.gate)", "v(xdut.xlna.src)", "v(xdut.lnaout)", "v(xdut.rfp)", "v(xdut.rfn)")
+AC_SAVES = ("v(xdut.xlna.gate)", "v(xdut.xlna.src)", "v(xdut.lnaout)", "v(xdut.rfp)", "v(xdut.rfn)",
+            "v(xdut.xmix.degp)", "v(xdut.xmix.degn)")
 
 # Every DC point of these decks falls back to gmin stepping under ngbehavior=hsa, so the sweeps
 # skip the plain Newton attempt (noopiter). A quad sweep gave the same currents within 5e-15 A.
@@ -448,6 +452,29 @@ def front_end(work):
     return figures
 
 
+def tc_rf_scale(work):
+    """Transconductor's differential gate-source share at 2.15 GHz over its share in DC.
+
+    The sinks' drains put a few hundred fF on the transconductor sources, which bypass part of the
+    degeneration at RF, so the DC law is scaled by how much more of the gate voltage reaches the channel.
+    """
+    plot = read_raw(work / "front_ac.raw")[0]
+    points, start, stop = AC_SWEEP
+    frequency = swept(plot, start, stop, (stop - start) / (points - 1))
+    gate = plot.vectors["v(xdut.rfp)"] - plot.vectors["v(xdut.rfn)"]
+    source = plot.vectors["v(xdut.xmix.degp)"] - plot.vectors["v(xdut.xmix.degn)"]
+    rf_share = abs(np.interp(FRONT_FREQUENCY, frequency, 1 - source / gate))
+
+    law = read_raw(work / "tc_law.raw")[0]
+    differential = swept(law, -LAWS["tc_law"][1], LAWS["tc_law"][1], LAWS["tc_law"][2])
+    degeneration = trace(law, "v(xdut.xmix.degp)") - trace(law, "v(xdut.xmix.degn)")
+    centre = int(np.argmin(np.abs(differential)))
+    dc_share = 1 - (degeneration[centre + 1] - degeneration[centre - 1]) / (differential[centre + 1] - differential[centre - 1])
+    if not (np.isfinite(rf_share) and np.isfinite(dc_share)) or dc_share <= 0:
+        raise BenchError(f"transconductor gate-source shares are {rf_share} at RF and {dc_share} in DC")
+    return {"tc_rf_scale": float(rf_share / dc_share)}
+
+
 # LAWS
 
 def checked_taylor(name, x, y, degree=LAW_DEGREE):
@@ -699,6 +726,35 @@ def core_intercepts(blocks, mapped):
     return tuple(amplitudes)
 
 
+def core_cubic_scale(blocks, mapped):
+    """Scale of both transconductor sides' a3 that gives the model's core law the core map's IIP3.
+
+    The transconductor law is swept at its own devices, but the core map also holds what the quad adds
+    in DC (the source node and the transconductor's drain moving with the signal), which is about 5 dB
+    of the core's IIP3 with the sinks in place.
+    """
+    core_v, law_v = core_intercepts(blocks, mapped)
+
+    def scaled(scale):
+        trial = dict(blocks)
+        for side in SIDES:
+            trial[f"tc_g3_{side}_a_per_v3"] = scale * blocks[f"tc_g3_{side}_a_per_v3"]
+        return trial
+
+    def miss(log_scale):
+        return np.log(core_intercepts(scaled(np.exp(log_scale)), mapped)[1] / core_v)
+
+    low, high = np.log(CUBIC_SCALE_RANGE[0]), np.log(CUBIC_SCALE_RANGE[1])
+    if miss(low) * miss(high) > 0:
+        raise BenchError(f"no a3 scale from {CUBIC_SCALE_RANGE[0]} to {CUBIC_SCALE_RANGE[1]} gives the core "
+                         f"map's IIP3 of {core_v:.3g} V (the law gives {law_v:.3g} V)")
+    scale = float(np.exp(brentq(miss, low, high, xtol=1e-6)))
+    result = {"core_iip3_v": core_v, "law_iip3_v": law_v, "tc_g3_core_scale": scale}
+    for side in SIDES:
+        result[f"tc_g3_{side}_a_per_v3"] = scale * blocks[f"tc_g3_{side}_a_per_v3"]
+    return result
+
+
 # VK LAW
 # The pair's tanh is fitted at its bias, while P1dB drives the side current through zero every cycle.
 # Vk is measured from held-LO sweeps at gate differentials that set side p from 0.1 to 2 times its
@@ -861,6 +917,7 @@ def measure(chain):
         point = core_deck(chain, core)
         figures = front_end(chain.work)
         figures.update(laws(chain.work, core, point))
+        figures.update(tc_rf_scale(chain.work))
         figures.update(operating_figures(core, point))
         return figures
 
@@ -876,7 +933,11 @@ def measure(chain):
             mapped = map_job.result()
         figures.update(vk_law(chain, core, coarse))
         figures.update(held_job.result())
-    figures["core_iip3_v"], figures["law_iip3_v"] = core_intercepts(figures, mapped)
+    figures.update(core_cubic_scale(figures, mapped))
+    # The core map is DC, so the RF scale comes after the core's a3 is matched to it.
+    for side in SIDES:
+        for order, unit in ((1, "s"), (2, "a_per_v2"), (3, "a_per_v3")):
+            figures[f"tc_g{order}_{side}_{unit}"] *= figures["tc_rf_scale"]
     missing = [name for name in NAMES if name not in figures]
     if missing:
         raise BenchError(f"no value for {', '.join(missing)}")

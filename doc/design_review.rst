@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed four times by reading and hand calculation: before any circuit existed (R1 to R6), against the specification (S1, S2), against the operating points of the first netlists (T1 to T5), and before the core was drawn and the model built (U1 to U8). Each finding was carried into the plan. The last column names the bench row or test that now covers the case. A row of the project's own configuration is named as ``bench.figure``.
+The plan was reviewed six times, by reading and hand calculation and, for the last two, with short simulations: before any circuit existed (R1 to R6), against the specification (S1, S2), against the operating points of the first netlists (T1 to T5), before the core was drawn and the model built (U1 to U8), against the first revision as built (V1 to V13) and against the second revision's plan (W1 to W5). Each finding was carried into the plan. The last column names the bench row or test that now covers the case. A row of the project's own configuration is named as ``bench.figure``.
 
 .. list-table::
    :header-rows: 1
@@ -116,6 +116,96 @@ The plan was reviewed four times by reading and hand calculation: before any cir
      - iip3
      - transistor and model IIP3 and P1dB side by side at tt, differences bounded at 2 dB
      - ``linearity`` bench at tt, own rows ``iip3_model_difference`` and ``p1db_model_difference`` (-2 to 2 dB); before the quad law took its curvature from a DC map of the core, the model's IIP3 read 2.05 dB high
+   * - V1
+     - the quad's gate resistance is about 170 ohm a device and nothing simulates it
+     - nf_dsb, IIP2
+     - 3 um fingers contacted at both ends
+     - ``layout/mixer_core.py`` asserts 17 ohm a device at typical, 24 ohm at the high corner; an rc extraction gives 46 ohm from the LO port, under 50
+   * - V2
+     - the degeneration heads add about 16% that no netlist holds
+     - conv_gain, quad current
+     - two contact rows a head on the body marker, every generic poly resistor outside the core with its heads from ``mrcp1``, and the degeneration between the sinks carrying no DC
+     - ``tests/test_heads.py`` on every schematic block; an rc extraction puts a drawn head at 16 to 18 ohm (2.7% of the unit); the drawn core's heads are in no simulated netlist (``signoff/pending``)
+   * - V3
+     - every port is buried, so the route above decides the offset
+     - IIP2
+     - cascodes beside the quad with no jumpers on sp and sn, ports on the cell's edges, LO at the top and IF on the flanks, mirror-symmetric
+     - LVS in ``signoff/mixer_core.toml`` and ``chain.c_node_ff``
+   * - V4
+     - the 12 fF wiring budget on the source node is out of reach as floorplanned
+     - follow margin
+     - the V3 floorplan; the rest is the cascode's own straps
+     - ``chain.c_node_ff`` and the ``follow_margin`` rows; 30.3 and 29.0 fF of wiring stay open in ``signoff/pending``
+   * - V5
+     - the balun law is swept with a voltage forced where the LNA drives a current
+     - iip3
+     - the current-driven sweep is built and printed beside the carded law; carding it put ``p1db_model_difference`` at +3.8 dB, so the forced-voltage law stays on the card
+     - ``blocks`` prints ``balun_driven_g2_per_v`` and ``balun_driven_g3_per_v2``; ``linearity`` prints IM3 at the transconductor gates for both
+   * - V6
+     - the quad's Vk law grows without bound as the current falls
+     - p1db
+     - Vk = floor + (bias - floor) x ratio^power, fitted from held-LO sweeps at 0.1 to 2 times the bias
+     - ``blocks`` fails when the law misses the sweeps by over 3%; ``p1db_model_difference`` at tt
+   * - V7
+     - the model's IIP2 was never held to the transistors
+     - iip2
+     - the model run at each seed under the transistor stimulus
+     - see ``signoff/pending`` and the README for the per-seed row
+   * - V8
+     - the P1dB sweep starts above the row's limit
+     - p1db
+     - sweep from -45 dBm in 1 dB steps
+     - ``tests/test_model.py`` reads a compression point of -31 dBm
+   * - V9
+     - the model's two-tone measurement has no known answer
+     - iip3, iip2
+     - a card with one cubic law and a hard-switched LO, and a quad offset case
+     - ``tests/test_model.py``: -18.17 against -18.16 dBm, slope 3.00; +10.81 against +10.83 dBm, slope 1.99
+   * - V10
+     - a failed operating point passes silently
+     - every bench
+     - gmin and source stepping failures and the transient operating point fail the run
+     - ``capsiro/ngspicelog.py``, ``tests/test_ngspicelog.py``
+   * - V11
+     - the chain deck types the RF source's EMF
+     - conv_gain
+     - the stimulus is written from the power in code and checked before the run
+     - ``tests/test_benches.py`` fails a doubled EMF
+   * - V12
+     - the noise bench reads its gain after 60 ns
+     - nf_dsb, flicker
+     - phase targets and IF gain after 200 ns, as the chain bench
+     - noise bench
+   * - V13
+     - nothing validates the quad's flicker transfer with the LO running
+     - flicker
+     - the transfer at 20% more LO drive against the nominal transfer scaled by the inverse of the crossing slope
+     - own row ``transfer_slope_answer`` (10%); ``transfer_known_answer`` stays a listed miss
+   * - W1
+     - neither planned way of blocking the transconductor's common mode fits the stack
+     - iip2, tc_saturation
+     - two sinks, 15 units of w 25 (L 0.5) a side, the degeneration between the sources, 28 ohm in the LO buffer's common mode
+     - rows ``tc_saturation``, ``sink_saturation`` and their seed rows; noise estimate at every seed in ``runs/mismatch.md``
+   * - W2
+     - the offset difference explains only part of the IIP2 spread
+     - iip2
+     - decomposition at seeds 3, 8 and 4; a 65 MHz high-pass ahead of the transconductor gates
+     - ``runs/decomposition.md``: the transconductor imbalance passes the common mode like an offset difference, and the gate products are worth 1.2 dB at most; the remaining IM2 follows the quad's own second order (``doc/failures.md``)
+   * - W3
+     - steering sized by the DC split gives a 10 to 14 dB step
+     - gain step
+     - planned for the gain step
+     - not built yet (``signoff/pending``)
+   * - W4
+     - a limiting LO buffer does not hold the crossing slope
+     - follow margin at high LO drive
+     - planned for the LO buffer rebuild
+     - not built yet (``signoff/pending``)
+   * - W5
+     - generic poly resistors carry no heads
+     - tc_saturation, LO drive
+     - heads from ``mrcp1`` and the contact count on every generic unit outside the core, short units widened
+     - ``tests/test_heads.py`` and the chain bench's rows on those netlists
 
 Two of these cases did not hold as written once the benches ran:
 

@@ -159,3 +159,21 @@ def test_vk_law_fit_leaves_out_a_side_with_no_current():
     found_sub, found_power, worst = fit_vk_law(points, 5)
     assert found_sub == pytest.approx(0.081, rel=1e-5)
     assert worst < 1e-6
+
+
+def test_core_cubic_scale_returns_a_known_scale():
+    import json
+    from pathlib import Path
+    from capsiro import blocks as blocks_module
+    card = json.loads((Path(__file__).parent / "cases" / "model_blocks.json").read_text())
+    for side in ("p", "n"):
+        card[f"tc_g3_{side}_a_per_v3"] = -0.06     # an intercept near 0.3 V with the card's g1
+    levels = np.linspace(-1.2, 1.2, 25) * card["lo_diff_1_v"]
+    doubled = dict(card)
+    for side in ("p", "n"):
+        doubled[f"tc_g3_{side}_a_per_v3"] = 2.5 * card[f"tc_g3_{side}_a_per_v3"]
+    mapped = (levels, *blocks_module.law_coefficients(doubled, levels))
+    result = blocks_module.core_cubic_scale(card, mapped)
+    assert result["tc_g3_core_scale"] == pytest.approx(2.5, rel=1e-3)
+    assert result["tc_g3_p_a_per_v3"] == pytest.approx(2.5 * card["tc_g3_p_a_per_v3"], rel=1e-3)
+    assert result["law_iip3_v"] > result["core_iip3_v"]
