@@ -1,9 +1,9 @@
 # Capsiro
 
-Capsiro is the I channel of a direct-conversion receive front end for UMTS band I (2110 to 2170 MHz) on SKY130. A cascode LNA, an active balun and a current-injection Gilbert mixer convert the 50 ohm RF input to a differential zero-IF output for the baseband filter. PMOS injection sources starve the switching quad of DC current, so the quad's flicker noise stays low while the transconductor keeps its gm. A resistively loaded LO buffer drives the quad, and cascoded mirrors fed from a 50 uA reference bias every block. Every device is 1.8 V MOS, with the kit's poly resistors and MIM capacitors. The Q channel is a second copy of the same netlist with its own LO.
+Capsiro is the I channel of a direct-conversion receive front end for UMTS band I (2110 to 2170 MHz) on SKY130. A cascode LNA, an active balun and a current-injection Gilbert mixer convert the 50 ohm RF input to a differential zero-IF output for the baseband filter. PMOS injection sources starve the switching quad of DC current, so the quad's flicker noise stays low while the transconductor keeps its gm. NMOS sinks at the transconductor sources, with the degeneration between them, fix the sum of each side's current, so the transconductor's second-order common mode does not reach the quad. A resistively loaded LO buffer drives the quad, and cascoded mirrors fed from a 50 uA reference bias every block. Every device is 1.8 V MOS, with the kit's poly resistors and MIM capacitors. The Q channel is a second copy of the same netlist with its own LO.
 
 ```
-rf o--[bondwire, pad]--[LNA]--[CS + CG balun]--[transconductor + PMOS injection + quad]--[loads]--o ifp, ifn
+rf o--[bondwire, pad]--[LNA]--[CS + CG balun]--[65 MHz high-pass]--[transconductor + sinks + PMOS injection + quad]--[loads]--o ifp, ifn
                                                                     ^
 lo o--[50 ohm termination]--[LO buffer]-----------------------------+
 iref o--[bias: cascoded mirrors and replicas]
@@ -54,9 +54,9 @@ The drawn core, 52 by 100 um, from `make layout` (`layout/mixer_core.py`):
 The continuous-time model (`model/capsiro_model.va`, Verilog-A compiled by OpenVAF) carries the linearity rows and the records too long for transistors. It reads like the block equations:
 
 - The pad and input network, the LNA's output network and the balun's coupling are each a bandpass fitted to the `.ac` transfer of the whole chain at the corner, so the devices' capacitances stay in the model.
-- M1, the balun and each transconductor side carry a cubic law from DC sweeps of the real block, the LNA's and balun's scaled to their own a1.
+- M1, the balun and each transconductor side carry a cubic law from DC sweeps of the real block, the LNA's and balun's scaled to their own a1. The transconductor's a3 is scaled so that the model's core law meets the IIP3 of a DC map of the whole core over the LO swing (`tc_g3_core_scale`), and its whole law by how much more of the gate voltage reaches the channel at 2.15 GHz than in DC (`tc_rf_scale`), because the sinks' drains bypass part of the degeneration at RF.
 - Each quad source node is a linear capacitance and conductance from `.op`, and the side current is clipped at zero by a smooth function, which is where the starved quad compresses.
-- Each quad pair switches by tanh((v - offset) / Vk). Vk follows the side current, with a slope fitted to the pair's own conductance split and a curvature fitted to a DC map of the whole core over the LO swing.
+- Each quad pair switches by tanh((v - offset) / Vk). Vk follows the side current as floor + (Vk at the bias - floor) x (I / I_bias)^power, which stays finite at cut-off, with the floor and power fitted from held-LO sweeps that set the side from 0.1 to 2 times its bias.
 - The LO enters as its measured differential and common-mode waveform at the quad gates, and the loads at their values at the corner.
 
 `capsiro/blocks.py` makes every parameter from decks of the whole `capsiro_i` at the corner and seed of the run, and prints them with their units (`blocks.md` in the run folder). Each model bench sweeps the blocks, compiles the model and runs it, and `model_gain` also runs the transistor chain itself. `make model` writes the card at typical to `build/model/capsiro_card.spice`, records its parameters in `runs/model/blocks.md` and its two-tone output in `runs/model/twotone.csv`.
@@ -80,11 +80,11 @@ The planted faults are `tests/faults/lna_source_coil.patch`, a dropped decimal p
 | `coil` | a b vss | lumped coil, series R for a Q of 8 at 2.14 GHz, 10 fF per nH at each end | |
 | `rf_pad` | pin die vss | 1.5 nH bondwire and 150 fF pad, both at a Q of 8 | |
 | `lna` | in out gain vbn vcas vdd vss | inductively degenerated cascode, 9 nH Lg and 0.7 nH Ls, low-gain steering cascode | 3.0 mA |
-| `balun` | in outp outn vbcs vbcg vbtc vdd vss | cascoded common-source and common-gate halves, MIM-coupled to the transconductor gates | 2.1 mA |
-| `mixer_core` | rfp rfn lop lon ifp ifn vbinj vbinjc vdd vss | degenerated transconductor, cascoded PMOS injection, low-threshold quad | 3.1 mA |
+| `balun` | in outp outn vbcs vbcg vbtc vdd vss | cascoded common-source and common-gate halves, coupled to the transconductor gates through 1 pF into 2.5 kohm (65 MHz) | 2.1 mA |
+| `mixer_core` | rfp rfn lop lon ifp ifn vbinj vbinjc vbsink vdd vss | transconductor on two NMOS sinks with 240 ohm between its sources, cascoded PMOS injection, low-threshold quad | 3.0 mA |
 | `mixer_load` | ifp ifn vdd | two 900 ohm poly loads | |
 | `lo_buffer` | lo lop lon vblo vbtail vdd vss | NMOS pair with poly loads, one gate AC-grounded, 50 ohm termination, 0.1 pF across the outputs | 2.5 mA |
-| `bias` | iref vbn vcas vbcs vbcg vbtc vbinj vbinjc vblo vbtail vdd vss | cascoded mirrors, transconductor and injection replicas | 0.8 mA |
+| `bias` | iref vbn vcas vbcs vbcg vbtc vbinj vbinjc vbsink vblo vbtail vdd vss | cascoded mirrors, transconductor, sink and injection replicas, the sinks and the injection both mirrors of iref | 1.1 mA |
 | `capsiro_i` | rf lo iref gain ifp ifn vdd vss | the top level | |
 
 The gain pin at VDD selects high gain, in which every row is measured. The LO input is DC-coupled to the buffer, so the application must AC-couple it. The outputs expect the baseband filter's 1 pF.
@@ -118,14 +118,20 @@ Capsiro has no clocked logic, because the gain pin drives one static inverter in
 
 ## Open items
 
-`signoff/pending` lists what is still open: the source node's wiring against its budget, with its three attempts, and one listed miss of the noise bench. That miss is the known-answer case of the quad's offset transfer, whose premise does not hold while the source node follows the LO (`doc/design_review.rst`). The IIP2 stretch row prints +23.3 dBm at its worst seed and gates nothing.
+`signoff/pending` lists what is still open:
+- the transistor IIP2 of +30 dBm at every seed, with its best figure and three attempts, and the model's IM2 mechanisms that are not carried yet;
+- the source node's wiring against its budget, with its attempts, and the drawn core's heads and gate resistance, which only an rc extraction outside the benches shows;
+- the gain step and the LO buffer built for its crossing slope (review W3 and W4);
+- the recorded curves, which are still those of the first revision's core;
+- one listed miss of the noise bench, the known-answer case of the quad's offset transfer, whose premise does not hold while the source node follows the LO (`doc/design_review.rst`). The second known answer, the transfer's scaling with the crossing slope, is met.
 
 ## Documents
 
 - `doc/design_review.rst`: the review of the plan and the bench or row that covers each case
 - `doc/failures.md`: each design failure, its cause and its fix
 - `runs/crossings.md`: the crossing runs
-- `runs/mismatch.md`: the mismatch figures and the two-tone IM2 at each of the ten seeds
+- `runs/mismatch.md`: the mismatch figures, the two-tone IM2 and the noise estimate at each of the ten seeds
+- `runs/decomposition.md`: the IM2 of the first revision's core split into its mechanisms at seeds 3, 8 and 4
 - `doc/datasheet.md`: the datasheet, from one named signoff run and the recorded runs
 - `runs/curves.md`: the recorded transistor curves at typical
 - `runs/iip2_long.md`: the long IIP2 records on the model at each seed

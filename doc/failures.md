@@ -27,13 +27,16 @@ Each entry gives what failed, the cause and the fix. Figures are schematic simul
 - The models bin on total width, so narrow fingers with a large nf are extrapolated (30 fingers of 1.2 um drew 45 uA a finger against 34.6 uA for one finger). The transconductor is therefore built from units of two 1.4 um fingers that share the replica's bin.
 
 - The kit's generic poly resistor is sheet resistance alone. Every generic unit outside the drawn core now carries two heads from the kit's `mrcp1` and its contact count, and the short units were widened so each head stays under 5% of its unit: the LO buffer's common-mode resistor (w 20, three rows of 58 contacts, 0.8 ohm a head) and termination (w 10, three rows), and the balun loads (w 6, two rows). Their bodies were shortened by the heads' typical value, so the typical figures did not move.
-- The transconductor's second-order current is a common mode, which the pair offsets' difference passes to the output (IIP2 = 41 dBm - 20 log10(|dVos| / 1 mV) on the first core). Two sinks at the transconductor sources, with the degeneration between the sources, block it. With 15 sink units of w 15 (L 0.5) a side at the 0.2 V that the sources sit at, the sinks kept only 51 to 57 mV of saturation at tt, ss_085C_1v70 and ff_m20C_1v90, and the transconductor 72 mV at ss_085C_1v70. A 100 ohm lift under the transconductor replica's strings moved 20 mV from one to the other but left one seed at ss_085C_1v70 with 31 mV of transconductor margin. The sinks are now w 25 (five 5 um fingers a unit) with no lift, and the LO buffer's common-mode resistor fell from 40 to 28 ohm to raise the source node by 30 mV. Sinks keep 74 mV and the transconductor 78 mV or more over the corners and the seeds (chain bench, schematic). The injection cascode's margin at the fast and hot crossing corner falls by the same 30 mV (`runs/crossings.md`).
+- The transconductor's second-order current is a common mode, which the pair offsets' difference passes to the output (IIP2 = 41 dBm - 20 log10(|dVos| / 1 mV) on the first core). Seeds 8 and 4 did not follow that law, and the decomposition (`runs/decomposition.md`) showed the transconductor imbalance passing the same common mode, 1% of imbalance acting like about 3.5 mV of offset difference, with the balun's products at the gates worth 1.2 dB at most. Two sinks at the transconductor sources, with the degeneration between the sources, block it. With 15 sink units of w 15 (L 0.5) a side at the 0.2 V that the sources sit at, the sinks kept only 51 to 57 mV of saturation at tt, ss_085C_1v70 and ff_m20C_1v90, and the transconductor 72 mV at ss_085C_1v70. A 100 ohm lift under the transconductor replica's strings moved 20 mV from one to the other but left one seed at ss_085C_1v70 with 31 mV of transconductor margin. The sinks are now w 25 (five 5 um fingers a unit) with no lift, and the LO buffer's common-mode resistor fell from 40 to 28 ohm to raise the source node by 30 mV. Sinks keep 74 mV and the transconductor 78 mV or more over the corners and the seeds (chain bench, schematic). The injection cascode's margin at the fast and hot crossing corner falls by the same 30 mV (`runs/crossings.md`).
 - The sinks and a 65 MHz high-pass ahead of the transconductor gates did not bring the transistor IIP2 to +30 dBm at every seed (attempt 1: 20.4 to 50.0 dBm over ten seeds, schematic, with the one-unit sink replica). At seed 10 the seed's quad offsets alone on a die without mismatch gave 20.9 dBm with the real sinks and 21.1 dBm with ideal current sinks in their place, while the output's common-mode IM2 fell from 157 to 36 uV. The offset difference therefore passes a second-order current that the sinks do not carry. Twice the quad width (attempt 2) gave +1.2 dB with the same offsets, and 20% more LO drive (attempt 3) +1.5 dB, which fits the quad's own second order, the RF current modulating each pair's switching, that falls only with the square root of the quad's size and with the crossing slope. Neither was kept: the wider quad takes follow margin and the LO slope must stay within 10% for the LO buffer that is rebuilt next. The row stays open in `signoff/pending` with its best figure (`runs/decomposition.md`, `runs/mismatch.md`).
 
 ## Layout
 
 - Widening the degeneration units to 2 um left four poly contacts of the resistor heads outside the npc layer, which LVS reported as open contacts. The npc strip now extends half a resistor width plus 0.1 um past the outer units.
 - The mixer core's configuration first listed every block of the chain as a cell, so its conversion gain row was judged met only on the schematic, as the other blocks have no layout. It now lists the core alone and includes the other blocks' netlists as SPICE.
+- The redrawn core left 30.3 fF of wiring on `sp` and 29.0 fF on `sn` against 12 fF (chain bench at ss_085C_1v70, extracted core). About 12 fF of it is the cascode's own straps (7.1 fF to `injp`, 5.3 fF to `vbinjc`) and 3.9 fF is `sp` to `sn`. Only a narrower cascode would cut the straps, which is a size change, so the budget line stays open.
+- The core first failed LVS after the sinks grew to five fingers a unit, because the drawing still had three (W 225 against 375 um a side). The sinks are now drawn as mirrored pairs around a shared source in three rows of five, with dummies at the row ends.
+- An rc extraction put each degeneration head at 27 to 35 ohm, about 5% of its unit, against 14.5 ohm for its ten contacts. The poly between the body marker and the first contact row (about 11 ohm) and a single via on each top head (4.5 ohm) made the rest. The contacts now sit on the marker's edge and four vias join each top head, which gives 16 to 18 ohm.
 
 ## Front end
 
@@ -59,3 +62,7 @@ Each entry gives what failed, the cause and the fix. Figures are schematic simul
 - Two tones on a card with every polynomial term at zero still showed IM3 near -90 dBc and odd IF harmonics. Two causes, both numerical: the LO frequency was written with nine digits, about 10 Hz off, so the IF tones leaked over the 5 us window, and ngspice's step control followed the signal, which turned the time steps themselves into a distortion. The LO now has 17 digits and `trtol=1000` holds every step at 2 ps.
 - With reltol 1e-7 the IM3 at -50 dBm a tone read 5.5 dB low, and the slope check failed (2.2 and then 1.5 dB per dB). At 1e-9, and at 1e-7 with 1 ps steps, IM3 agrees within 0.1 dB and rises 3.0 dB per dB. The decks run at 1e-9, about 45 s for a 5 us record.
 - The model's IIP3 at tt was then 2.05 dB above the transistors' under the same two tones at LO+10 and LO+12 MHz (-12.43 against -14.48 dBm), over the 2 dB of `iip3_model_difference`. A transient with the gates and the LNA output saved put the transistor front end at -9.5 dBm at the transconductor gates and the mixer core near -12.8 dBm, where the model's core alone gave -5.5 dBm. A DC map of the whole core, the gate differential swept at 13 held LO levels, gives -14.7 dBm quasi-statically over the measured LO, while the model's core law gives -5.2 dBm: Vk's power law, fitted at the bias, makes the quad's third-order term expansive and small. ln Vk now also carries a curvature in the log of the side current, fitted so that the model's core matches the map's third-order conversion (0.7 at tt). The IIP3 difference became -1.48 dB and the P1dB difference -0.52 dB.
+- The bounded Vk law (a floor plus a power of the side current, fitted from held-LO sweeps) took the place of the curvature fitted to the core map, and the model's core became about 5 dB more linear than the transistors' DC map. On the core with sinks the model's IIP3 then read 4.04 dB and its P1dB 2.61 dB above the transistors at tt (`linearity`), over the 2 dB rows. The transconductor's a3 is now scaled so that the model's core law meets the DC map's IIP3, which brought the differences to +0.88 and +0.79 dB.
+- On the core with sinks the model's gain read 1.19 dB under the transistors at ss_m20C_1v70 and 1.15 dB at ss_085C_1v70, over the 1 dB of `model_agreement`. The sinks' drains put a few hundred fF on the transconductor sources, which bypass part of the 240 ohm degeneration at 2.15 GHz, while the transconductor law is swept in DC. The law is now scaled by the transconductor's gate-source share at 2.15 GHz over its share in DC, from the front end's .ac, and the errors fell to 0.36 and 0.20 dB.
+- With the sinks, the held-LO sweep that sets one side at twice its bias leaves the other side with almost no current, where a pair has no Vk, and the two-parameter law missed that point by 4.1% against its 3% check. Points below the swept range (0.1 to 2 times the bias) are no longer fitted, and the law fits the rest within 0.3%.
+- A balun law swept with the LNA's current driven into the common-gate source gave g2 = +2.53 /V and g3 = +13.6 /V^2 at tt against -0.47 and -4.6 from the forced voltage, and put the model's IM3 at the transconductor gates at -57.7 dBc against -71.1 dBc on the transistors, with `p1db_model_difference` at +3.80 dB. The forced-voltage law stays on the card and the driven law is printed beside it. A memoryless DC law probably cannot reach the gate figure, which was not confirmed.
