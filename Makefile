@@ -7,7 +7,7 @@ JOBS ?= 4
 SPACE := $(subst ,, )
 COMMA := ,
 
-.PHONY: test venv tables sizing layout model typ corners crossings curves datasheet iip2-long
+.PHONY: test venv tables sizing layout model typ corners crossings curves datasheet iip2-long iip2-agreement
 
 # The environment is built on first use, so make typ and make test work on a fresh clone.
 venv: $(PYTHON)
@@ -82,3 +82,8 @@ iip2-long: $(PYTHON) layout
 
 datasheet: $(PYTHON)
 	$(PYTHON) -m capsiro.datasheet --run "$(RUN)" --config $(CONFIG)
+
+# The model's IIP2 against the transistors' on the same die at each seed; signoff's table lists every seed.
+iip2-agreement: $(PYTHON) layout
+	signoff sim $(CONFIG) iip2_agreement --corner $(TYPICAL) --samples 10 -j $(JOBS) --out build/iip2-agreement; \
+	status=$$?; cat build/iip2-agreement/spec/table.md; exit $$status
