@@ -104,10 +104,11 @@ The project needs `signoff`, the sign-off command, which is installed with the m
 | `make layout` | draws the mixer core into `build/gds/mixer_core.gds` and redraws `doc/mixer_core.png` |
 | `make sizing` | prints each device group's width from its operating point beside the netlist's width |
 | `make typ` | runs the chain bench at typical and prints its rows |
-| `make corners` | runs the chain, sparam and noise benches at the four corners, the chain over ten mismatch seeds, and the mismatch and two-tone benches at each seed, whose figures it writes to `runs/mismatch.md` |
+| `make corners` | runs the chain, sparam and noise benches at the four corners, the chain over ten mismatch seeds at tt and ss_085C_1v70, and the mismatch, two-tone and noise benches at each seed at tt, whose figures it writes to `runs/mismatch.md` (`JOBS` sets the parallel runs, 4 by default) |
 | `make crossings` | runs the same benches at four further corners, outside CI (`runs/crossings.md`) |
 | `make model` | sweeps the blocks at typical, writes the model card to `build/model/capsiro_card.spice`, compiles the model with OpenVAF, and records the parameters and the model's two-tone output under `runs/model` |
 | `make iip2-long` | runs 10 us two-tone records on the model at each of the ten seeds and two tone levels, and writes every result, failed seeds too, to `runs/iip2_long.md` |
+| `make iip2-agreement` | runs the transistor two-tone and the model under the same stimulus at each of the ten seeds and prints the IIP2 of both and their difference |
 | `make curves` | runs the recorded transistor curves at typical (gain over the IF, the band and the LO drive, the gain pin, S11 and the output noise density) into `runs/curves` |
 | `make datasheet` | writes `doc/datasheet.md` and its curves from one signoff run (`RUN=build/signoff/capsiro` by default) and the recorded runs |
 | `make test` | runs the pytest cases, then `signoff run signoff/mixer_core.toml` and `signoff run signoff/capsiro.toml` |
@@ -119,7 +120,7 @@ Capsiro has no clocked logic, because the gain pin drives one static inverter in
 ## Open items
 
 `signoff/pending` lists what is still open:
-- the transistor IIP2 of +30 dBm at every seed, with its best figure and three attempts, and the model's IM2 mechanisms that are not carried yet;
+- the transistor IIP2 of +30 dBm at every seed, with its best figure and three attempts, the model's IM2 mechanisms that are not carried yet, and the row that holds the model's IIP2 within 3 dB of the transistors' at each seed, whose bench (`make iip2-agreement`) takes 12 to 16 minutes a seed and is kept out of CI;
 - the source node's wiring against its budget, with its attempts, and the drawn core's heads and gate resistance, which only an rc extraction outside the benches shows;
 - the gain step and the LO buffer built for its crossing slope (review W3 and W4);
 - the recorded curves, which are still those of the first revision's core;
