@@ -58,8 +58,11 @@ crossings: $(PYTHON) layout
 test: $(PYTHON) layout
 	$(PYTHON) -m pytest -q tests
 	status=0; \
-	signoff run signoff/mixer_core.toml || status=1; \
-	signoff run $(CONFIG) || status=1; \
+	for config in signoff/mixer_core.toml $(CONFIG); do \
+		start=$$(date +%s); \
+		signoff run $$config || status=1; \
+		echo "$$config took $$(( $$(date +%s) - start )) s"; \
+	done; \
 	exit $$status
 
 curves: $(PYTHON) layout

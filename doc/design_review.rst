@@ -150,7 +150,7 @@ The plan was reviewed six times, by reading and hand calculation and, for the la
      - the model's IIP2 was never held to the transistors
      - iip2
      - the model run at each seed under the transistor stimulus
-     - see ``signoff/pending`` and the README for the per-seed row
+     - ``capsiro/iip2agreement.py`` (``make iip2-agreement``, ``tests/test_iip2agreement.py``); its per-seed row stays out of CI for its 12 to 16 minutes a seed (``signoff/pending``), and seed 1 read 3.7 dB apart
    * - V8
      - the P1dB sweep starts above the row's limit
      - p1db

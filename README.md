@@ -12,40 +12,43 @@ gain o--[LNA low-gain steering, static]
 
 ## Results
 
-Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, ss_085C_1v70, ff_m20C_1v90) from `signoff run signoff/capsiro.toml`, the run that CI makes, here the run that `doc/datasheet.md` names. Every transistor bench simulates the mixer core as extracted from its layout (capacitance only) and the other blocks from their schematics, with estimated wire loads. The model rows are judged on the Verilog-A model, which each model bench builds at its corner from sweeps of those same netlists. The noise rows are estimates from .noise over 64 frozen LO phases, as ngspice has no periodic noise analysis.
+Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, ss_085C_1v70, ff_m20C_1v90) from `signoff run signoff/capsiro.toml` as `.ci/run` made it on a fresh clone of commit 7a15302, the run that `doc/datasheet.md` names. Every transistor bench simulates the mixer core as extracted from its layout (capacitance only) and the other blocks from their schematics, with estimated wire loads. The model rows are judged on the Verilog-A model, which each model bench builds at its corner from sweeps of those same netlists. The noise rows are estimates from .noise over 64 frozen LO phases, as ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Conversion gain at a 10 MHz IF, typical | 18 dB or more | 30.1 dB | tt_027C_1v80 | chain | extracted core, schematic rest |
-| Conversion gain at a 10 MHz IF | 18 dB or more | 29.9 dB | ff_m20C_1v90 | chain | extracted core, schematic rest |
-| S11, 2110 to 2170 MHz | -10 dB or less | -15.5 dB | ss_085C_1v70 | sparam | extracted core, schematic rest |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1169 | ss_m20C_1v70 | sparam | extracted core, schematic rest |
-| \|delta\|, 0.1 to 10 GHz | below 1 | 0.982 | tt_027C_1v80 | sparam | extracted core, schematic rest |
-| DSB noise figure at a 1 MHz IF | 7 dB or less | 4.76 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
-| Noise at 100 kHz over noise at 2 MHz | 6 dB or less | 0.55 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
-| Power at 1.8 V and 27 C | 40 mW or less | 20.7 mW | tt_027C_1v80 | chain | extracted core, schematic rest |
-| IIP3, tones at LO+1.0 and LO+1.2 MHz | -22 dBm or more | -16.9 dBm | ss_085C_1v70 | model_iip3 | model |
-| Model gain against transistors at a 10 MHz IF | within 1 dB | 0.59 dB | ff_m20C_1v90 | model_gain | model, and extracted core with schematic rest |
-| IIP2 over ten seeds, stretch | +30 dBm or more | +23.3 dBm, not met | tt_027C_1v80 seed 3 | model_iip2 | model |
-| Input P1dB, stretch | -32 dBm or more | -25.6 dBm | ss_m20C_1v70 | model_p1db | model |
+| Conversion gain at a 10 MHz IF, typical | 18 dB or more | 31.4 dB | tt_027C_1v80 | chain | extracted core, schematic rest |
+| Conversion gain at a 10 MHz IF | 18 dB or more | 30.6 dB | ff_m20C_1v90 | chain | extracted core, schematic rest |
+| S11, 2110 to 2170 MHz | -10 dB or less | S11_FIG | S11_WHERE | sparam | extracted core, schematic rest |
+| Rollett K, 0.1 to 10 GHz | above 1 | K_FIG | K_WHERE | sparam | extracted core, schematic rest |
+| \|delta\|, 0.1 to 10 GHz | below 1 | D_FIG | D_WHERE | sparam | extracted core, schematic rest |
+| DSB noise figure at a 1 MHz IF | 7 dB or less | 5.02 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
+| Noise at 100 kHz over noise at 2 MHz | 6 dB or less | 0.44 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
+| Power at 1.8 V and 27 C | 40 mW or less | 21.2 mW | tt_027C_1v80 | chain | extracted core, schematic rest |
+| IIP3, tones at LO+1.0 and LO+1.2 MHz | -22 dBm or more | -17.3 dBm | ss_085C_1v70 | model_iip3 | model |
+| Model gain against transistors at a 10 MHz IF | within 1 dB | MG_FIG | MG_WHERE | model_gain | model, and extracted core with schematic rest |
+| IIP2 over ten seeds, stretch | +30 dBm or more | IIP2_FIG | IIP2_WHERE | model_iip2 | model |
+| Input P1dB, stretch | -32 dBm or more | P1_FIG | P1_WHERE | model_p1db | model |
 
-The mixer core's own configuration, `signoff run signoff/mixer_core.toml`, passes DRC (KLayout and Magic), LVS and the locked conversion gain with the core extracted and the rest of the chain as schematic (29.9 dB worst, ff_m20C_1v90). Its planted fault, a quad drain strapped to the wrong output, is caught by LVS.
+The mixer core's own configuration, `signoff run signoff/mixer_core.toml`, passes DRC (KLayout and Magic), LVS and the locked conversion gain with the core extracted and the rest of the chain as schematic (same fresh-clone run). Its planted fault, a quad drain strapped to the wrong output, is caught by LVS.
 
 The chain bench also holds the mixer's own operating rows, at the four corners and over ten fixed mismatch seeds at tt and at ss_085C_1v70 (same run, extracted core):
 
 | Row | Bound | Worst over the corners | Worst over the seeds |
 |---|---|---|---|
-| Quad current a side | 0.49 to 0.63 mA | 0.531 mA (ss_085C_1v70), 0.625 mA (ff_m20C_1v90) | 0.491 mA (ss_085C_1v70), 0.613 mA (tt_027C_1v80) |
-| Follow margin of the quad's source node | 1.2 or more | 1.40 (ss_085C_1v70) | 1.30 (ss_085C_1v70) |
-| Transconductor saturation margin over the LO period | 50 mV or more | 96 mV (ss_085C_1v70) | 67 mV (ss_085C_1v70) |
+| Quad current a side | 0.49 to 0.63 mA | 0.550 mA (ss_m20C_1v70), 0.597 mA (ff_m20C_1v90) | SEEDQ |
+| Follow margin of the quad's source node | 1.2 or more | 1.55 (ss_085C_1v70) | SEEDF |
+| Transconductor saturation margin over the LO period | 50 mV or more | 103 mV (ss_085C_1v70) | SEEDT |
+| Sink saturation margin over the LO period | 50 mV or more | 77 mV (ff_m20C_1v90) | SEEDS |
 
-The quad's source node holds 113 to 128 fF over the corners (`c_node_ff`), of which the drawn wiring is 32 fF on `sp` and 32 fF on `sn`, well over the 12 fF that the plan set aside (`signoff/pending`). A 0.1 pF capacitor across the quad gates slows the LO edges so that the node still follows them, for about 0.8 dB of conversion gain. The lowest quad current over the seeds clears its bound by only 1 uA, so the quad current's mismatch is the tightest figure of the design.
+Two NMOS sinks of 1.5 mA, one at each transconductor source, fix the sum of each side's current, and the 240 ohm degeneration between the sources carries no DC. The sinks and the PMOS injection are both mirrors of the 50 uA reference, so the quad current is their difference with no replica of the transconductor in between, and it holds 0.550 to 0.597 mA over the corners. The sinks need about 0.2 V at the transconductor sources, which the LO buffer's common-mode resistor returns by raising the quad gates 30 mV (28 instead of 40 ohm).
 
-Over the ten seeds at tt the model's IIP2 ranges from +23.3 to +49.6 dBm (same run), and half the seeds fall short of the +30 dBm stretch row. The transistor chain's IIP2, from two tones of -45 dBm at LO+10 and LO+12 MHz, ranges from 19.6 to 38.2 dBm over the same seeds (`runs/mismatch.md`, `make corners`, extracted core). The quad pair offsets behind it have a sigma near 4 mV on the extracted core, so an IIP2 of +30 dBm at every seed needs calibration or a larger quad.
+The quad's source node holds 110 to 126 fF over the corners (`c_node_ff`), of which the drawn wiring is 30.3 fF on `sp` and 29.0 fF on `sn` (extracted at ss_085C_1v70), against the 12 fF that the plan set aside (`signoff/pending`). The 0.1 pF capacitor across the quad gates keeps the node following the LO edges.
+
+The transistor IIP2 does not reach +30 dBm at every seed. With two tones of -45 dBm at LO+10 and LO+12 MHz it read 22.7 to 48.1 dBm over six seeds on the schematic core with sinks, and 44.4, 32.5 and 26.0 dBm at seeds 1 to 3 on the extracted core before the last 1% trim of the injection (`iip2_agreement` bench runs outside CI). `runs/mismatch.md` still holds the ten seeds of the first revision's core (19.6 to 38.2 dBm) and is not re-recorded on this core (`signoff/pending`). The sinks block the transconductor's common-mode second order, which the decomposition of the first core (`runs/decomposition.md`) found behind the worst seeds, and a 65 MHz high-pass ahead of the transconductor gates keeps the balun's IF products off them. What remains follows the difference of the two quad pairs' offsets through the quad's own second order: with one seed's offsets alone on a die without mismatch, ideal current sinks in place of the real ones moved IIP2 by 0.2 dB, twice the quad width by 1.2 dB and 20% more LO drive by 1.5 dB (`doc/failures.md`, schematic runs). At seeds 2 and 3 the model's IIP2 at the specification's tones reads about 19 dB above those transistor figures, and at seed 1 4 dB below, because the model does not carry that mechanism, so the stretch row's figure is optimistic (`signoff/pending`).
 
 The flicker estimate rests on the kit's flicker model of nfet_01v8_lvt, which the quad uses. That model gives about 20 dB less gate-referred flicker at 1 MHz than nfet_01v8 of the same size and current. With nfet_01v8 in the quad and the first front end, the noise figure estimate was 9.8 dB at ss_085C_1v70 and the flicker rise 7.5 dB at tt (see `doc/failures.md`).
 
-The drawn core, 52 by 100 um, from `make layout` (`layout/mixer_core.py`):
+The drawn core, 65.6 by 103.8 um, from `make layout` (`layout/mixer_core.py`). The quad's fingers are 3 um and contacted at both ends (17 ohm of gate a device at typical), each resistor head has two rows of contacts on the body's edge (16 to 18 ohm a head in an rc extraction, 2.7% of its unit), the cascodes sit beside the quad, and every port leaves on the cell's edge:
 
 ![mixer core layout](doc/mixer_core.png)
 
@@ -65,9 +68,10 @@ At tt_027C_1v80 the model is held to the transistor chain under the same stimuli
 
 | Figure | Transistors (extracted core) | Model | Model less transistors |
 |---|---|---|---|
-| Gain at a 10 MHz IF, -45 dBm | 30.12 dB | 30.69 dB | +0.57 dB |
-| IIP3, two tones of -45 dBm at LO+10 and LO+12 MHz | -14.48 dBm | -16.06 dBm | -1.58 dB |
-| Input P1dB, one tone at LO+10 MHz | -24.81 dBm | -25.41 dBm | -0.60 dB |
+| Gain at a 10 MHz IF, -45 dBm | LIN_G_T dB | LIN_G_M dB | LIN_G_D dB |
+| IIP3, two tones of -45 dBm at LO+10 and LO+12 MHz | LIN_I_T dBm | LIN_I_M dBm | LIN_I_D dB |
+| IIP3 at the transconductor gates, same tones | LIN_GI_T dBm | LIN_GI_M dBm | LIN_GI_D dB |
+| Input P1dB, one tone at LO+10 MHz | LIN_P_T dBm | LIN_P_M dBm | LIN_P_D dB |
 
 The model's IIP3 bench takes two levels of -56 and -50 dBm a tone, 6 dB apart, and fails unless the third-order products rise 3 dB per dB within 0.5 dB. The IIP2 bench uses the same tones and levels with a 2 dB per dB check, and prints the model's DC output offset beside the chain's at each seed. The model runs at fixed 2 ps steps and reltol 1e-9. With the steps fixed, a card with every polynomial term at zero put the third IF harmonic at -147 dBc, where the step control had put it at -75 dBc (`doc/failures.md`).
 
