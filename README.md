@@ -18,16 +18,16 @@ Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, 
 |---|---|---|---|---|---|
 | Conversion gain at a 10 MHz IF, typical | 18 dB or more | 31.4 dB | tt_027C_1v80 | chain | extracted core, schematic rest |
 | Conversion gain at a 10 MHz IF | 18 dB or more | 30.6 dB | ff_m20C_1v90 | chain | extracted core, schematic rest |
-| S11, 2110 to 2170 MHz | -10 dB or less | S11_FIG | S11_WHERE | sparam | extracted core, schematic rest |
-| Rollett K, 0.1 to 10 GHz | above 1 | K_FIG | K_WHERE | sparam | extracted core, schematic rest |
-| \|delta\|, 0.1 to 10 GHz | below 1 | D_FIG | D_WHERE | sparam | extracted core, schematic rest |
+| S11, 2110 to 2170 MHz | -10 dB or less | -15.5 dB | ss_085C_1v70 | sparam | extracted core, schematic rest |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1197 | ss_m20C_1v70 | sparam | extracted core, schematic rest |
+| \|delta\|, 0.1 to 10 GHz | below 1 | 0.959 | ss_085C_1v70 | sparam | extracted core, schematic rest |
 | DSB noise figure at a 1 MHz IF | 7 dB or less | 5.02 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
 | Noise at 100 kHz over noise at 2 MHz | 6 dB or less | 0.44 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
 | Power at 1.8 V and 27 C | 40 mW or less | 21.2 mW | tt_027C_1v80 | chain | extracted core, schematic rest |
 | IIP3, tones at LO+1.0 and LO+1.2 MHz | -22 dBm or more | -17.3 dBm | ss_085C_1v70 | model_iip3 | model |
-| Model gain against transistors at a 10 MHz IF | within 1 dB | MG_FIG | MG_WHERE | model_gain | model, and extracted core with schematic rest |
-| IIP2 over ten seeds, stretch | +30 dBm or more | IIP2_FIG | IIP2_WHERE | model_iip2 | model |
-| Input P1dB, stretch | -32 dBm or more | P1_FIG | P1_WHERE | model_p1db | model |
+| Model gain against transistors at a 10 MHz IF | within 1 dB | 0.36 dB | ss_m20C_1v70 | model_gain | model, and extracted core with schematic rest |
+| IIP2 over ten seeds, stretch | +30 dBm or more | +40.3 dBm at five seeds, not measured at the other five | tt_027C_1v80 seed 1 | model_iip2 | model |
+| Input P1dB, stretch | -32 dBm or more | -26.6 dBm | ss_085C_1v70 | model_p1db | model |
 
 The mixer core's own configuration, `signoff run signoff/mixer_core.toml`, passes DRC (KLayout and Magic), LVS and the locked conversion gain with the core extracted and the rest of the chain as schematic (same fresh-clone run). Its planted fault, a quad drain strapped to the wrong output, is caught by LVS.
 
@@ -35,10 +35,10 @@ The chain bench also holds the mixer's own operating rows, at the four corners a
 
 | Row | Bound | Worst over the corners | Worst over the seeds |
 |---|---|---|---|
-| Quad current a side | 0.49 to 0.63 mA | 0.550 mA (ss_m20C_1v70), 0.597 mA (ff_m20C_1v90) | SEEDQ |
-| Follow margin of the quad's source node | 1.2 or more | 1.55 (ss_085C_1v70) | SEEDF |
-| Transconductor saturation margin over the LO period | 50 mV or more | 103 mV (ss_085C_1v70) | SEEDT |
-| Sink saturation margin over the LO period | 50 mV or more | 77 mV (ff_m20C_1v90) | SEEDS |
+| Quad current a side | 0.49 to 0.63 mA | 0.550 mA (ss_m20C_1v70), 0.597 mA (ff_m20C_1v90) | 0.509 mA (ss_085C_1v70 seed 4), 0.613 mA (tt_027C_1v80 seed 10) |
+| Follow margin of the quad's source node | 1.2 or more | 1.55 (ss_085C_1v70) | 1.41 (ss_085C_1v70 seed 4) |
+| Transconductor saturation margin over the LO period | 50 mV or more | 103 mV (ss_085C_1v70) | 55 mV (ss_085C_1v70 seed 10) |
+| Sink saturation margin over the LO period | 50 mV or more | 77 mV (ff_m20C_1v90) | 63 mV (tt_027C_1v80 seed 5) |
 
 Two NMOS sinks of 1.5 mA, one at each transconductor source, fix the sum of each side's current, and the 240 ohm degeneration between the sources carries no DC. The sinks and the PMOS injection are both mirrors of the 50 uA reference, so the quad current is their difference with no replica of the transconductor in between, and it holds 0.550 to 0.597 mA over the corners. The sinks need about 0.2 V at the transconductor sources, which the LO buffer's common-mode resistor returns by raising the quad gates 30 mV (28 instead of 40 ohm).
 
@@ -64,16 +64,16 @@ The continuous-time model (`model/capsiro_model.va`, Verilog-A compiled by OpenV
 
 `capsiro/blocks.py` makes every parameter from decks of the whole `capsiro_i` at the corner and seed of the run, and prints them with their units (`blocks.md` in the run folder). Each model bench sweeps the blocks, compiles the model and runs it, and `model_gain` also runs the transistor chain itself. `make model` writes the card at typical to `build/model/capsiro_card.spice`, records its parameters in `runs/model/blocks.md` and its two-tone output in `runs/model/twotone.csv`.
 
-At tt_027C_1v80 the model is held to the transistor chain under the same stimuli (`linearity` bench, same run). Its own rows bound both differences at 2 dB on either side:
+At tt_027C_1v80 the model is held to the transistor chain under the same stimuli (`linearity` bench, same run). Its own rows bound the IIP3 and P1dB differences at 2 dB on either side, and the figures at the transconductor gates are printed beside them:
 
 | Figure | Transistors (extracted core) | Model | Model less transistors |
 |---|---|---|---|
-| Gain at a 10 MHz IF, -45 dBm | LIN_G_T dB | LIN_G_M dB | LIN_G_D dB |
-| IIP3, two tones of -45 dBm at LO+10 and LO+12 MHz | LIN_I_T dBm | LIN_I_M dBm | LIN_I_D dB |
-| IIP3 at the transconductor gates, same tones | LIN_GI_T dBm | LIN_GI_M dBm | LIN_GI_D dB |
-| Input P1dB, one tone at LO+10 MHz | LIN_P_T dBm | LIN_P_M dBm | LIN_P_D dB |
+| Gain at a 10 MHz IF, -45 dBm | 31.43 dB | 31.41 dB | -0.02 dB |
+| IIP3, two tones of -45 dBm at LO+10 and LO+12 MHz | -16.79 dBm | -16.13 dBm | +0.65 dB |
+| IIP3 at the transconductor gates, same tones | -9.08 dBm | -11.46 dBm | -2.38 dB |
+| Input P1dB, one tone at LO+10 MHz | -26.41 dBm | -25.89 dBm | +0.52 dB |
 
-The model's IIP3 bench takes two levels of -56 and -50 dBm a tone, 6 dB apart, and fails unless the third-order products rise 3 dB per dB within 0.5 dB. The IIP2 bench uses the same tones and levels with a 2 dB per dB check, and prints the model's DC output offset beside the chain's at each seed. The model runs at fixed 2 ps steps and reltol 1e-9. With the steps fixed, a card with every polynomial term at zero put the third IF harmonic at -147 dBc, where the step control had put it at -75 dBc (`doc/failures.md`).
+The model's IIP3 bench takes two levels of -56 and -50 dBm a tone, 6 dB apart, and fails unless the third-order products rise 3 dB per dB within 0.5 dB. The IIP2 bench uses the same tones and levels with a 2 dB per dB check, and prints the model's DC output offset beside the chain's at each seed. At five of the ten seeds the model's IM2 at the specification's tones does not rise 2 dB per dB between the two levels (0.9 to 4.3 dB per dB, one seed falling), so the bench gives no figure there (`signoff/pending`). The model runs at fixed 2 ps steps and reltol 1e-9. With the steps fixed, a card with every polynomial term at zero put the third IF harmonic at -147 dBc, where the step control had put it at -75 dBc (`doc/failures.md`).
 
 The planted faults are `tests/faults/lna_source_coil.patch`, a dropped decimal point in the LNA's source coil, which fails `s11`, and `tests/faults/balun_bias_width.patch`, the bias block's source for the balun's common-gate replica entered at a tenth of its width. The second starves the common-gate half, and the model, which takes the balun's law from a sweep of that balun, reads an IIP3 of -26.8 to -25.3 dBm over the corners, failing `iip3`.
 
