@@ -117,7 +117,7 @@ The project needs `signoff`, the sign-off command, which is installed with the m
 | `make datasheet` | writes `doc/datasheet.md` and its curves from one signoff run (`RUN=build/signoff/capsiro` by default) and the recorded runs |
 | `make test` | runs the pytest cases, then `signoff run signoff/mixer_core.toml` and `signoff run signoff/capsiro.toml` |
 
-CI runs `.ci/run`, which installs what it needs, builds the tables and runs `make test`. OpenVAF, like `signoff`, comes with the machine, and CI fails when it is missing.
+CI runs `.ci/run`, which installs what it needs, builds the tables and runs `make test`. OpenVAF, like `signoff`, comes with the machine, and CI fails when it is missing. `make test` prints each configuration's time. On a fresh clone at 7a15302 with an empty HOME, `.ci/run` took 62 minutes on 8 cores (the `capsiro` spec stage 51 of them), over the 30 minutes that CI aims at: the 23 model builds, each with its block sweeps, take most of it.
 
 Capsiro has no clocked logic, because the gain pin drives one static inverter inside the LNA, so no logic bench or synthesis flow applies.
 
