@@ -44,7 +44,7 @@ Two NMOS sinks of 1.5 mA, one at each transconductor source, fix the sum of each
 
 The quad's source node holds 110 to 126 fF over the corners (`c_node_ff`), of which the drawn wiring is 30.3 fF on `sp` and 29.0 fF on `sn` (extracted at ss_085C_1v70), against the 12 fF that the plan set aside (`signoff/pending`). The 0.1 pF capacitor across the quad gates keeps the node following the LO edges.
 
-The transistor IIP2 does not reach +30 dBm at every seed. With two tones of -45 dBm at LO+10 and LO+12 MHz it read 22.7 to 48.1 dBm over six seeds on the schematic core with sinks, and 44.4, 32.5 and 26.0 dBm at seeds 1 to 3 on the extracted core before the last 1% trim of the injection (`iip2_agreement` bench runs outside CI). `runs/mismatch.md` still holds the ten seeds of the first revision's core (19.6 to 38.2 dBm) and is not re-recorded on this core (`signoff/pending`). The sinks block the transconductor's common-mode second order, which the decomposition of the first core (`runs/decomposition.md`) found behind the worst seeds, and a 65 MHz high-pass ahead of the transconductor gates keeps the balun's IF products off them. What remains follows the difference of the two quad pairs' offsets through the quad's own second order: with one seed's offsets alone on a die without mismatch, ideal current sinks in place of the real ones moved IIP2 by 0.2 dB, twice the quad width by 1.2 dB and 20% more LO drive by 1.5 dB (`doc/failures.md`, schematic runs). At seeds 2 and 3 the model's IIP2 at the specification's tones reads about 19 dB above those transistor figures, and at seed 1 4 dB below, because the model does not carry that mechanism, so the stretch row's figure is optimistic (`signoff/pending`).
+The transistor IIP2 does not reach +30 dBm at every seed. With two tones of -45 dBm at LO+10 and LO+12 MHz it reads 19.3 to 59.4 dBm over the ten seeds at tt, with six seeds under +30 dBm and the worst at seed 10 (`runs/mismatch.md`, `mismatch` and `twotone` benches on a fresh clone at 7a15302, extracted core). At seed 9 the IM2 sits under the numerical floor, so its figure is a bound. The sinks block the transconductor's common-mode second order, which the decomposition of the first core (`runs/decomposition.md`) found behind the worst seeds, and a 65 MHz high-pass ahead of the transconductor gates keeps the balun's IF products off them. What remains follows the difference of the two quad pairs' offsets through the quad's own second order: with one seed's offsets alone on a die without mismatch, ideal current sinks in place of the real ones moved IIP2 by 0.2 dB, twice the quad width by 1.2 dB and 20% more LO drive by 1.5 dB (`doc/failures.md`, schematic runs). At seeds 2 and 3 the model's IIP2 at the specification's tones reads about 19 dB above those transistor figures, and at seed 1 about as far below, because the model does not carry that mechanism, so the stretch row's figure is optimistic (`signoff/pending`).
 
 The flicker estimate rests on the kit's flicker model of nfet_01v8_lvt, which the quad uses. That model gives about 20 dB less gate-referred flicker at 1 MHz than nfet_01v8 of the same size and current. With nfet_01v8 in the quad and the first front end, the noise figure estimate was 9.8 dB at ss_085C_1v70 and the flicker rise 7.5 dB at tt (see `doc/failures.md`).
 
@@ -127,7 +127,7 @@ Capsiro has no clocked logic, because the gain pin drives one static inverter in
 - the transistor IIP2 of +30 dBm at every seed, with its best figure and three attempts, the model's IM2 mechanisms that are not carried yet, and the row that holds the model's IIP2 within 3 dB of the transistors' at each seed, whose bench (`make iip2-agreement`) takes 12 to 16 minutes a seed and is kept out of CI;
 - the source node's wiring against its budget, with its attempts, and the drawn core's heads and gate resistance, which only an rc extraction outside the benches shows;
 - the gain step and the LO buffer built for its crossing slope (review W3 and W4);
-- the recorded curves, which are still those of the first revision's core;
+- the recorded curves, which are still those of the first revision's core, and the noise estimate at each seed;
 - one listed miss of the noise bench, the known-answer case of the quad's offset transfer, whose premise does not hold while the source node follows the LO (`doc/design_review.rst`). The second known answer, the transfer's scaling with the crossing slope, is met.
 
 ## Documents
