@@ -44,7 +44,7 @@ Two NMOS sinks of 1.5 mA, one at each transconductor source, fix the sum of each
 
 The quad's source node holds 110 to 126 fF over the corners (`c_node_ff`), of which the drawn wiring is 30.3 fF on `sp` and 29.0 fF on `sn` (extracted at ss_085C_1v70), against the 12 fF that the plan set aside (`signoff/pending`). The 0.1 pF capacitor across the quad gates keeps the node following the LO edges.
 
-The transistor IIP2 does not reach +30 dBm at every seed. With two tones of -45 dBm at LO+10 and LO+12 MHz it reads 19.3 to 59.4 dBm over the ten seeds at tt, with six seeds under +30 dBm and the worst at seed 10 (`runs/mismatch.md`, `mismatch` and `twotone` benches on a fresh clone at 7a15302, extracted core). At seed 9 the IM2 sits under the numerical floor, so its figure is a bound. The sinks block the transconductor's common-mode second order, which the decomposition of the first core (`runs/decomposition.md`) found behind the worst seeds, and a 65 MHz high-pass ahead of the transconductor gates keeps the balun's IF products off them. What remains follows the difference of the two quad pairs' offsets through the quad's own second order: with one seed's offsets alone on a die without mismatch, ideal current sinks in place of the real ones moved IIP2 by 0.2 dB, twice the quad width by 1.2 dB and 20% more LO drive by 1.5 dB (`doc/failures.md`, schematic runs). At seeds 2 and 3 the model's IIP2 at the specification's tones reads about 19 dB above those transistor figures, and at seed 1 about as far below, because the model does not carry that mechanism, so the stretch row's figure is optimistic (`signoff/pending`).
+The transistor IIP2 does not reach +30 dBm at every seed. With two tones of -45 dBm at LO+10 and LO+12 MHz it reads 19.3 to 59.4 dBm over the ten seeds at tt, with six seeds under +30 dBm and the worst at seed 10 (`runs/mismatch.md`, `mismatch` and `twotone` benches on a fresh clone at 7a15302, extracted core). At seed 9 the IM2 sits under the numerical floor, so its figure is a bound. The sinks block the transconductor's common-mode second order, which the decomposition of the first core (`runs/decomposition.md`) found behind the worst seeds, and a 65 MHz high-pass ahead of the transconductor gates keeps the balun's IF products off them. What remains follows the difference of the two quad pairs' offsets through the quad's own second order: with one seed's offsets alone on a die without mismatch, ideal current sinks in place of the real ones moved IIP2 by 0.2 dB, twice the quad width by 1.2 dB and 20% more LO drive by 1.5 dB (`doc/failures.md`, schematic runs). At seeds 2 and 3 the model's IIP2 at the specification's tones reads about 19 dB above the transistors' (51.0 and 45.2 against 32.5 and 26.0 dBm), and at seed 1 1.4 dB below, because the model does not carry that mechanism, so the stretch row's figure is optimistic (`signoff/pending`).
 
 The flicker estimate rests on the kit's flicker model of nfet_01v8_lvt, which the quad uses. That model gives about 20 dB less gate-referred flicker at 1 MHz than nfet_01v8 of the same size and current. With nfet_01v8 in the quad and the first front end, the noise figure estimate was 9.8 dB at ss_085C_1v70 and the flicker rise 7.5 dB at tt (see `doc/failures.md`).
 
