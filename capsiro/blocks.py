@@ -627,6 +627,17 @@ def quad_coarse(chain, core):
     return coarse
 
 
+def pair_tanh(differential, currents, pair, tolerance, sweep):
+    """The pair's current share over a sweep and its tanh fit; the sweep must carry the pair between its states."""
+    share = pair_share(currents, pair)
+    if not (min(share[0], share[-1]) < -TANH_LIMIT and max(share[0], share[-1]) > TANH_LIMIT):
+        raise BenchError(f"{sweep} leaves pair {pair} between {share[0]:.3f} and {share[-1]:.3f}")
+    fit = fit_tanh(differential, share)
+    if fit[2] > tolerance:
+        raise BenchError(f"tanh fit of pair {pair} in {sweep} misses by {fit[2]:.3f}, over {tolerance}")
+    return share, fit
+
+
 def quad_switching(chain, core, coarse):
     start, stop = fine_span(coarse[0], coarse[2])
     start, stop = np.floor(start / FINE_STEP) * FINE_STEP, np.ceil(stop / FINE_STEP) * FINE_STEP
@@ -642,12 +653,7 @@ def quad_switching(chain, core, coarse):
                    for name, signed in core.quad.items()}
     figures = {"quad_fit_error": 0.0}
     for pair, label in (("q12", "12"), ("q34", "34")):
-        share = pair_share(currents, pair)
-        if not (min(share[0], share[-1]) < -TANH_LIMIT and max(share[0], share[-1]) > TANH_LIMIT):
-            raise BenchError(f"the fine sweep leaves pair {pair} between {share[0]:.3f} and {share[-1]:.3f}")
-        vk, offset, worst = fit_tanh(differential, share)
-        if worst > TANH_TOLERANCE:
-            raise BenchError(f"tanh fit of pair {pair} misses by {worst:.3f}, over {TANH_TOLERANCE}")
+        share, (vk, offset, worst) = pair_tanh(differential, currents, pair, TANH_TOLERANCE, "the fine sweep")
         figures[f"quad_vk_{label}_v"], figures[f"quad_offset_{label}_v"] = vk, offset
         first, second = (conductance[name] for name in mismatch.PAIRS[pair])
         figures[f"quad_beta_{label}"] = fit_beta(differential, (first - second) / (first + second), vk, offset)
@@ -834,12 +840,7 @@ def sweep_vk(sweeps):
     points = {pair: ([], []) for pair in mismatch.PAIRS}
     for _, differential, currents in sweeps:
         for pair, (first, second) in mismatch.PAIRS.items():
-            share = pair_share(currents, pair)
-            if not (min(share[0], share[-1]) < -TANH_LIMIT and max(share[0], share[-1]) > TANH_LIMIT):
-                raise BenchError(f"a Vk law sweep leaves pair {pair} between {share[0]:.3f} and {share[-1]:.3f}")
-            vk, _, worst = fit_tanh(differential, share)
-            if worst > CURRENT_TANH_TOLERANCE:
-                raise BenchError(f"tanh fit of pair {pair} in a Vk law sweep misses by {worst:.3f}")
+            share, (vk, _, worst) = pair_tanh(differential, currents, pair, CURRENT_TANH_TOLERANCE, "a Vk law sweep")
             inside = np.abs(share) < TANH_LIMIT
             points[pair][0].append(float(np.mean((currents[first] + currents[second])[inside])))
             points[pair][1].append(vk)
