@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from capsiro import chainbench, gain, mismatch, model, netlist
+from capsiro import chainbench, gain, mismatch, model, netlist, shared
 from capsiro.chainbench import parameter, source_node_terms, trace
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
 from capsiro.rawfile import read_raw
@@ -943,6 +943,17 @@ def measure(chain):
     if missing:
         raise BenchError(f"no value for {', '.join(missing)}")
     return {name: float(figures[name]) for name in NAMES}
+
+
+# SHARED SWEEPS
+
+def measure_shared(chain):
+    """measure() once for each set of inputs: the model benches of one corner and seed share it."""
+    key = shared.inputs_key(chain.root, [chain.header, chain.netlist, chain.root / TOP], {"vdd": chain.vdd})
+    try:
+        return shared.once(chain.root, "blocks", key, NAMES, lambda: measure(chain), chain.work)
+    except shared.SharedError as error:
+        raise BenchError(str(error)) from None
 
 
 def write_table(path, figures, corner):

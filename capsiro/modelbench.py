@@ -35,7 +35,7 @@ FIGURES = {
 
 
 def build(chain):
-    parameters = blocks.measure(chain)
+    parameters = blocks.measure_shared(chain)
     work = chain.work / "model"
     osdi = model.compile_model(work)
     return parameters, model.ModelDecks(work, osdi, parameters)

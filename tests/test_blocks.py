@@ -177,3 +177,63 @@ def test_core_cubic_scale_returns_a_known_scale():
     assert result["tc_g3_core_scale"] == pytest.approx(2.5, rel=1e-3)
     assert result["tc_g3_p_a_per_v3"] == pytest.approx(2.5 * card["tc_g3_p_a_per_v3"], rel=1e-3)
     assert result["law_iip3_v"] > result["core_iip3_v"]
+
+
+# SHARED SWEEPS
+
+def shared_chain(tmp_path, netlist_text="* cells\n", work="one"):
+    from types import SimpleNamespace
+    root = tmp_path / "tree"
+    (root / "capsiro").mkdir(parents=True, exist_ok=True)
+    (root / "circuits").mkdir(exist_ok=True)
+    (root / "capsiro" / "blocks.py").write_text("# source\n")
+    (root / "circuits" / "capsiro_i.spice").write_text("* top\n")
+    (root / "header.spice").write_text("* tt\n")
+    (root / "netlist.spice").write_text(netlist_text)
+    (root / work).mkdir(exist_ok=True)
+    return SimpleNamespace(root=root, work=root / work, header=str(root / "header.spice"),
+                           netlist=root / "netlist.spice", vdd=1.8)
+
+
+def test_shared_sweeps_measure_once_for_the_same_inputs(tmp_path, monkeypatch):
+    from capsiro import blocks
+    calls = []
+    monkeypatch.setattr(blocks, "measure", lambda chain: calls.append(chain.work) or dict.fromkeys(NAMES, 1.5))
+    first = blocks.measure_shared(shared_chain(tmp_path, "* The cells of bench one\nr1 a b 1k\n", work="one"))
+    second = blocks.measure_shared(shared_chain(tmp_path, "* The cells of bench two\nr1 a b 1k\n", work="two"))
+    assert first == second and len(calls) == 1
+    assert "read from" in (tmp_path / "tree" / "two" / "blocks_source.txt").read_text()
+
+
+def test_shared_sweeps_measure_again_when_the_netlist_changes(tmp_path, monkeypatch):
+    from capsiro import blocks
+    calls = []
+    monkeypatch.setattr(blocks, "measure", lambda chain: calls.append(chain.work) or dict.fromkeys(NAMES, 1.5))
+    blocks.measure_shared(shared_chain(tmp_path, "r1 a b 1k\n"))
+    blocks.measure_shared(shared_chain(tmp_path, "r1 a b 2k\n"))
+    monkeypatch.setenv("SIGNOFF_SEED", "3")
+    blocks.measure_shared(shared_chain(tmp_path, "r1 a b 2k\n"))
+    assert len(calls) == 3
+
+
+def test_shared_sweeps_refuse_a_record_without_every_parameter(tmp_path, monkeypatch):
+    from capsiro import blocks
+    monkeypatch.setattr(blocks, "measure", lambda chain: dict.fromkeys(NAMES, 1.5))
+    chain = shared_chain(tmp_path)
+    blocks.measure_shared(chain)
+    stored = next((chain.root / "build" / "shared").glob("*.json"))
+    stored.write_text('{"computed_in": "x", "figures": {}}')
+    with pytest.raises(BenchError, match="holds no value"):
+        blocks.measure_shared(chain)
+
+
+def test_a_failed_measurement_leaves_no_record(tmp_path, monkeypatch):
+    from capsiro import blocks
+
+    def failing(chain):
+        raise BenchError("ngspice failed")
+    monkeypatch.setattr(blocks, "measure", failing)
+    chain = shared_chain(tmp_path)
+    with pytest.raises(BenchError):
+        blocks.measure_shared(chain)
+    assert not list((chain.root / "build" / "shared").glob("*.json"))
