@@ -33,6 +33,10 @@ model: $(PYTHON) layout
 	cp build/model/blocks/spec/blocks/$(TYPICAL)/blocks.md runs/model/blocks.md
 	$(PYTHON) -m capsiro.model --blocks runs/model/blocks.md --out build/model --spectrum runs/model/twotone.csv
 
+# The low-gain S-parameter deck is written from the high-gain one; a test holds the two in step.
+benches/sparam_low.sp: benches/sparam.sp capsiro/sparam.py
+	$(PYTHON) -m capsiro.sparam --low-gain-deck
+
 typ: $(PYTHON) layout
 	signoff sim $(CONFIG) chain --corner $(TYPICAL) --samples 0 --out build/typ
 	cat build/typ/spec/table.md

@@ -5,11 +5,12 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from capsiro import chain, gain, netlist, ngspicelog
+from capsiro import chain, gain, netlist, ngspicelog, shared
 from capsiro.chaindeck import print_figures
 from capsiro.rawfile import RawFileError, find_plot, read_raw, vector
 
@@ -59,7 +60,7 @@ def source_node_terms(groups, net):
 
 # DECK
 
-def stimulus(rf_dbm=chain.RF_POWER_DBM, lo_dbm=LO_POWER_DBM):
+def stimulus(rf_dbm=chain.RF_POWER_DBM, lo_dbm=LO_POWER_DBM, gain_pin="{vdd}"):
     """Supplies, the RF and LO sources with their EMF from the available power, and the baseband load."""
     rf_emf = 2 * gain.available_amplitude(rf_dbm)
     lo_emf = 2 * gain.available_amplitude(lo_dbm)
@@ -67,7 +68,7 @@ def stimulus(rf_dbm=chain.RF_POWER_DBM, lo_dbm=LO_POWER_DBM):
         "vdd vdd 0 {vdd}",
         "vref vref 0 {vdd}",
         "iref vref iref 50u",
-        "vgain gain 0 {vdd}",
+        f"vgain gain 0 {gain_pin}",
         f"vrf rfsrc 0 dc 0 sin(0 {rf_emf:.6g} {chain.RF_MHZ:g}meg)",
         "rrf rfsrc rf 50",
         "* bench DC block on the LO",
@@ -107,7 +108,7 @@ def saves(groups):
     return lines
 
 
-def deck(root, header, cells_path, groups):
+def deck(root, header, cells_path, groups, lo_dbm=LO_POWER_DBM, gain_pin="{vdd}"):
     node_vectors, node_lines = {}, []
     for net in ("sp", "sn"):
         names = []
@@ -121,7 +122,7 @@ def deck(root, header, cells_path, groups):
              f".include {header}",
              f".include {cells_path}",
              f".include {root / TOP}",
-             *stimulus(),
+             *stimulus(lo_dbm=lo_dbm, gain_pin=gain_pin),
              *saves(groups),
              ".control",
              "set num_threads=1",
@@ -253,9 +254,59 @@ def figures(work, groups, node_vectors, wiring, slope):
     return result
 
 
+# RUNS
+# The chain bench's run (0 dBm of LO, high gain) is shared through capsiro.shared, so that the
+# variants below hold their own run to it without a second transient at the same corner and seed.
+
+GAIN_PINS = {"high": "{vdd}", "low": "0"}
+VARIANT_FIGURES = {
+    "gain": ("gain_high_db", "gain_step_db"),
+    "lo": ("gain_nominal_db", "lo_difference_db", "lo_difference_signed_db"),
+}
+
+
+class Setup:
+    def __init__(self, root, work, header, source):
+        self.root, self.work, self.header = root, work, header
+        self.cells_path = netlist.unique_subcircuits(source, work / "netlist.spice")
+        netlist.check_parsed(self.cells_path, netlist.MIXER)
+        cells = netlist.subcircuits(self.cells_path)
+        self.groups = netlist.mixer_groups(cells)
+        self.wiring = {net: netlist.capacitance_on(cells, netlist.MIXER, net) for net in ("sp", "sn")}
+
+    def run(self, folder, lo_dbm, gain_pin):
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+        text, node_vectors = deck(self.root, self.header, self.cells_path, self.groups, lo_dbm, GAIN_PINS[gain_pin])
+        log = simulate(folder, text)
+        return figures(folder, self.groups, node_vectors, self.wiring, gate_slope(log))
+
+    def nominal(self, folder):
+        """The chain bench's figures at this corner and seed, run here only if no bench has run them."""
+        key = shared.inputs_key(self.root, [self.header, self.cells_path, self.root / TOP],
+                                {"lo_dbm": LO_POWER_DBM, "gain": "high"})
+        return shared.once(self.root, "chain", key, FIGURES,
+                           lambda: self.run(folder, LO_POWER_DBM, "high"), self.work)
+
+
+def variant_figures(own, nominal, gain_pin, lo_dbm):
+    """The variant's own figures, with its gain held to the nominal run's."""
+    result = dict(own)
+    if gain_pin == "low":
+        result["gain_high_db"] = nominal["gain_db"]
+        result["gain_step_db"] = nominal["gain_db"] - own["gain_db"]
+    if lo_dbm != LO_POWER_DBM:
+        signed = own["gain_db"] - nominal["gain_db"]
+        result.update(gain_nominal_db=nominal["gain_db"], lo_difference_signed_db=signed,
+                      lo_difference_db=abs(signed))
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default=os.getcwd(), help="folder that holds circuits/capsiro_i.spice")
+    parser.add_argument("--lo-dbm", type=float, default=LO_POWER_DBM, help="available LO power")
+    parser.add_argument("--gain-pin", choices=sorted(GAIN_PINS), default="high", help="gain pin at vdd or 0 V")
     arguments = parser.parse_args(argv)
     try:
         work = Path(os.environ["SIGNOFF_DIR"])
@@ -264,22 +315,29 @@ def main(argv=None):
         print(f"chain bench: {missing} is not set", file=sys.stderr)
         return 1
 
-    root = Path(arguments.root).resolve()
+    nominal_run = arguments.lo_dbm == LO_POWER_DBM and arguments.gain_pin == "high"
+    names = FIGURES
+    if arguments.gain_pin == "low":
+        names += VARIANT_FIGURES["gain"]
+    if arguments.lo_dbm != LO_POWER_DBM:
+        names += VARIANT_FIGURES["lo"]
     try:
-        cells_path = netlist.unique_subcircuits(source, work / "netlist.spice")
-        netlist.check_parsed(cells_path, netlist.MIXER)
-        cells = netlist.subcircuits(cells_path)
-        groups = netlist.mixer_groups(cells)
-        wiring = {net: netlist.capacitance_on(cells, netlist.MIXER, net) for net in ("sp", "sn")}
-        (work / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        text, node_vectors = deck(root, header, cells_path, groups)
-        log = simulate(work, text)
-        result = figures(work, groups, node_vectors, wiring, gate_slope(log))
-    except (BenchError, netlist.NetlistError, RawFileError, gain.MeasurementError, OSError) as error:
+        setup = Setup(Path(arguments.root).resolve(), work, header, source)
+        if nominal_run:
+            result = setup.nominal(work)
+        else:
+            # the bench's own run goes beside the nominal one, which another bench may be running
+            with ThreadPoolExecutor(max_workers=1) as pool:
+                own_job = pool.submit(setup.run, work, arguments.lo_dbm, arguments.gain_pin)
+                nominal = setup.nominal(work / "nominal")
+                own = own_job.result()
+            result = variant_figures(own, nominal, arguments.gain_pin, arguments.lo_dbm)
+    except (BenchError, netlist.NetlistError, RawFileError, gain.MeasurementError, shared.SharedError,
+            OSError) as error:
         print(f"chain bench failed: {error}", file=sys.stderr)
         return 1
 
-    return print_figures(result, FIGURES, "chain bench", digits=6)
+    return print_figures(result, names, "chain bench", digits=6)
 
 
 if __name__ == "__main__":

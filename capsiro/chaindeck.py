@@ -22,9 +22,11 @@ class ChainDecks:
     """ngspice draws the kit's mismatch in instance order, so only a deck of the whole chain,
     with block conditions set through bench elements alone, is the chain's die at a seed."""
 
-    def __init__(self, root, work, header, cells_path, vdd, title):
+    def __init__(self, root, work, header, cells_path, vdd, title, gain_pin=None):
         self.root, self.work = Path(root).resolve(), Path(work)
         self.header = header
+        self.cells_path = cells_path
+        self.gain_pin = vdd if gain_pin is None else gain_pin
         self.netlist = netlist.unique_subcircuits(cells_path, self.work / "netlist.spice")
         self.vdd = vdd
         self.title = title
@@ -48,7 +50,7 @@ class ChainDecks:
             f"vdd vdd 0 {self.vdd}",
             f"vref vref 0 {self.vdd}",
             "iref vref iref 50u",
-            f"vgain gain 0 {self.vdd}",
+            f"vgain gain 0 {self.gain_pin}",
             rf,
             "rrf rfsrc rf 50",
             lo,
@@ -79,6 +81,12 @@ class ChainDecks:
             raise BenchError(f"ngspice failed in {name} ({message or 'exit ' + str(result.returncode)}), "
                              f"see {self.work / (name + '.log')}")
         return log
+
+    def low_gain(self, folder="low_gain"):
+        """The same die with the gain pin at 0 V, its decks in a folder of their own."""
+        work = self.work / folder
+        work.mkdir(parents=True, exist_ok=True)
+        return ChainDecks(self.root, work, self.header, self.cells_path, self.vdd, self.title + " low gain", 0.0)
 
 
 def print_figures(figures, names, bench, digits=5):

@@ -1,13 +1,17 @@
+import argparse
 import subprocess
 import sys
+from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from capsiro import chain, gain, model, modelbench, twotone
+from capsiro import chain, gain, model, modelbench, shared, twotone
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
 from capsiro.netlist import NetlistError
 from capsiro.rawfile import RawFileError, read_raw, vector
+
+TOP = Path("circuits") / "capsiro_i.spice"
 
 # TWO TONES
 TONE_DBM = twotone.TONE_DBM
@@ -162,17 +166,50 @@ def transistor_two_tone(chain_decks):
     return twotone.tone_levels(time, output, start, stop), model.third_order(time, gates, low, high, start, stop)
 
 
+TWO_TONE_NAMES = ("gain_db", "iip3_dbm", "im3_dbc", "gate_im3_dbc", "gate_iip3_dbm")
+
+
+def two_tone_figures(chain_decks):
+    levels, gates = transistor_two_tone(chain_decks)
+    figures = twotone.intercepts(levels, TONE_DBM)
+    figures.update(gate_figures(gates))
+    return figures
+
+
+def shared_two_tone(chain_decks):
+    """The high-gain two-tone once for each corner and seed: the linearity and low-gain benches share it."""
+    key = shared.inputs_key(chain_decks.root, [chain_decks.header, chain_decks.netlist, chain_decks.root / TOP],
+                            {"run": "linearity two-tone", "gain_pin": chain_decks.gain_pin})
+    return shared.once(chain_decks.root, "twotone", key, TWO_TONE_NAMES,
+                       lambda: two_tone_figures(chain_decks), chain_decks.work)
+
+
 def transistor_reference(chain_decks):
     """Two tones and the compression sweep on the transistor chain, one deck each."""
-    jobs = {"twotone": lambda: transistor_two_tone(chain_decks)}
+    jobs = {"twotone": lambda: shared_two_tone(chain_decks)}
     for level in (SMALL_SIGNAL_DBM,) + COMPRESSION_DBM:
         jobs[level] = lambda level=level: compression_gain(chain_decks, level)
     results = run_pool(jobs)
 
-    levels, gates = results.pop("twotone")
-    figures = reference_figures(results, twotone.intercepts(levels, TONE_DBM))
-    figures.update(gate_figures(gates))
+    two_tone = results.pop("twotone")
+    figures = reference_figures(results, two_tone)
+    figures.update({name: two_tone[name] for name in ("gate_im3_dbc", "gate_iip3_dbm")})
     return figures
+
+
+LOW_GAIN_FIGURES = ("gain_low_db", "gain_high_db", "iip3_low_gain_dbm", "iip3_high_gain_dbm", "iip3_rise_db")
+
+
+def low_gain_figures(chain_decks):
+    """IIP3 in low gain less IIP3 in high gain, the same two tones on the same die."""
+    low_decks = chain_decks.low_gain()
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        low_job = pool.submit(two_tone_figures, low_decks)
+        high = shared_two_tone(chain_decks)
+        low = low_job.result()
+    return {"gain_low_db": low["gain_db"], "gain_high_db": high["gain_db"],
+            "iip3_low_gain_dbm": low["iip3_dbm"], "iip3_high_gain_dbm": high["iip3_dbm"],
+            "iip3_rise_db": low["iip3_dbm"] - high["iip3_dbm"]}
 
 
 def model_reference(decks):
@@ -189,8 +226,19 @@ def model_reference(decks):
     return figures
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m capsiro.linearity")
+    parser.add_argument("--low-gain", action="store_true", help="transistor IIP3 with the gain pin at 0 V against vdd")
+    arguments = parser.parse_args(argv)
     chain_decks = ChainDecks.from_environment("linearity bench")
+    if arguments.low_gain:
+        try:
+            figures = low_gain_figures(chain_decks)
+        except (BenchError, NetlistError, RawFileError, gain.MeasurementError, shared.SharedError,
+                subprocess.TimeoutExpired, OSError) as error:
+            print(f"low-gain linearity bench failed: {error}", file=sys.stderr)
+            return 1
+        return print_figures(figures, LOW_GAIN_FIGURES, "low-gain linearity bench")
 
     # the model's sweeps and runs go beside the transistor transients
     try:
@@ -199,7 +247,7 @@ def main():
             transistor = transistor_reference(chain_decks)
             modelled = modelled_job.result()
         differences = compare(transistor, modelled)
-    except (BenchError, NetlistError, RawFileError, gain.MeasurementError, LinearityError,
+    except (BenchError, NetlistError, RawFileError, gain.MeasurementError, LinearityError, shared.SharedError,
             subprocess.TimeoutExpired, OSError) as error:
         print(f"linearity bench failed: {error}", file=sys.stderr)
         return 1

@@ -89,8 +89,38 @@ def write_s11(path, plots):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# LOW-GAIN DECK
+# benches/sparam_low.sp is written from benches/sparam.sp by python -m capsiro.sparam --low-gain-deck
+# (make benches/sparam_low.sp), so the two decks differ only in the gain pin.
+
+DECK = Path("benches") / "sparam.sp"
+LOW_GAIN_DECK = Path("benches") / "sparam_low.sp"
+HIGH_GAIN_LINE = "xdut rf lo iref vdd ifp ifn vdd 0 capsiro_i"
+LOW_GAIN_LINE = "xdut rf lo iref 0 ifp ifn vdd 0 capsiro_i"
+
+
+def low_gain_deck(text):
+    lines = text.splitlines()
+    if lines.count(HIGH_GAIN_LINE) != 1:
+        raise SparamError(f"the deck holds {lines.count(HIGH_GAIN_LINE)} lines '{HIGH_GAIN_LINE}', not one")
+    title = lines[0].replace("Capsiro S-parameters:", "Capsiro S-parameters with the gain pin at 0 V:", 1)
+    if title == lines[0]:
+        raise SparamError(f"the deck's title is not that of {DECK}: {lines[0]}")
+    body = [LOW_GAIN_LINE if line == HIGH_GAIN_LINE else line for line in lines[1:]]
+    note = [f"* Written by python -m capsiro.sparam --low-gain-deck from {DECK}; edit that deck, not this one.",
+            "* The gain pin is held at 0 V, the low-gain state."]
+    return "\n".join([title] + note + body) + "\n"
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["--low-gain-deck"]:
+        try:
+            LOW_GAIN_DECK.write_text(low_gain_deck(DECK.read_text()))
+        except (SparamError, OSError) as error:
+            print(f"sparam: {error}", file=sys.stderr)
+            return 1
+        return 0
     folder = Path(argv[0]) if argv else Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         plots = read_raw(folder / RAW_NAME)

@@ -139,3 +139,41 @@ def test_doubled_rf_source_fails():
         chainbench.check_source(doubled)
     with pytest.raises(chainbench.BenchError):
         chainbench.check_source(text.replace("vrf ", "vsig "))
+
+
+# DRIVE AND GAIN-STEP VARIANTS
+
+def test_chain_stimulus_sets_the_lo_power_and_gain_pin():
+    text = "\n".join(chainbench.stimulus(lo_dbm=5.0, gain_pin=chainbench.GAIN_PINS["low"]))
+    assert chainbench.source_emf(text, "vlo") == pytest.approx(0.6325 * 10 ** 0.25, rel=1e-3)
+    assert "vgain gain 0 0" in text.splitlines()
+    assert "vgain gain 0 {vdd}" in "\n".join(chainbench.stimulus()).splitlines()
+
+
+def test_variant_figures_hold_the_gain_to_the_nominal_run():
+    own, nominal = {"gain_db": 14.0, "follow_margin": 1.3}, {"gain_db": 30.0}
+    step = chainbench.variant_figures(own, nominal, "low", chainbench.LO_POWER_DBM)
+    assert step["gain_step_db"] == pytest.approx(16.0) and step["gain_high_db"] == 30.0
+    drive = chainbench.variant_figures({"gain_db": 28.5}, nominal, "high", -5.0)
+    assert drive["lo_difference_signed_db"] == pytest.approx(-1.5)
+    assert drive["lo_difference_db"] == pytest.approx(1.5)
+    assert "gain_step_db" not in drive
+
+
+def test_low_gain_sparam_deck_is_the_committed_one():
+    from capsiro import sparam
+    root = Path(__file__).parent.parent
+    written = sparam.low_gain_deck((root / sparam.DECK).read_text())
+    assert written == (root / sparam.LOW_GAIN_DECK).read_text()
+    assert sparam.LOW_GAIN_LINE in written.splitlines() and sparam.HIGH_GAIN_LINE not in written.splitlines()
+
+
+def test_low_gain_chain_decks_hold_the_gain_pin_at_zero(tmp_path):
+    from capsiro import chaindeck
+    decks = chaindeck.ChainDecks.__new__(chaindeck.ChainDecks)
+    decks.root, decks.work, decks.header, decks.cells_path = tmp_path, tmp_path, "h.spice", tmp_path / "c.spice"
+    decks.vdd, decks.title, decks.netlist, decks.gain_pin = 1.8, "test", "n.spice", 1.8
+    (tmp_path / "c.spice").write_text(".subckt coil a b\n.ends coil\n")
+    low = decks.low_gain()
+    assert "vgain gain 0 0.0" in low.fixture("vlo lo 0 dc 0").splitlines()
+    assert "vgain gain 0 1.8" in decks.fixture("vlo lo 0 dc 0").splitlines()
