@@ -15,7 +15,8 @@ xld vdd out vss coil ind=10n $ resonates with the balun input near the band, whe
 xccas vcas vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, cascode gate held at AC ground
 
 * LOW GAIN
-xm3 vdd steer mid vss sky130_fd_pr__nfet_01v8 w=135 l=0.15 nf=30 ad=19.58 as=20.88 pd=143.7 ps=148.5 $ half of M2, takes near a third of the current and 2 dB of gain
+xm3 vdd steer mid vss sky130_fd_pr__nfet_01v8 w=1620 l=0.15 nf=360 ad=234.9 as=236.2 pd=1724.4 ps=1734.0 $ six times M2, so M2 keeps a seventh of the current in low gain
+xcsteer steer vss sky130_fd_pr__cap_mim_m3_1 w=72 l=72 m=2 $ 21 pF, over ten times the Cgs of M3, so its gate holds against mid at RF
 * The inverter runs from vcas, so the steering gate swings between 0 and the cascode bias.
 xinvn steer gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, static logic
 xinvp steer gain vcas vcas sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum, in its own well on vcas
