@@ -194,13 +194,13 @@ The plan was reviewed six times, by reading and hand calculation and, for the la
    * - W3
      - steering sized by the DC split gives a 10 to 14 dB step
      - gain step
-     - planned for the gain step
-     - not built yet (``signoff/pending``)
+     - steering cascode six times M2, 21 pF on its gate (over ten times its Cgs)
+     - rows ``gain_step`` (15.68 to 15.80 dB over the corners), ``s11_low_gain``, ``stability_k_low_gain``, ``stability_delta_low_gain`` and ``iip3_low_gain_rise``; M1's current in low gain shown by the chain bench's power
    * - W4
      - a limiting LO buffer does not hold the crossing slope
      - follow margin at high LO drive
      - planned for the LO buffer rebuild
-     - not built yet (``signoff/pending``)
+     - rows ``lo_low_gain_difference``, ``lo_high_gain_difference``, ``follow_margin_lo_high`` and its seed row run on today's buffer; the -5 dBm row and the seed row are not met (``signoff/pending``)
    * - W5
      - generic poly resistors carry no heads
      - tc_saturation, LO drive
