@@ -12,22 +12,37 @@ gain o--[LNA low-gain steering, static]
 
 ## Results
 
-Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, ss_085C_1v70, ff_m20C_1v90) from `signoff run signoff/capsiro.toml` as `.ci/run` made it on a fresh clone of commit 7a15302, the run that `doc/datasheet.md` names. Every transistor bench simulates the mixer core as extracted from its layout (capacitance only) and the other blocks from their schematics, with estimated wire loads. The model rows are judged on the Verilog-A model, which each model bench builds at its corner from sweeps of those same netlists. The noise rows are estimates from .noise over 64 frozen LO phases, as ngspice has no periodic noise analysis.
+Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, ss_085C_1v70, ff_m20C_1v90) from `signoff run signoff/capsiro.toml` as `.ci/run` made it on a fresh clone of commit 4a06962, the run that `doc/datasheet.md` names. Every transistor bench simulates the mixer core as extracted from its layout (capacitance only) and the other blocks from their schematics, with estimated wire loads. The model rows are judged on the Verilog-A model, which each model bench builds at its corner from sweeps of those same netlists. The noise rows are estimates from .noise over 64 frozen LO phases, as ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
-| Conversion gain at a 10 MHz IF, typical | 18 dB or more | 31.4 dB | tt_027C_1v80 | chain | extracted core, schematic rest |
-| Conversion gain at a 10 MHz IF | 18 dB or more | 30.6 dB | ff_m20C_1v90 | chain | extracted core, schematic rest |
-| S11, 2110 to 2170 MHz | -10 dB or less | -15.5 dB | ss_085C_1v70 | sparam | extracted core, schematic rest |
-| Rollett K, 0.1 to 10 GHz | above 1 | 1197 | ss_m20C_1v70 | sparam | extracted core, schematic rest |
+| Conversion gain at a 10 MHz IF, typical | 18 dB or more | 30.5 dB | tt_027C_1v80 | chain | extracted core, schematic rest |
+| Conversion gain at a 10 MHz IF | 18 dB or more | 30.1 dB | ff_m20C_1v90 | chain | extracted core, schematic rest |
+| S11, 2110 to 2170 MHz | -10 dB or less | -17.3 dB | ss_085C_1v70 | sparam | extracted core, schematic rest |
+| Rollett K, 0.1 to 10 GHz | above 1 | 1353 | ss_m20C_1v70 | sparam | extracted core, schematic rest |
 | \|delta\|, 0.1 to 10 GHz | below 1 | 0.959 | ss_085C_1v70 | sparam | extracted core, schematic rest |
-| DSB noise figure at a 1 MHz IF | 7 dB or less | 5.02 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
-| Noise at 100 kHz over noise at 2 MHz | 6 dB or less | 0.44 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
+| DSB noise figure at a 1 MHz IF | 7 dB or less | 5.75 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
+| Noise at 100 kHz over noise at 2 MHz | 6 dB or less | 0.48 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
 | Power at 1.8 V and 27 C | 40 mW or less | 21.2 mW | tt_027C_1v80 | chain | extracted core, schematic rest |
-| IIP3, tones at LO+1.0 and LO+1.2 MHz | -22 dBm or more | -17.3 dBm | ss_085C_1v70 | model_iip3 | model |
+| IIP3, tones at LO+1.0 and LO+1.2 MHz | -22 dBm or more | -16.1 dBm | ss_085C_1v70 | model_iip3 | model |
 | Model gain against transistors at a 10 MHz IF | within 1 dB | 0.36 dB | ss_m20C_1v70 | model_gain | model, and extracted core with schematic rest |
-| IIP2 over ten seeds, stretch | +30 dBm or more | +40.3 dBm at five seeds, not measured at the other five | tt_027C_1v80 seed 1 | model_iip2 | model |
-| Input P1dB, stretch | -32 dBm or more | -26.6 dBm | ss_085C_1v70 | model_p1db | model |
+| IIP2 over ten seeds, stretch | +30 dBm or more | not measured: at nine seeds the IM2 fails its slope check | tt_027C_1v80 | model_iip2 | model |
+| Input P1dB, stretch | -32 dBm or more | -25.5 dBm | ss_m20C_1v70 | model_p1db | model |
+
+The gain pin and the LO drive have own rows (same run, extracted core). The low-gain rows and the +5 dBm rows are met; the gain at -5 dBm of LO and the follow margin at +5 dBm over the seeds are not, as the LO buffer is not yet rebuilt around its crossing slope (`signoff/pending`):
+
+| Row | Bound | Worst | Where | Bench |
+|---|---|---|---|---|
+| Gain step, high gain less low gain | 15 dB or more | 15.68 dB (15.68 to 15.80) | tt_027C_1v80 | chain_low_gain |
+| S11 in low gain | -10 dB or less | -19.4 dB | ss_085C_1v70 | sparam_low |
+| K and \|delta\| in low gain | above 1, below 1 | 50607, 0.959 | ss_m20C_1v70, ss_085C_1v70 | sparam_low |
+| IIP3 in low gain less high gain, transistors | 6 dB or more, tt | 11.25 dB (-4.88 against -16.12 dBm) | tt_027C_1v80 | linearity_low |
+| Gain at -5 dBm of LO less 0 dBm | within 1 dB | 3.31 dB (-3.31 signed), not met | ss_085C_1v70 | chain_lo_low |
+| Gain at +5 dBm of LO less 0 dBm | within 1 dB | 0.94 dB (+0.94 signed) | ss_085C_1v70 | chain_lo_high |
+| Follow margin at +5 dBm of LO | 1.2 or more, ff | 1.27 | ff_m20C_1v90 | chain_lo_high |
+| Same, ten seeds | 1.2 or more, ss_085C_1v70 | 0.85, not met | ss_085C_1v70 seed 8 | chain_lo_high |
+
+The low-gain state reads 14.4 to 17.6 dB of conversion gain over the corners, and M1's current rises with `mid` in it, which shows as 0.48 mW more supply power at tt (21.70 against 21.22 mW, `chain_low_gain`). The steering device costs high gain 0.90 dB at tt and the noise estimate 0.73 dB at ss_085C_1v70 (5.75 against 5.02 dB on the run at 7a15302). The low-gain noise figure is not simulated yet.
 
 The mixer core's own configuration, `signoff run signoff/mixer_core.toml`, passes DRC (KLayout and Magic), LVS and the locked conversion gain with the core extracted and the rest of the chain as schematic (same fresh-clone run). Its planted fault, a quad drain strapped to the wrong output, is caught by LVS.
 
@@ -35,16 +50,16 @@ The chain bench also holds the mixer's own operating rows, at the four corners a
 
 | Row | Bound | Worst over the corners | Worst over the seeds |
 |---|---|---|---|
-| Quad current a side | 0.49 to 0.63 mA | 0.550 mA (ss_m20C_1v70), 0.597 mA (ff_m20C_1v90) | 0.509 mA (ss_085C_1v70 seed 4), 0.613 mA (tt_027C_1v80 seed 10) |
-| Follow margin of the quad's source node | 1.2 or more | 1.55 (ss_085C_1v70) | 1.41 (ss_085C_1v70 seed 4) |
-| Transconductor saturation margin over the LO period | 50 mV or more | 103 mV (ss_085C_1v70) | 55 mV (ss_085C_1v70 seed 10) |
-| Sink saturation margin over the LO period | 50 mV or more | 77 mV (ff_m20C_1v90) | 63 mV (tt_027C_1v80 seed 5) |
+| Quad current a side | 0.49 to 0.63 mA | 0.550 mA (ss_m20C_1v70), 0.597 mA (ff_m20C_1v90) | 0.537 mA (ss_085C_1v70 seed 1), 0.605 mA (tt_027C_1v80 seed 5) |
+| Follow margin of the quad's source node | 1.2 or more | 1.55 (ss_085C_1v70) | 1.39 (ss_085C_1v70 seed 8) |
+| Transconductor saturation margin over the LO period | 50 mV or more | 106 mV (ss_085C_1v70) | 55 mV (ss_085C_1v70 seed 8) |
+| Sink saturation margin over the LO period | 50 mV or more | 77 mV (ff_m20C_1v90) | 70 mV (tt_027C_1v80 seed 5) |
 
 Two NMOS sinks of 1.5 mA, one at each transconductor source, fix the sum of each side's current, and the 240 ohm degeneration between the sources carries no DC. The sinks and the PMOS injection are both mirrors of the 50 uA reference, so the quad current is their difference with no replica of the transconductor in between, and it holds 0.550 to 0.597 mA over the corners. The sinks need about 0.2 V at the transconductor sources, which the LO buffer's common-mode resistor returns by raising the quad gates 30 mV (28 instead of 40 ohm).
 
 The quad's source node holds 110 to 126 fF over the corners (`c_node_ff`), of which the drawn wiring is 30.3 fF on `sp` and 29.0 fF on `sn` (extracted at ss_085C_1v70), against the 12 fF that the plan set aside (`signoff/pending`). The 0.1 pF capacitor across the quad gates keeps the node following the LO edges.
 
-The transistor IIP2 does not reach +30 dBm at every seed. With two tones of -45 dBm at LO+10 and LO+12 MHz it reads 19.3 to 59.4 dBm over the ten seeds at tt, with six seeds under +30 dBm and the worst at seed 10 (`runs/mismatch.md`, `mismatch` and `twotone` benches on a fresh clone at 7a15302, extracted core). At seed 9 the IM2 sits under the numerical floor, so its figure is a bound. The sinks block the transconductor's common-mode second order, which the decomposition of the first core (`runs/decomposition.md`) found behind the worst seeds, and a 65 MHz high-pass ahead of the transconductor gates keeps the balun's IF products off them. What remains follows the difference of the two quad pairs' offsets through the quad's own second order: with one seed's offsets alone on a die without mismatch, ideal current sinks in place of the real ones moved IIP2 by 0.2 dB, twice the quad width by 1.2 dB and 20% more LO drive by 1.5 dB (`doc/failures.md`, schematic runs). At seeds 2 and 3 the model's IIP2 at the specification's tones reads about 19 dB above the transistors' (51.0 and 45.2 against 32.5 and 26.0 dBm), and at seed 1 1.4 dB below, because the model does not carry that mechanism, so the stretch row's figure is optimistic (`signoff/pending`).
+The transistor IIP2 does not reach +30 dBm at every seed. With two tones of -45 dBm at LO+10 and LO+12 MHz it reads 19.3 to 59.4 dBm over the ten seeds at tt, with six seeds under +30 dBm and the worst at seed 10 (`runs/mismatch.md`, `mismatch` and `twotone` benches on a fresh clone at 7a15302, before the LNA's steering device grew, extracted core). At seed 9 the IM2 sits under the numerical floor, so its figure is a bound. The sinks block the transconductor's common-mode second order, which the decomposition of the first core (`runs/decomposition.md`) found behind the worst seeds, and a 65 MHz high-pass ahead of the transconductor gates keeps the balun's IF products off them. What remains follows the difference of the two quad pairs' offsets through the quad's own second order: with one seed's offsets alone on a die without mismatch, ideal current sinks in place of the real ones moved IIP2 by 0.2 dB, twice the quad width by 1.2 dB and 20% more LO drive by 1.5 dB (`doc/failures.md`, schematic runs). At seeds 2 and 3 the model's IIP2 at the specification's tones reads about 19 dB above the transistors' (51.0 and 45.2 against 32.5 and 26.0 dBm), and at seed 1 1.4 dB below, because the model does not carry that mechanism, so the stretch row's figure is optimistic (`signoff/pending`).
 
 The flicker estimate rests on the kit's flicker model of nfet_01v8_lvt, which the quad uses. That model gives about 20 dB less gate-referred flicker at 1 MHz than nfet_01v8 of the same size and current. With nfet_01v8 in the quad and the first front end, the noise figure estimate was 9.8 dB at ss_085C_1v70 and the flicker rise 7.5 dB at tt (see `doc/failures.md`).
 
@@ -62,18 +77,18 @@ The continuous-time model (`model/capsiro_model.va`, Verilog-A compiled by OpenV
 - Each quad pair switches by tanh((v - offset) / Vk). Vk follows the side current as floor + (Vk at the bias - floor) x (I / I_bias)^power, which stays finite at cut-off, with the floor and power fitted from held-LO sweeps that set the side from 0.1 to 2 times its bias.
 - The LO enters as its measured differential and common-mode waveform at the quad gates, and the loads at their values at the corner.
 
-`capsiro/blocks.py` makes every parameter from decks of the whole `capsiro_i` at the corner and seed of the run, and prints them with their units (`blocks.md` in the run folder). Each model bench sweeps the blocks, compiles the model and runs it, and `model_gain` also runs the transistor chain itself. `make model` writes the card at typical to `build/model/capsiro_card.spice`, records its parameters in `runs/model/blocks.md` and its two-tone output in `runs/model/twotone.csv`.
+`capsiro/blocks.py` makes every parameter from decks of the whole `capsiro_i` at the corner and seed of the run, and prints them with their units (`blocks.md` in the run folder). The model benches of one corner and seed (`model_gain`, `model_iip3`, `model_p1db` and `linearity`) share one set of block sweeps: the first to start sweeps under a lock in `build/shared`, keyed by a hash of the corner's header, the cells, the top, the project's Python sources, the supply and the seed, and the others read its parameters and say so in `blocks_source.txt` in their run folders. Each model bench then compiles the model and runs it, and `model_gain` also runs the transistor chain itself. `make model` writes the card at typical to `build/model/capsiro_card.spice`, records its parameters in `runs/model/blocks.md` and its two-tone output in `runs/model/twotone.csv`.
 
 At tt_027C_1v80 the model is held to the transistor chain under the same stimuli (`linearity` bench, same run). Its own rows bound the IIP3 and P1dB differences at 2 dB on either side, and the figures at the transconductor gates are printed beside them:
 
 | Figure | Transistors (extracted core) | Model | Model less transistors |
 |---|---|---|---|
-| Gain at a 10 MHz IF, -45 dBm | 31.43 dB | 31.41 dB | -0.02 dB |
-| IIP3, two tones of -45 dBm at LO+10 and LO+12 MHz | -16.79 dBm | -16.13 dBm | +0.65 dB |
-| IIP3 at the transconductor gates, same tones | -9.08 dBm | -11.46 dBm | -2.38 dB |
-| Input P1dB, one tone at LO+10 MHz | -26.41 dBm | -25.89 dBm | +0.52 dB |
+| Gain at a 10 MHz IF, -45 dBm | 30.53 dB | 30.51 dB | -0.02 dB |
+| IIP3, two tones of -45 dBm at LO+10 and LO+12 MHz | -16.12 dBm | -15.26 dBm | +0.87 dB |
+| IIP3 at the transconductor gates, same tones | -7.19 dBm | -10.62 dBm | -3.43 dB |
+| Input P1dB, one tone at LO+10 MHz | -25.69 dBm | -24.84 dBm | +0.86 dB |
 
-The model's IIP3 bench takes two levels of -56 and -50 dBm a tone, 6 dB apart, and fails unless the third-order products rise 3 dB per dB within 0.5 dB. The IIP2 bench uses the same tones and levels with a 2 dB per dB check, and prints the model's DC output offset beside the chain's at each seed. At five of the ten seeds the model's IM2 at the specification's tones does not rise 2 dB per dB between the two levels (0.9 to 4.3 dB per dB, one seed falling), so the bench gives no figure there (`signoff/pending`). The model runs at fixed 2 ps steps and reltol 1e-9. With the steps fixed, a card with every polynomial term at zero put the third IF harmonic at -147 dBc, where the step control had put it at -75 dBc (`doc/failures.md`).
+The model's IIP3 bench takes two levels of -56 and -50 dBm a tone, 6 dB apart, and fails unless the third-order products rise 3 dB per dB within 0.5 dB. The IIP2 bench uses the same tones and levels with a 2 dB per dB check, and prints the model's DC output offset beside the chain's at each seed. At nine of the ten seeds in the run at 4a06962 the model's IM2 at the specification's tones does not rise 2 dB per dB between the two levels, so the bench gives no figure there (`signoff/pending`). The model runs at fixed 2 ps steps and reltol 1e-9. With the steps fixed, a card with every polynomial term at zero put the third IF harmonic at -147 dBc, where the step control had put it at -75 dBc (`doc/failures.md`).
 
 The planted faults are `tests/faults/lna_source_coil.patch`, a dropped decimal point in the LNA's source coil, which fails `s11`, and `tests/faults/balun_bias_width.patch`, the bias block's source for the balun's common-gate replica entered at a tenth of its width. The second starves the common-gate half, and the model, which takes the balun's law from a sweep of that balun, reads an IIP3 of -26.8 to -25.3 dBm over the corners, failing `iip3`.
 
@@ -83,7 +98,7 @@ The planted faults are `tests/faults/lna_source_coil.patch`, a dropped decimal p
 |---|---|---|---|
 | `coil` | a b vss | lumped coil, series R for a Q of 8 at 2.14 GHz, 10 fF per nH at each end | |
 | `rf_pad` | pin die vss | 1.5 nH bondwire and 150 fF pad, both at a Q of 8 | |
-| `lna` | in out gain vbn vcas vdd vss | inductively degenerated cascode, 9 nH Lg and 0.7 nH Ls, low-gain steering cascode | 3.0 mA |
+| `lna` | in out gain vbn vcas vdd vss | inductively degenerated cascode, 9 nH Lg and 0.7 nH Ls, steering cascode six times M2 for the low-gain state | 3.0 mA |
 | `balun` | in outp outn vbcs vbcg vbtc vdd vss | cascoded common-source and common-gate halves, coupled to the transconductor gates through 1 pF into 2.5 kohm (65 MHz) | 2.1 mA |
 | `mixer_core` | rfp rfn lop lon ifp ifn vbinj vbinjc vbsink vdd vss | transconductor on two NMOS sinks with 240 ohm between its sources, cascoded PMOS injection, low-threshold quad | 3.0 mA |
 | `mixer_load` | ifp ifn vdd | two 900 ohm poly loads | |
@@ -91,7 +106,7 @@ The planted faults are `tests/faults/lna_source_coil.patch`, a dropped decimal p
 | `bias` | iref vbn vcas vbcs vbcg vbtc vbinj vbinjc vbsink vblo vbtail vdd vss | cascoded mirrors, transconductor, sink and injection replicas, the sinks and the injection both mirrors of iref | 1.1 mA |
 | `capsiro_i` | rf lo iref gain ifp ifn vdd vss | the top level | |
 
-The gain pin at VDD selects high gain, in which every row is measured. The LO input is DC-coupled to the buffer, so the application must AC-couple it. The outputs expect the baseband filter's 1 pF.
+The gain pin at VDD selects high gain, in which every row of the specification is measured. At 0 V the static inverter lifts the steering cascode's gate to the cascode bias, and the steering device, six times M2, takes six sevenths of M1's current to the supply; 21 pF on its gate holds it against `mid` at RF. The LO input is DC-coupled to the buffer, so the application must AC-couple it. The outputs expect the baseband filter's 1 pF.
 
 ## Sign-off
 
@@ -117,7 +132,7 @@ The project needs `signoff`, the sign-off command, which is installed with the m
 | `make datasheet` | writes `doc/datasheet.md` and its curves from one signoff run (`RUN=build/signoff/capsiro` by default) and the recorded runs |
 | `make test` | runs the pytest cases, then `signoff run signoff/mixer_core.toml` and `signoff run signoff/capsiro.toml` |
 
-CI runs `.ci/run`, which installs what it needs, builds the tables and runs `make test`. OpenVAF, like `signoff`, comes with the machine, and CI fails when it is missing. `make test` prints each configuration's time. On a fresh clone at 7a15302 with an empty HOME, `.ci/run` took 62 minutes on 8 cores (the `capsiro` spec stage 51 of them), over the 30 minutes that CI aims at: the 23 model builds, each with its block sweeps, take most of it.
+CI runs `.ci/run`, which installs what it needs, builds the tables and runs `make test`. OpenVAF, like `signoff`, comes with the machine, and CI fails when it is missing. `make test` prints each configuration's time. On a fresh clone at 4a06962 with an empty HOME, `.ci/run` took 54 minutes on 8 cores (`signoff/capsiro.toml` 50 minutes, its spec stage 45), over the 30 minutes that CI aims at. The model benches of a corner now share one block sweep, which took the spec stage from 51 to 45 minutes while six benches were added; the ten model builds at the IIP2 seeds, the chain at twenty seeds and the noise bench take most of what remains.
 
 Capsiro has no clocked logic, because the gain pin drives one static inverter inside the LNA, so no logic bench or synthesis flow applies.
 
@@ -126,8 +141,8 @@ Capsiro has no clocked logic, because the gain pin drives one static inverter in
 `signoff/pending` lists what is still open:
 - the transistor IIP2 of +30 dBm at every seed, with its best figure and three attempts, the model's IM2 mechanisms that are not carried yet, and the row that holds the model's IIP2 within 3 dB of the transistors' at each seed, whose bench (`make iip2-agreement`) takes 12 to 16 minutes a seed and is kept out of CI;
 - the source node's wiring against its budget, with its attempts, and the drawn core's heads and gate resistance, which only an rc extraction outside the benches shows;
-- the gain step and the LO buffer built for its crossing slope (review W3 and W4);
-- the recorded curves, which are still those of the first revision's core, and the noise estimate at each seed;
+- the LO buffer built for its crossing slope (review W4), with the gain at -5 dBm of LO and the follow margin at +5 dBm over the seeds;
+- the recorded curves and `runs/model`, which are still those of the first revision's core and the first LNA;
 - one listed miss of the noise bench, the known-answer case of the quad's offset transfer, whose premise does not hold while the source node follows the LO (`doc/design_review.rst`). The second known answer, the transfer's scaling with the crossing slope, is met.
 
 ## Documents

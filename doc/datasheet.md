@@ -21,30 +21,39 @@ Each figure is the worst over the corners (and mismatch samples, where a row has
 
 | Row | Definition | Worst | Unit | Where | Limit | Source | Status |
 |---|---|---|---|---|---|---|---|
-| `function_tt` | voltage conversion gain of the whole chain at a 10 MHz IF, LO 2140 MHz, at typical (transistors) | 31.43 | dB | tt_027C_1v80 | at least 18 | extracted mixer_core, schematic rest | met |
-| `conv_gain` | voltage conversion gain at a 10 MHz IF, differential IF amplitude at the 1 pF load over the available RF voltage, mixer core extracted (transistors) | 30.62 | dB | ff_m20C_1v90 | at least 18 | extracted mixer_core, schematic rest | met |
-| `s11` | worst S11 from 2110 to 2170 MHz at the 50 ohm source, through the lumped pad and bondwire (schematic) | -15.53 | dB | ss_085C_1v70 | at most -10 | extracted mixer_core, schematic rest | met |
-| `stability_k` | least Rollett K from 0.1 to 10 GHz, RF pin to the balun's differential output (transistors) | 1197 |  | ss_m20C_1v70 | at least 1 | extracted mixer_core, schematic rest | met |
+| `function_tt` | voltage conversion gain of the whole chain at a 10 MHz IF, LO 2140 MHz, at typical (transistors) | 30.53 | dB | tt_027C_1v80 | at least 18 | extracted mixer_core, schematic rest | met |
+| `conv_gain` | voltage conversion gain at a 10 MHz IF, differential IF amplitude at the 1 pF load over the available RF voltage, mixer core extracted (transistors) | 30.12 | dB | ff_m20C_1v90 | at least 18 | extracted mixer_core, schematic rest | met |
+| `s11` | worst S11 from 2110 to 2170 MHz at the 50 ohm source, through the lumped pad and bondwire (schematic) | -17.31 | dB | ss_085C_1v70 | at most -10 | extracted mixer_core, schematic rest | met |
+| `stability_k` | least Rollett K from 0.1 to 10 GHz, RF pin to the balun's differential output (transistors) | 1353 |  | ss_m20C_1v70 | at least 1 | extracted mixer_core, schematic rest | met |
 | `stability_delta` | largest \|S11 S22 - S12 S21\| from 0.1 to 10 GHz, same two-port (transistors) | 0.959 |  | ss_085C_1v70 | at most 1 | extracted mixer_core, schematic rest | met |
-| `nf_dsb` | DSB noise figure at a 1 MHz IF, a Friis estimate from .noise at RF and .noise over frozen LO phases (estimate) | 5.019 | dB | ss_085C_1v70 | at most 7 | extracted mixer_core, schematic rest, estimate | met |
-| `flicker` | output noise density at 100 kHz over that at 2 MHz, the same estimate (estimate) | 0.4361 | dB | ss_085C_1v70 | at most 6 | extracted mixer_core, schematic rest, estimate | met |
-| `iip3` | input IP3, tones at LO+1.0 and LO+1.2 MHz, on the model built at that corner (model) | -17.27 | dBm | ss_085C_1v70 | at least -22 | model | met |
+| `nf_dsb` | DSB noise figure at a 1 MHz IF, a Friis estimate from .noise at RF and .noise over frozen LO phases (estimate) | 5.75 | dB | ss_085C_1v70 | at most 7 | extracted mixer_core, schematic rest, estimate | met |
+| `flicker` | output noise density at 100 kHz over that at 2 MHz, the same estimate (estimate) | 0.4804 | dB | ss_085C_1v70 | at most 6 | extracted mixer_core, schematic rest, estimate | met |
+| `iip3` | input IP3, tones at LO+1.0 and LO+1.2 MHz, on the model built at that corner (model) | -16.13 | dBm | ss_085C_1v70 | at least -22 | model | met |
 | `iip2` | input IP2 with the worst of ten fixed-seed mismatch draws of the quad and transconductor, before calibration (model) | not measured | dBm |  | at least 30 | model | not measured, stretch |
-| `p1db` | input 1 dB compression point (model) | -26.55 | dBm | ss_085C_1v70 | at least -32 | model | met, stretch |
+| `p1db` | input 1 dB compression point (model) | -25.48 | dBm | ss_m20C_1v70 | at least -32 | model | met, stretch |
 | `power` | supply power averaged over the settled transient, with the LO running (transistors) | 21.22 | mW | tt_027C_1v80 | at most 40 | extracted mixer_core, schematic rest | met |
-| `model_agreement` | magnitude of the model's conversion gain less the transistors' at the 10 MHz IF, at each corner | 0.3609 | dB | ss_m20C_1v70 | at most 1 | model | met |
-| `iip3_model_difference` | model IIP3 less the transistor chain's, two tones of -45 dBm at LO+10 and LO+12 MHz (model and transistors) | 0.6543 | dB | tt_027C_1v80 | at least -2 and at most 2 | model, extracted mixer_core, schematic rest | met |
-| `p1db_model_difference` | model input P1dB less the transistor chain's, one tone at LO+10 MHz (model and transistors) | 0.5205 | dB | tt_027C_1v80 | at least -2 and at most 2 | model, extracted mixer_core, schematic rest | met |
+| `model_agreement` | magnitude of the model's conversion gain less the transistors' at the 10 MHz IF, at each corner | 0.3582 | dB | ss_m20C_1v70 | at most 1 | model | met |
+| `iip3_model_difference` | model IIP3 less the transistor chain's, two tones of -45 dBm at LO+10 and LO+12 MHz (model and transistors) | 0.8675 | dB | tt_027C_1v80 | at least -2 and at most 2 | model, extracted mixer_core, schematic rest | met |
+| `p1db_model_difference` | model input P1dB less the transistor chain's, one tone at LO+10 MHz (model and transistors) | 0.8557 | dB | tt_027C_1v80 | at least -2 and at most 2 | model, extracted mixer_core, schematic rest | met |
 | `quad_current_low` | quad current of the lower side, summed over its quad devices, averaged over the settled transient (transistors) | 0.5504 | mA | ss_m20C_1v70 | at least 0.49 | extracted mixer_core, schematic rest | met |
 | `quad_current_high` | quad current of the higher side, summed over its quad devices, averaged over the settled transient (transistors) | 0.5969 | mA | ff_m20C_1v90 | at most 0.63 | extracted mixer_core, schematic rest | met |
-| `follow_margin` | quad current over the source node's capacitance (devices from .op and extracted wiring) times the steepest falling LO gate slope (transistors) | 1.549 |  | ss_085C_1v70 | at least 1.2 | extracted mixer_core, schematic rest | met |
-| `tc_saturation` | least of source node less degeneration drop less the transconductor's saturation voltage over the transient (transistors) | 0.1029 | V | ss_085C_1v70 | at least 0.05 | extracted mixer_core, schematic rest | met |
-| `sink_saturation` | least of the transconductor source less the sink's saturation voltage over the transient (transistors) | 0.07653 | V | ff_m20C_1v90 | at least 0.05 | extracted mixer_core, schematic rest | met |
-| `quad_current_low_mismatch` | quad current of the lower side, summed over its quad devices, averaged over the settled transient (transistors), over ten fixed mismatch seeds at tt and ss_085C_1v70 | 0.5086 | mA | ss_085C_1v70 sample 4 | at least 0.49 | extracted mixer_core, schematic rest | met |
-| `quad_current_high_mismatch` | quad current of the higher side, summed over its quad devices, averaged over the settled transient (transistors), over ten fixed mismatch seeds at tt and ss_085C_1v70 | 0.613 | mA | tt_027C_1v80 sample 10 | at most 0.63 | extracted mixer_core, schematic rest | met |
-| `follow_margin_mismatch` | quad current over the source node's capacitance (devices from .op and extracted wiring) times the steepest falling LO gate slope (transistors), over ten fixed mismatch seeds at tt and ss_085C_1v70 | 1.412 |  | ss_085C_1v70 sample 4 | at least 1.2 | extracted mixer_core, schematic rest | met |
-| `tc_saturation_mismatch` | least of source node less degeneration drop less the transconductor's saturation voltage over the transient (transistors), over ten fixed mismatch seeds at tt and ss_085C_1v70 | 0.0553 | V | ss_085C_1v70 sample 10 | at least 0.05 | extracted mixer_core, schematic rest | met |
-| `sink_saturation_mismatch` | least of the transconductor source less the sink's saturation voltage over the transient (transistors), over ten fixed mismatch seeds at tt and ss_085C_1v70 | 0.06256 | V | tt_027C_1v80 sample 5 | at least 0.05 | extracted mixer_core, schematic rest | met |
+| `follow_margin` | quad current over the source node's capacitance (devices from .op and extracted wiring) times the steepest falling LO gate slope (transistors) | 1.55 |  | ss_085C_1v70 | at least 1.2 | extracted mixer_core, schematic rest | met |
+| `tc_saturation` | least of source node less degeneration drop less the transconductor's saturation voltage over the transient (transistors) | 0.1056 | V | ss_085C_1v70 | at least 0.05 | extracted mixer_core, schematic rest | met |
+| `sink_saturation` | least of the transconductor source less the sink's saturation voltage over the transient (transistors) | 0.07691 | V | ff_m20C_1v90 | at least 0.05 | extracted mixer_core, schematic rest | met |
+| `quad_current_low_mismatch` | quad current of the lower side, summed over its quad devices, averaged over the settled transient (transistors), over ten fixed mismatch seeds at tt and ss_085C_1v70 | 0.5365 | mA | ss_085C_1v70 sample 1 | at least 0.49 | extracted mixer_core, schematic rest | met |
+| `quad_current_high_mismatch` | quad current of the higher side, summed over its quad devices, averaged over the settled transient (transistors), over ten fixed mismatch seeds at tt and ss_085C_1v70 | 0.605 | mA | tt_027C_1v80 sample 5 | at most 0.63 | extracted mixer_core, schematic rest | met |
+| `follow_margin_mismatch` | quad current over the source node's capacitance (devices from .op and extracted wiring) times the steepest falling LO gate slope (transistors), over ten fixed mismatch seeds at tt and ss_085C_1v70 | 1.39 |  | ss_085C_1v70 sample 8 | at least 1.2 | extracted mixer_core, schematic rest | met |
+| `tc_saturation_mismatch` | least of source node less degeneration drop less the transconductor's saturation voltage over the transient (transistors), over ten fixed mismatch seeds at tt and ss_085C_1v70 | 0.05477 | V | ss_085C_1v70 sample 8 | at least 0.05 | extracted mixer_core, schematic rest | met |
+| `sink_saturation_mismatch` | least of the transconductor source less the sink's saturation voltage over the transient (transistors), over ten fixed mismatch seeds at tt and ss_085C_1v70 | 0.07035 | V | tt_027C_1v80 sample 5 | at least 0.05 | extracted mixer_core, schematic rest | met |
+| `gain_step` | conversion gain at a 10 MHz IF with the gain pin at vdd less that with it at 0 V, same corner (transistors) | 15.68 | dB | tt_027C_1v80 | at least 15 | extracted mixer_core, schematic rest | met |
+| `s11_low_gain` | worst S11 from 2110 to 2170 MHz with the gain pin at 0 V (schematic) | -19.42 | dB | ss_085C_1v70 | at most -10 | extracted mixer_core, schematic rest | met |
+| `stability_k_low_gain` | least Rollett K from 0.1 to 10 GHz with the gain pin at 0 V (transistors) | 5.061e+04 |  | ss_m20C_1v70 | at least 1 | extracted mixer_core, schematic rest | met |
+| `stability_delta_low_gain` | largest \|S11 S22 - S12 S21\| from 0.1 to 10 GHz with the gain pin at 0 V (transistors) | 0.959 |  | ss_085C_1v70 | at most 1 | extracted mixer_core, schematic rest | met |
+| `iip3_low_gain_rise` | transistor IIP3 with the gain pin at 0 V less that at vdd, tones of -45 dBm at LO+10 and LO+12 MHz (transistors) | 11.25 | dB | tt_027C_1v80 | at least 6 | extracted mixer_core, schematic rest | met |
+| `lo_low_gain_difference` | magnitude of the conversion gain at -5 dBm of LO less that at 0 dBm, signed value printed beside (transistors) | 3.307 | dB | ss_085C_1v70 | at most 1 | extracted mixer_core, schematic rest | missed, pending |
+| `lo_high_gain_difference` | magnitude of the conversion gain at +5 dBm of LO less that at 0 dBm, signed value printed beside (transistors) | 0.9353 | dB | ss_085C_1v70 | at most 1 | extracted mixer_core, schematic rest | met |
+| `follow_margin_lo_high` | follow margin at +5 dBm of LO (transistors) | 1.268 |  | ff_m20C_1v90 | at least 1.2 | extracted mixer_core, schematic rest | met |
+| `follow_margin_lo_high_mismatch` | follow margin at +5 dBm of LO over ten fixed mismatch seeds at ss_085C_1v70 (transistors) | 0.8491 |  | ss_085C_1v70 sample 8 | at least 1.2 | extracted mixer_core, schematic rest | missed, pending |
 | `phase_freeze` | largest miss of a frozen phase's quad-gate voltage against its target from the LO transient | 0.0111 | mV | ff_m20C_1v90 | at most 5 | extracted mixer_core, schematic rest | met |
 | `transfer_linearity` | quad offset transfer from plus and minus 5 mV against plus and minus 10 mV | 0.021 | % | ff_m20C_1v90 | at most 5 | extracted mixer_core, schematic rest | met |
 | `transfer_frozen_answer` | quad offset transfer from the offset transient with the LO held at the crossing, against the .op transfer there | 0.001 | % | ss_m20C_1v70 | at most 2 | extracted mixer_core, schematic rest | met |

@@ -48,7 +48,7 @@ Each entry gives what failed, the cause and the fix. Figures are schematic simul
   - Sixteen common-gate fingers with a four-unit sink. The imbalance reached 2.0 dB and the phase error 11 degrees at ss_085C_1v70.
   - A 0.25 pF gate-source MIM with 8.5 nH of Lg and 0.75 nH of Ls, which gave S11 of -18.0 dB at tt against -19.4 dB for the chosen network.
 
-- The gain pin stepped the conversion gain by 2.04 dB at tt (31.43 to 29.39 dB, `chain_low_gain`), against the 15 dB row. The steering cascode was half of M2, sized for a 2 dB step on the DC split, and its gate, held only by the minimum inverter, followed `mid` through its Cgs at RF. It is now six times M2, so M2 keeps a seventh of the DC current, with 21 pF on its gate, over ten times its Cgs. The step reads 15.68 to 15.80 dB over the four corners (`chain_low_gain`, signoff sim at the four corners, extracted core, schematic rest). High gain fell 0.90 dB at tt (31.43 to 30.53 dB) to the off device's capacitance on `mid`, and the supply power rises 0.48 mW at tt in low gain as M1's current rises with `mid`.
+- The gain pin stepped the conversion gain by 2.04 dB at tt (31.43 to 29.39 dB, `chain_low_gain`), against the 15 dB row. The steering cascode was half of M2, sized for a 2 dB step on the DC split, and its gate, held only by the minimum inverter, followed `mid` through its Cgs at RF. It is now six times M2, so M2 keeps a seventh of the DC current, with 21 pF on its gate, over ten times its Cgs. The step reads 15.68 to 15.80 dB over the four corners (`chain_low_gain`, signoff sim at the four corners, extracted core, schematic rest). High gain fell 0.90 dB at tt (31.43 to 30.53 dB) to the off device's capacitance on `mid`, and the supply power rises 0.48 mW at tt in low gain as M1's current rises with `mid`. The steering device also raised the noise estimate from 5.02 to 5.75 dB at ss_085C_1v70 (fresh-clone CI runs at 7a15302 and 4a06962), still under the 7 dB row.
 
 ## Benches
 
