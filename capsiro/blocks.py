@@ -949,7 +949,7 @@ def measure(chain):
 
 def measure_shared(chain):
     """measure() once for each set of inputs: the model benches of one corner and seed share it."""
-    key = shared.inputs_key(chain.root, [chain.header, chain.netlist, chain.root / TOP], {"vdd": chain.vdd})
+    key = shared.inputs_key(chain.root, chain.header, chain.netlist, {"vdd": chain.vdd})
     try:
         return shared.once(chain.root, "blocks", key, NAMES, lambda: measure(chain), chain.work)
     except shared.SharedError as error:

@@ -283,7 +283,7 @@ class Setup:
 
     def nominal(self, folder):
         """The chain bench's figures at this corner and seed, run here only if no bench has run them."""
-        key = shared.inputs_key(self.root, [self.header, self.cells_path, self.root / TOP],
+        key = shared.inputs_key(self.root, self.header, self.cells_path,
                                 {"lo_dbm": LO_POWER_DBM, "gain": "high"})
         return shared.once(self.root, "chain", key, FIGURES,
                            lambda: self.run(folder, LO_POWER_DBM, "high"), self.work)

@@ -1,7 +1,6 @@
 import argparse
 import subprocess
 import sys
-from pathlib import Path
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -10,8 +9,6 @@ from capsiro import chain, gain, model, modelbench, shared, twotone
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
 from capsiro.netlist import NetlistError
 from capsiro.rawfile import RawFileError, read_raw, vector
-
-TOP = Path("circuits") / "capsiro_i.spice"
 
 # TWO TONES
 TONE_DBM = twotone.TONE_DBM
@@ -178,7 +175,7 @@ def two_tone_figures(chain_decks):
 
 def shared_two_tone(chain_decks):
     """The high-gain two-tone once for each corner and seed: the linearity and low-gain benches share it."""
-    key = shared.inputs_key(chain_decks.root, [chain_decks.header, chain_decks.netlist, chain_decks.root / TOP],
+    key = shared.inputs_key(chain_decks.root, chain_decks.header, chain_decks.netlist,
                             {"run": "linearity two-tone", "gain_pin": chain_decks.gain_pin})
     return shared.once(chain_decks.root, "twotone", key, TWO_TONE_NAMES,
                        lambda: two_tone_figures(chain_decks), chain_decks.work)

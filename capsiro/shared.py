@@ -25,9 +25,13 @@ def spice_text(path):
     return "\n".join(line for line in Path(path).read_text().splitlines() if not line.startswith("*"))
 
 
-def inputs_key(root, spice_files, settings):
+TOP = Path("circuits") / "capsiro_i.spice"
+
+
+def inputs_key(root, header, netlist, settings):
+    """Hash of the corner's header, the cells and the top, the project's sources, the settings and the seed."""
     digest = hashlib.sha256()
-    for path in spice_files:
+    for path in (header, netlist, Path(root) / TOP):
         digest.update(Path(path).name.encode() + b"\0" + spice_text(path).encode() + b"\0")
     for path in sorted((Path(root) / "capsiro").glob("*.py")):
         digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
