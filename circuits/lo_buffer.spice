@@ -1,4 +1,4 @@
-* LO buffer: resistively loaded NMOS pair, one gate AC-grounded
+* LO buffer: a pre-amplifier and a limiting pair whose edges are set by the tail current into the gate node
 .subckt lo_buffer lo lop lon vblo vbtail vdd vss
 
 * INPUT NETWORK
@@ -13,28 +13,34 @@ xrbias lo vblo vss sky130_fd_pr__res_high_po w=0.5 l=40
 xcref ref vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xrref ref vblo vss sky130_fd_pr__res_high_po w=0.5 l=3.4
 
-* PAIR
-* 1.25 mA a side, mostly steered by the 0.32 V peak at the pin, gm/ID 6.5 (make sizing: 21 um)
-xinp lon lo tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xinn lop ref tail vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* 170 ohm: near 0.35 V peak differential
-xrlp ldd lop vdd sky130_fd_pr__res_high_po w=6 l=1.85
-xrln ldd lon vdd sky130_fd_pr__res_high_po w=6 l=1.85
-* 28 ohm with its heads, shared by both loads, lowers the quad-gate common mode by 70 mV without touching the swing
-* It was 40 ohm before the sinks, which need 30 mV more of the source node.
-* The low-threshold quad sits 0.1 V higher on its gates than a standard one, and the injection cascode needs that back.
-xrcm cm_a cm_b sky130_fd_pr__res_generic_po w=20 l=10.91
-rhcma vdd cm_a mrcp1 m=174 $ head, 3 rows of 58 contacts
-rhcmb cm_b ldd mrcp1 m=174
+* PRE-AMPLIFIER
+* 0.25 mA a side at gm/ID near 14, gain near 3 into the limiter's gates, and it limits from about -4 dBm,
+* so the limiter's drive moves by about a tenth over -5 to +5 dBm at the pin
+xa1p d1n lo t1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+xa1n d1p ref t1 vss sky130_fd_pr__nfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* 1.2 kohm: 0.3 V drop sets the limiter's gates, which keeps its tail 0.4 V above ground at ss and -20 C
+xr1p vdd d1p vss sky130_fd_pr__res_high_po w=2 l=6
+xr1n vdd d1n vss sky130_fd_pr__res_high_po w=2 l=6
+* 0.5 mA at a fifth of the tail's width, same fingers
+xt1 t1 vbtail vss vss sky130_fd_pr__nfet_01v8 w=17.2 l=0.5 nf=4 ad=2.494 as=3.741 pd=18.36 ps=27.54
 
-* TAIL
-* 2.5 mA at 50 times the bias replica, W trimmed to 86 because the replica sits in a narrower model bin
-* gm/ID 5.3 (make sizing: 86 um)
-xtail tail vbtail vss vss sky130_fd_pr__nfet_01v8 w=86 l=0.5 nf=20 ad=12.47 as=13.72 pd=92.62 ps=103.1
+* LIMITER
+* 1 mA a side, twice the first pair's width per side so it switches fully on the pre-amplifier's swing
+xinp lon d1p tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xinn lop d1n tail vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* 280 ohm: 1 mA leaves the quad gates where the mixer needs them, and 0.56 V of full swing
+* keeps the edge a ramp of the tail current into the gate node rather than a settled RC step
+xrlp vdd lop vss sky130_fd_pr__res_high_po w=6 l=3.78
+xrln vdd lon vss sky130_fd_pr__res_high_po w=6 l=3.78
+* 2 mA at 40 times the bias replica, four fifths of the old single tail
+xtail tail vbtail vss vss sky130_fd_pr__nfet_01v8 w=68.8 l=0.5 nf=16 ad=9.976 as=11.223 pd=73.44 ps=82.62
 
-* EDGE CAPACITOR
-* about 0.1 pF across the quad gates slows the LO edges, so the drawn core's larger source node still follows them
-xcedge lop lon sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* EDGE CAPACITORS
+* about 0.45 pF from each quad gate to ground: the tail current over the gate node sets the crossing slope
+* near the mixer's design at every drive, and ground caps, unlike one across the gates, also hold the
+* common mode that the limiter's tail pulls at each crossing
+xcgp lop vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+xcgn lon vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * WIRE LOADS
 cwlop lop vss 20f
