@@ -78,9 +78,10 @@ def sweeps():
         points.append(("if", f"gain_if_{if_mhz}mhz_db", Condition(LO_MHZ + if_mhz, LO_MHZ, 0, "high")))
     for rf_mhz in BAND_POINTS_MHZ:
         points.append(("band", f"gain_rf_{rf_mhz}mhz_db", Condition(rf_mhz, rf_mhz - BAND_IF_MHZ, 0, "high")))
-    for drive in LO_DRIVES_DBM:
-        label = f"gain_lo_{'m' if drive < 0 else 'p'}{abs(drive)}dbm_db"
-        points.append(("lo_drive", label, Condition(LO_MHZ + SPOT_IF_MHZ, LO_MHZ, drive, "high")))
+    for pin in ("high", "low"):
+        for drive in LO_DRIVES_DBM:
+            label = f"gain_lo_{'m' if drive < 0 else 'p'}{abs(drive)}dbm_{pin}_db"
+            points.append(("lo_drive", label, Condition(LO_MHZ + SPOT_IF_MHZ, LO_MHZ, drive, pin)))
     for pin in ("high", "low"):
         points.append(("gain_pin", f"gain_{pin}_db", Condition(LO_MHZ + SPOT_IF_MHZ, LO_MHZ, 0, pin)))
     return points
@@ -215,7 +216,11 @@ def bench():
 
 # RECORD
 
-BENCH_FILES = {"curves": (POINTS_CSV, S11_CSV), "noise_density": ("noise_density.csv",), "sparam": ("s11.csv",)}
+# bench: (file it writes, name it is recorded under)
+BENCH_FILES = {"curves": ((POINTS_CSV, POINTS_CSV), (S11_CSV, S11_CSV)),
+               "noise_density": (("noise_density.csv", "noise_density.csv"), ("noise_figures.csv", "noise_high.csv")),
+               "noise_low": (("noise_figures.csv", "noise_low.csv"),),
+               "sparam": (("s11.csv", "s11.csv"),)}
 RECORD_COLUMNS = ("file", "bench", "corner", "commit", "netlist")
 
 
@@ -245,8 +250,8 @@ def record(runs, out, note, corner):
     rows, missing = [], []
     for bench_name, files in BENCH_FILES.items():
         folder = runs[bench_name] / "spec" / bench_name / corner
-        for name in files:
-            source = folder / name
+        for written, name in files:
+            source = folder / written
             if not source.is_file():
                 # An older copy would pass for this run's, so it goes.
                 (out / name).unlink(missing_ok=True)
@@ -290,12 +295,14 @@ def main(argv=None):
     copy = commands.add_parser("record", help="copy the benches' CSVs of one corner and write the note")
     copy.add_argument("--curves", type=Path, required=True, help="signoff sim folder of the curves bench")
     copy.add_argument("--noise", type=Path, required=True)
+    copy.add_argument("--noise-low", type=Path, required=True, help="signoff sim folder of the low-gain noise bench")
     copy.add_argument("--sparam", type=Path, required=True)
     copy.add_argument("--corner", default="tt_027C_1v80")
     copy.add_argument("--out", type=Path, default=Path("runs/curves"))
     copy.add_argument("--note", type=Path, default=Path("runs/curves.md"))
     arguments = parser.parse_args(argv)
-    runs = {"curves": arguments.curves, "noise_density": arguments.noise, "sparam": arguments.sparam}
+    runs = {"curves": arguments.curves, "noise_density": arguments.noise, "noise_low": arguments.noise_low,
+            "sparam": arguments.sparam}
     try:
         return record(runs, arguments.out, arguments.note, arguments.corner)
     except (BenchError, OSError) as error:

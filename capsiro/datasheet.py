@@ -30,6 +30,7 @@ NOISE_COLUMNS = ("frequency_hz", "density_v2_per_hz", "floor_v2_per_hz", "mark")
 S11_COLUMNS = ("frequency_hz", "s11_db")
 S11_PIN_COLUMNS = ("frequency_hz", "s11_high_db", "s11_low_db")
 TWOTONE_COLUMNS = ("frequency_hz", "level_dbv")
+NOISE_FIGURE_COLUMNS = ("gain_pin", "figure", "value")
 
 
 class DatasheetError(RuntimeError):
@@ -213,20 +214,22 @@ class Curves:
     noise: list
     s11: list
     s11_pin: list
+    noise_figures: list            # estimates with the gain pin high and low
 
 
 def read_curves(folder):
     folder = Path(folder)
     record = {row["file"]: row for row in read_table(folder / "record.csv", RECORD_COLUMNS)}
     files = {"curves.csv": CURVES_COLUMNS, "noise_density.csv": NOISE_COLUMNS, "s11.csv": S11_COLUMNS,
-             "s11_gain_pin.csv": S11_PIN_COLUMNS}
+             "s11_gain_pin.csv": S11_PIN_COLUMNS, "noise_high.csv": NOISE_FIGURE_COLUMNS,
+             "noise_low.csv": NOISE_FIGURE_COLUMNS}
     tables = {}
     for name, columns in files.items():
         if name not in record:
             raise DatasheetError(f"{folder / 'record.csv'} does not name {name}")
         tables[name] = read_table(folder / name, columns)
     return Curves(folder, tables["curves.csv"], record, tables["noise_density.csv"], tables["s11.csv"],
-                  tables["s11_gain_pin.csv"])
+                  tables["s11_gain_pin.csv"], tables["noise_high.csv"] + tables["noise_low.csv"])
 
 
 def tag(entry, folder):
@@ -299,6 +302,25 @@ def plot_gain(rows, column, x_label, title, source, path, log=False):
     save(drawing, path)
 
 
+def plot_gain_pins(rows, column, x_label, title, source, path):
+    """One curve for each level of the gain pin, on one axis."""
+    drawing, axes = figure(title, source)
+    every = []
+    for pin, name in (("high", "gain pin at VDD"), ("low", "gain pin at 0 V")):
+        chosen = [row for row in rows if row["gain_pin"] == pin]
+        if not chosen:
+            raise DatasheetError(f"the {rows[0]['sweep']} sweep holds no point with the gain pin {pin}")
+        x, gain = good(chosen, column)
+        axes.plot(x, gain, "o-", markersize=3, linewidth=1, label=name)
+        every.append(gain)
+    every = np.concatenate(every)
+    middle, span = (every.max() + every.min()) / 2, max(every.max() - every.min() + 2, LEAST_GAIN_SPAN_DB)
+    axes.set_ylim(middle - span / 2, middle + span / 2)
+    axes.legend(fontsize=7)
+    labels(axes, x_label, "conversion gain (dB)")
+    save(drawing, path)
+
+
 def plot_noise(rows, source, path):
     frequency = numbers(rows, "frequency_hz", "noise_density.csv")
     density = np.sqrt(numbers(rows, "density_v2_per_hz", "noise_density.csv")) * 1e9
@@ -360,17 +382,27 @@ def relative(path, start):
     return Path(os.path.relpath(path, start)).as_posix()
 
 
-def low_gain_table(points):
+def low_gain_table(points, noise_figures=()):
     rows = [row for row in points if row["sweep"] == "gain_pin"]
     cells = {}
     for row in rows:
         cells[(row["figure"], row["gain_pin"])] = f"{float(row['value']):.2f}" if row["status"] == "ok" else "failed"
+    for row in noise_figures:
+        key = (row["figure"], row["gain_pin"])
+        if key in cells:
+            raise DatasheetError(f"the noise figures hold {row['figure']} with the gain pin {row['gain_pin']} twice")
+        cells[key] = f"{float(row['value']):.2f}"
     lines = ["| Figure | Gain pin at VDD | Gain pin at 0 V | Unit |", "|---|---|---|---|"]
-    for figure_name, words in (("conversion_gain", "conversion gain at a 10 MHz IF"),
-                               ("s11_worst", "worst S11 from 2110 to 2170 MHz")):
+    named = [("conversion_gain", "conversion gain at a 10 MHz IF"),
+             ("s11_worst", "worst S11 from 2110 to 2170 MHz")]
+    if noise_figures:
+        named += [("nf_dsb_db", "DSB noise figure, estimate"),
+                  ("flicker_rise_db", "noise at 100 kHz over noise at 2 MHz, estimate")]
+    for figure_name, words in named:
         high, low = (cells.get((figure_name, pin)) for pin in ("high", "low"))
         if high is None or low is None:
-            raise DatasheetError(f"curves.csv has no {figure_name} at both gain pin levels")
+            source = "the noise figures" if figure_name in ("nf_dsb_db", "flicker_rise_db") else "curves.csv"
+            raise DatasheetError(f"{source} have no {figure_name} at both gain pin levels")
         lines.append(f"| {words} | {high} | {low} | dB |")
     reasons = [f"{row['figure']} with the gain pin {row['gain_pin']}: {row['reason']}"
                for row in rows if row["status"] != "ok"]
@@ -406,8 +438,8 @@ def build(arguments):
               pictures / "gain_if.png", log=True)
     plot_gain(sweeps["band"], "rf_mhz", "RF (MHz)", "Conversion gain over the band, IF 10 MHz", gain_source,
               pictures / "gain_band.png")
-    plot_gain(sweeps["lo_drive"], "lo_dbm", "LO drive (dBm available)", "Conversion gain over LO drive, IF 10 MHz",
-              gain_source, pictures / "gain_lo.png")
+    plot_gain_pins(sweeps["lo_drive"], "lo_dbm", "LO drive (dBm available)",
+                   "Conversion gain over LO drive in both gain states, IF 10 MHz", gain_source, pictures / "gain_lo.png")
     noise_source = tag(curves.record["noise_density.csv"], curves.folder)
     noise_source[0] += ", estimate"
     rise, rise_low, rise_high = plot_noise(curves.noise, noise_source, pictures / "noise.png")
@@ -418,7 +450,7 @@ def build(arguments):
     plot_s11(curves.s11, curves.s11_pin, s11_source, pictures / "s11.png")
     twotone_source = ["model", Path(arguments.twotone).as_posix()]
     plot_twotone(twotone, twotone_source, pictures / "twotone.png")
-    low_gain, low_gain_failures = low_gain_table(curves.points)
+    low_gain, low_gain_failures = low_gain_table(curves.points, curves.noise_figures)
 
     def image(name, words):
         return f"![{words}]({relative(pictures / name, here)})"
@@ -488,6 +520,8 @@ def build(arguments):
         "",
         "### Conversion gain over LO drive",
         "",
+        "The gain pin at VDD and at 0 V, the LO drive as available power into the 50 ohm pin.",
+        "",
         image("gain_lo.png", "conversion gain over LO drive"),
         "",
         f"Source: {caption(gain_source)}.",
@@ -513,7 +547,9 @@ def build(arguments):
         "",
         "## Low gain",
         "",
-        f"The gain pin's two levels at {curves.record['curves.csv']['corner']}, LO 2140 MHz. Source: {caption(gain_source)}.",
+        f"The gain pin's two levels at {curves.record['curves.csv']['corner']}, LO 2140 MHz. Source: {caption(gain_source)}; "
+        f"noise estimates {caption(tag(curves.record['noise_high.csv'], curves.folder))} (gain pin at VDD) and "
+        f"{caption(tag(curves.record['noise_low.csv'], curves.folder))} (gain pin at 0 V).",
         "",
         *low_gain,
         *failed_lines(low_gain_failures),

@@ -33,6 +33,7 @@ WORKERS = 3
 PIN_OVERDRIVE = 0.8
 
 MIXER, LOAD, LO_BUFFER = "mixer_core", "mixer_load", "lo_buffer"
+FIGURES_CSV = "noise_figures.csv"
 INSTANCES = {MIXER: "xmix", LOAD: "xload", LO_BUFFER: "xlo"}
 
 
@@ -65,8 +66,8 @@ def offset_lines(fingers, offset):
 # DECKS
 
 class Bench(ChainDecks):
-    def __init__(self, root, work, header, cells_path, vdd, temp):
-        super().__init__(root, work, header, cells_path, vdd, "noise bench")
+    def __init__(self, root, work, header, cells_path, vdd, temp, gain_pin=None):
+        super().__init__(root, work, header, cells_path, vdd, "noise bench", gain_pin=gain_pin)
         self.temp = temp
 
     def fixture(self, lo, rf="vrf rfsrc 0 dc 0 ac 1", extra=""):
@@ -374,15 +375,24 @@ def write_breakdown(path, devices, frequencies, targets, gain_db):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def write_figures(path, gain_pin, figures):
+    """The headline estimates as a small table, which make curves records for the datasheet."""
+    lines = ["gain_pin,figure,value"] + [f"{gain_pin},{name},{value:.4f}" for name, value in figures.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default=os.getcwd())
     parser.add_argument("--density", action="store_true", help="also write the output density from 10 kHz to 10 MHz")
+    parser.add_argument("--gain-pin", choices=("high", "low"), default="high",
+                        help="gain pin at vdd (high gain) or at 0 V (low gain)")
     args = parser.parse_args(argv)
     try:
         work = Path(os.environ["SIGNOFF_DIR"])
         bench = Bench(args.root, work, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                      float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]))
+                      float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"]),
+                      gain_pin=0.0 if args.gain_pin == "low" else None)
     except KeyError as missing:
         sys.exit(f"noise bench: {missing} is not set")
 
@@ -428,6 +438,9 @@ def main(argv=None):
 
     # FIGURES
     quad_names = list(quads)
+    write_figures(bench.work / FIGURES_CSV, args.gain_pin,
+                  {"nf_dsb_db": estimate.nf_dsb_db, "flicker_rise_db": estimate.flicker_rise_db,
+                   "if_gain_db": gain_db})
     print(f"nf_dsb_db = {estimate.nf_dsb_db:.4f}")
     print(f"flicker_rise_db = {estimate.flicker_rise_db:.4f}")
     print(f"nf_plain_db = {estimate.nf_plain_db:.4f}")

@@ -162,6 +162,7 @@ def test_netlist_words(tmp_path):
 def test_record_names_a_missing_csv(tmp_path, capsys):
     runs = {"curves": fake_sim(tmp_path / "curves", "curves", ["curves.csv", "s11_gain_pin.csv"]),
             "noise_density": fake_sim(tmp_path / "noise", "noise_density", []),
+            "noise_low": fake_sim(tmp_path / "noise_low", "noise_low", []),
             "sparam": fake_sim(tmp_path / "sparam", "sparam", ["s11.csv"])}
     out = tmp_path / "out"
     out.mkdir()
