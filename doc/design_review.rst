@@ -199,8 +199,8 @@ The plan was reviewed six times, by reading and hand calculation and, for the la
    * - W4
      - a limiting LO buffer does not hold the crossing slope
      - follow margin at high LO drive
-     - planned for the LO buffer rebuild
-     - rows ``lo_low_gain_difference``, ``lo_high_gain_difference``, ``follow_margin_lo_high`` and its seed row run on today's buffer; the -5 dBm row and the seed row are not met (``signoff/pending``)
+     - a 0.5 mA pre-amplifier that limits from about -4 dBm ahead of a 2 mA limiter with 280 ohm loads, and 0.45 pF from each quad gate to ground in place of the capacitor across them, so the edge is a ramp of the tail current into the gate node and the common mode is held
+     - rows ``lo_low_gain_difference``, ``lo_high_gain_difference`` and ``follow_margin_lo_high`` at the four corners and ``follow_margin_lo_high_mismatch`` over the seeds; the crossing slope moves 4% from -5 to +5 dBm at tt (``doc/failures.md``)
    * - W5
      - generic poly resistors carry no heads
      - tc_saturation, LO drive

@@ -1,6 +1,6 @@
 # Capsiro
 
-Capsiro is the I channel of a direct-conversion receive front end for UMTS band I (2110 to 2170 MHz) on SKY130. A cascode LNA, an active balun and a current-injection Gilbert mixer convert the 50 ohm RF input to a differential zero-IF output for the baseband filter. PMOS injection sources starve the switching quad of DC current, so the quad's flicker noise stays low while the transconductor keeps its gm. NMOS sinks at the transconductor sources, with the degeneration between them, fix the sum of each side's current, so the transconductor's second-order common mode does not reach the quad. A resistively loaded LO buffer drives the quad, and cascoded mirrors fed from a 50 uA reference bias every block. Every device is 1.8 V MOS, with the kit's poly resistors and MIM capacitors. The Q channel is a second copy of the same netlist with its own LO.
+Capsiro is the I channel of a direct-conversion receive front end for UMTS band I (2110 to 2170 MHz) on SKY130. A cascode LNA, an active balun and a current-injection Gilbert mixer convert the 50 ohm RF input to a differential zero-IF output for the baseband filter. PMOS injection sources starve the switching quad of DC current, so the quad's flicker noise stays low while the transconductor keeps its gm. NMOS sinks at the transconductor sources, with the degeneration between them, fix the sum of each side's current, so the transconductor's second-order common mode does not reach the quad. A two-stage limiting LO buffer drives the quad with edges set by its tail current into the quad gates' capacitance, so the crossing slope holds over 10 dB of LO drive, and cascoded mirrors fed from a 50 uA reference bias every block. Every device is 1.8 V MOS, with the kit's poly resistors and MIM capacitors. The Q channel is a second copy of the same netlist with its own LO.
 
 ```
 rf o--[bondwire, pad]--[LNA]--[CS + CG balun]--[65 MHz high-pass]--[transconductor + sinks + PMOS injection + quad]--[loads]--o ifp, ifn
@@ -55,9 +55,9 @@ The chain bench also holds the mixer's own operating rows, at the four corners a
 | Transconductor saturation margin over the LO period | 50 mV or more | 106 mV (ss_085C_1v70) | 55 mV (ss_085C_1v70 seed 8) |
 | Sink saturation margin over the LO period | 50 mV or more | 77 mV (ff_m20C_1v90) | 70 mV (tt_027C_1v80 seed 5) |
 
-Two NMOS sinks of 1.5 mA, one at each transconductor source, fix the sum of each side's current, and the 240 ohm degeneration between the sources carries no DC. The sinks and the PMOS injection are both mirrors of the 50 uA reference, so the quad current is their difference with no replica of the transconductor in between, and it holds 0.550 to 0.597 mA over the corners. The sinks need about 0.2 V at the transconductor sources, which the LO buffer's common-mode resistor returns by raising the quad gates 30 mV (28 instead of 40 ohm).
+Two NMOS sinks of 1.5 mA, one at each transconductor source, fix the sum of each side's current, and the 240 ohm degeneration between the sources carries no DC. The sinks and the PMOS injection are both mirrors of the 50 uA reference, so the quad current is their difference with no replica of the transconductor in between, and it holds 0.550 to 0.597 mA over the corners. The sinks need about 0.2 V at the transconductor sources, which the LO buffer returns by holding the quad gates' common mode high enough.
 
-The quad's source node holds 110 to 126 fF over the corners (`c_node_ff`), of which the drawn wiring is 30.3 fF on `sp` and 29.0 fF on `sn` (extracted at ss_085C_1v70), against the 12 fF that the plan set aside (`signoff/pending`). The 0.1 pF capacitor across the quad gates keeps the node following the LO edges.
+The quad's source node holds 110 to 126 fF over the corners (`c_node_ff`), of which the drawn wiring is 30.3 fF on `sp` and 29.0 fF on `sn` (extracted at ss_085C_1v70), against the 12 fF that the plan set aside (`signoff/pending`). The LO buffer's 0.45 pF from each quad gate to ground slows the edges so that the node follows them.
 
 The transistor IIP2 does not reach +30 dBm at every seed. With two tones of -45 dBm at LO+10 and LO+12 MHz it reads 19.3 to 59.4 dBm over the ten seeds at tt, with six seeds under +30 dBm and the worst at seed 10 (`runs/mismatch.md`, `mismatch` and `twotone` benches on a fresh clone at 7a15302, before the LNA's steering device grew, extracted core). At seed 9 the IM2 sits under the numerical floor, so its figure is a bound. The sinks block the transconductor's common-mode second order, which the decomposition of the first core (`runs/decomposition.md`) found behind the worst seeds, and a 65 MHz high-pass ahead of the transconductor gates keeps the balun's IF products off them. What remains follows the difference of the two quad pairs' offsets through the quad's own second order: with one seed's offsets alone on a die without mismatch, ideal current sinks in place of the real ones moved IIP2 by 0.2 dB, twice the quad width by 1.2 dB and 20% more LO drive by 1.5 dB (`doc/failures.md`, schematic runs). At seeds 2 and 3 the model's IIP2 at the specification's tones reads about 19 dB above the transistors' (51.0 and 45.2 against 32.5 and 26.0 dBm), and at seed 1 1.4 dB below, because the model does not carry that mechanism, so the stretch row's figure is optimistic (`signoff/pending`).
 
@@ -102,7 +102,7 @@ The planted faults are `tests/faults/lna_source_coil.patch`, a dropped decimal p
 | `balun` | in outp outn vbcs vbcg vbtc vdd vss | cascoded common-source and common-gate halves, coupled to the transconductor gates through 1 pF into 2.5 kohm (65 MHz) | 2.1 mA |
 | `mixer_core` | rfp rfn lop lon ifp ifn vbinj vbinjc vbsink vdd vss | transconductor on two NMOS sinks with 240 ohm between its sources, cascoded PMOS injection, low-threshold quad | 3.0 mA |
 | `mixer_load` | ifp ifn vdd | two 900 ohm poly loads | |
-| `lo_buffer` | lo lop lon vblo vbtail vdd vss | NMOS pair with poly loads, one gate AC-grounded, 50 ohm termination, 0.1 pF across the outputs | 2.5 mA |
+| `lo_buffer` | lo lop lon vblo vbtail vdd vss | 50 ohm termination, NMOS pre-amplifier (0.5 mA, one gate AC-grounded) into an NMOS limiter (2 mA, 280 ohm poly loads), 0.45 pF MIM from each output to ground | 2.5 mA |
 | `bias` | iref vbn vcas vbcs vbcg vbtc vbinj vbinjc vbsink vblo vbtail vdd vss | cascoded mirrors, transconductor, sink and injection replicas, the sinks and the injection both mirrors of iref | 1.1 mA |
 | `capsiro_i` | rf lo iref gain ifp ifn vdd vss | the top level | |
 

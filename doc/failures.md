@@ -17,6 +17,13 @@ Each entry gives what failed, the cause and the fix. Figures are schematic simul
 - The first noise bench could not freeze the LO. The pin's 3 kohm bias resistor dragged vblo and the reference gate with the pin, so the DC sweep of the pin was not monotonic and the frozen quad-gate voltage missed its target by 269 mV at tt. The bias resistor is now 35 kohm, and the bench inverts the sweep only on its rising branch through the crossing.
 - At ss the running LO reaches a larger quad-gate swing than the held pin does at VDD, because a held pin still pulls vblo by about 20% of its excursion. The frozen phases missed by 103 mV. The bench's pin sweep now runs 0.8 V past the supply.
 
+- The gain fell 1.99 to 3.31 dB when the LO dropped from 0 to -5 dBm, and at +5 dBm the follow margin fell to 0.85 at the worst seed at ss_085C_1v70 (fresh-clone CI run at 4a06962, extracted core). The one pair ran at gm/ID 6.5 and stayed nearly linear, so its crossing slope followed the drive: the differential slope at the crossing read 2.43, 4.12 and 6.22 V/ns at -5, 0 and +5 dBm at tt. Its one gate on AC ground also made the edges unequal, the steepest fall on `lon` 1.5 times that on `lop`, as the tail node followed the pin.
+- The rebuild puts a 0.5 mA pre-amplifier ahead of a 2 mA limiter. The attempts, all short transients of the chain netlist with the RF source off (extracted core, schematic rest, outside the benches):
+  - With the first cut, pre-amplifier w 8 with the 0.1 pF across the quad gates, the crossing slope still moved 1.41 times from -5 to +5 dBm at tt, because the pre-amplifier did not limit at -5 dBm.
+  - A pre-amplifier of w 24 with 1.4 kohm loads and a limiter of w 40 held the crossing slope within 1.15 times. The steepest fall still rose 1.45 times: the limiter's tail pulls the common mode of both gates down at each crossing (1.5 V/ns of the steepest fall's 3.8 V/ns at +5 dBm), and a capacitor across the gates does not hold the common mode.
+  - The limiter's loads at 280 ohm with no common-mode resistor keep the gates' common mode and give 0.56 V of full swing, so the edge stays a ramp of the tail current. 0.45 pF from each gate to ground in place of the capacitor across them cut the common-mode slope to 0.5 V/ns. The crossing slope then moves 4% from -5 to +5 dBm (3.63 to 3.78 V/ns at tt), and the steepest fall at +5 dBm is 2.68 V/ns against 2.56 V/ns for the old buffer at 0 dBm. With 1.4 kohm pre-amplifier loads the limiter's tail sat 0.39 V above ground at ss_m20C_1v70. Loads of 1.2 kohm raise it to 0.42 V and move the slopes by about 1%.
+- On the chain benches at the four corners (signoff sim, extracted core, schematic rest), the gain at -5 dBm is within 0.29 dB of 0 dBm, and at +5 dBm within 0.04 dB. The follow margin is 1.78 or more at +5 dBm, 1.64 at the worst of the ten seeds at ss_085C_1v70 (was 0.85), and the transconductor's margin at ss_085C_1v70 rose from 0.106 to 0.127 V because the source node's dips are smaller (0.076 V at the worst seed, was 0.055 V). The gain at 0 dBm is 30.07 to 32.86 dB over the corners (30.49 dB at tt against 30.53 dB before), although the crossing slope is 8% lower than the old buffer's at 0 dBm at tt (3.77 against 4.12 V/ns) and 16% lower at ss_085C_1v70 (3.57 against 4.24 V/ns).
+
 ## Mixer core
 
 - With nfet_01v8 in the quad, the noise rows failed at every corner: DSB NF 8.8 dB at tt and 9.8 dB at ss_085C_1v70, flicker rise 7.5 dB at tt. The quad's flicker was 4.2 source-floor units at 1 MHz against 3.4 for everything else. Trading quad area against the source node's capacitance under the follow limit could win only about 2 dB, because the transfer grows with that capacitance. The kit's nfet_01v8_lvt has about 20 dB less gate-referred flicker at 1 MHz at the same size and current (1.1 against 16.9 nV per root hertz at 0.28 mA, W 24, L 0.18), and the low-threshold quad brought the rows to 5.4 dB and 0.3 dB at tt with the first front end. The estimate rests on the kit's flicker model of that device.
