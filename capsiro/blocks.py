@@ -106,7 +106,7 @@ BALUN_POINTS = 32              # steps each way
 
 # QUAD
 COARSE_STEP = mismatch.COARSE_STEP
-FINE_STEP = 2e-3               # pin volts, four times the mismatch bench's step because a DC point costs 0.12 s
+FINE_STEP = 0.5e-3             # pin volts: the limiting LO buffer takes a pair from |k| 0.8 to -0.8 in about 8 mV
 FINE_LIMIT = 0.9               # the fine sweep spans the pin levels where |k| stays under this
 TANH_LIMIT = 0.8
 TANH_TOLERANCE = 0.03          # the quad law is sharper than tanh and misses by about 0.02 at |k| = 0.8
@@ -126,7 +126,7 @@ CURRENT_RATIOS = (0.1, 0.2, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0)   # side p over its b
 CURRENT_SPAN = 0.6             # gate differential of the side current sweep at the crossing, each way
 CURRENT_STEP = 10e-3
 CURRENT_PIN_LIMIT = 0.97       # the LO sweeps span the pin levels where |k| at the bias stays under this
-CURRENT_PIN_STEP = 6e-3
+CURRENT_PIN_STEP = 2e-3
 CURRENT_DECKS = 2
 CURRENT_TANH_TOLERANCE = 0.05  # the tanh fit misses by 0.03 at twice the bias
 VK_LAW_TOLERANCE = 0.03

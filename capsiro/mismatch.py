@@ -10,7 +10,7 @@ from capsiro.netlist import NetlistError, mixer_groups, subcircuits
 from capsiro.rawfile import RawFileError, read_raw, vector
 
 PIN_OVERDRIVE = 0.8
-COARSE_STEP = 20e-3
+COARSE_STEP = 10e-3            # the limiting LO buffer crosses the quad over about 20 mV of pin
 FINE_SPAN = 60e-3
 FINE_STEP = 0.5e-3
 KNOWN_OFFSET = 5e-3
