@@ -37,3 +37,26 @@ The chain and noise benches ran once more at the same four corners with the mixe
 | Injection cascode saturation margin (V) | 0.324 | 0.036 | 0.084 | 0.256 | printed only |
 
 Every row still holds. Fast and hot at 1.7 V with low R and C stays the tightest case for the injection cascode, whose margin rose from 29 to 36 mV because the edge capacitor lowers the quad-gate swing and with it the source node's peaks.
+
+## Sinks, steering LNA and limiting LO buffer
+
+The chain, sparam and noise benches ran once more at the same four corners on commit 85f1f3c: the core with the sinks, the LNA with its steering cascode and the LO buffer rebuilt around its crossing slope. The mixer core is extracted (capacitance only) and the other blocks are schematic. Command: `signoff sim runs/crossings.toml chain sparam noise --corner ss_m20C_1v70_rclow,ff_085C_1v70,ff_085C_1v70_rchigh,ff_m20C_1v90_rchigh -j 4`.
+
+| Figure | ss_m20C_1v70, R and C low | ff_085C_1v70, R and C low | ff_085C_1v70, R and C high | ff_m20C_1v90, R and C high | Limit |
+|---|---|---|---|---|---|
+| Conversion gain (dB) | 29.5 | 27.3 | 29.9 | 33.3 | 18 or more |
+| Power (mW) | 20.6 | 20.9 | 20.3 | 22.5 | 40 or less, at tt only |
+| S11 worst in band (dB) | -26.0 | -19.3 | -15.0 | -17.7 | -10 or less |
+| K min | 1967 | 1336 | 898 | 1097 | above 1 |
+| delta max | 0.952 | 0.954 | 0.960 | 0.959 | below 1 |
+| DSB NF estimate (dB) | 4.26 | 6.17 | 5.97 | 3.78 | 7 or less |
+| Flicker rise estimate (dB) | 0.37 | 0.53 | 0.76 | 0.48 | 6 or less |
+| Quad current a side (mA) | 0.550 | 0.587 | 0.579 | 0.585 | 0.49 to 0.63 |
+| Source node capacitance (fF) | 124 | 113 | 113 | 110 | printed only |
+| Follow margin | 1.53 | 1.98 | 2.51 | 2.38 | 1.2 or more |
+| Transconductor saturation margin (V) | 0.310 | 0.338 | 0.207 | 0.427 | 0.05 or more |
+| Sink saturation margin (V) | 0.051 | 0.045 | 0.113 | 0.140 | 0.05 or more at the locked corners |
+| Injection saturation margin (V) | 0.132 | 0.093 | 0.105 | 0.134 | printed only |
+| Injection cascode saturation margin (V) | 0.311 | 0.024 | 0.086 | 0.263 | printed only |
+
+The specification's rows hold at all four corners. The sinks' own 50 mV bound, which CI judges at the four locked corners, is missed by 5 mV at ff_085C_1v70 with R and C low (44.6 mV), and the injection cascode keeps only 24 mV there: fast and hot at 1.7 V leaves the quad's source node the narrowest window. A chain run at that corner with the LO buffer of 31b5ce2 (the single pair) read the same 44.6 and 23.7 mV, so the window comes from the sinks and not from the new buffer (`signoff sim runs/crossings.toml chain --corner ff_085C_1v70`, same netlists otherwise). It stays open in `signoff/pending`.
