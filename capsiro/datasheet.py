@@ -401,8 +401,9 @@ def low_gain_table(points, noise_figures=()):
     for figure_name, words in named:
         high, low = (cells.get((figure_name, pin)) for pin in ("high", "low"))
         if high is None or low is None:
-            source = "the noise figures" if figure_name in ("nf_dsb_db", "flicker_rise_db") else "curves.csv"
-            raise DatasheetError(f"{source} have no {figure_name} at both gain pin levels")
+            source = "noise_high.csv and noise_low.csv hold" if figure_name in ("nf_dsb_db", "flicker_rise_db") \
+                else "curves.csv has"
+            raise DatasheetError(f"{source} no {figure_name} at both gain pin levels")
         lines.append(f"| {words} | {high} | {low} | dB |")
     reasons = [f"{row['figure']} with the gain pin {row['gain_pin']}: {row['reason']}"
                for row in rows if row["status"] != "ok"]
