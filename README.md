@@ -29,7 +29,7 @@ Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, 
 | IIP2 over ten seeds, stretch | +30 dBm or more | not measured: at nine seeds the IM2 fails its slope check | tt_027C_1v80 | model_iip2 | model |
 | Input P1dB, stretch | -32 dBm or more | -25.5 dBm | ss_m20C_1v70 | model_p1db | model |
 
-The gain pin and the LO drive have own rows (same run, extracted core). The low-gain rows and the +5 dBm rows are met; the gain at -5 dBm of LO and the follow margin at +5 dBm over the seeds are not, as the LO buffer is not yet rebuilt around its crossing slope (`signoff/pending`):
+The gain pin and the LO drive have own rows, all met. The gain-pin rows come from the run above (extracted core); the LO rows come from `signoff sim` of `chain_lo_low` and `chain_lo_high` at the four corners and ten seeds on the rebuilt LO buffer (47c2c86, extracted core), as the run above predates it:
 
 | Row | Bound | Worst | Where | Bench |
 |---|---|---|---|---|
@@ -37,10 +37,10 @@ The gain pin and the LO drive have own rows (same run, extracted core). The low-
 | S11 in low gain | -10 dB or less | -19.4 dB | ss_085C_1v70 | sparam_low |
 | K and \|delta\| in low gain | above 1, below 1 | 50607, 0.959 | ss_m20C_1v70, ss_085C_1v70 | sparam_low |
 | IIP3 in low gain less high gain, transistors | 6 dB or more, tt | 11.25 dB (-4.88 against -16.12 dBm) | tt_027C_1v80 | linearity_low |
-| Gain at -5 dBm of LO less 0 dBm | within 1 dB | 3.31 dB (-3.31 signed), not met | ss_085C_1v70 | chain_lo_low |
-| Gain at +5 dBm of LO less 0 dBm | within 1 dB | 0.94 dB (+0.94 signed) | ss_085C_1v70 | chain_lo_high |
-| Follow margin at +5 dBm of LO | 1.2 or more, ff | 1.27 | ff_m20C_1v90 | chain_lo_high |
-| Same, ten seeds | 1.2 or more, ss_085C_1v70 | 0.85, not met | ss_085C_1v70 seed 8 | chain_lo_high |
+| Gain at -5 dBm of LO less 0 dBm | within 1 dB | 0.29 dB (-0.29 signed) | ss_085C_1v70 | chain_lo_low |
+| Gain at +5 dBm of LO less 0 dBm | within 1 dB | 0.04 dB (+0.04 signed) | ss_085C_1v70 | chain_lo_high |
+| Follow margin at +5 dBm of LO | 1.2 or more, ff | 1.78 | ff_m20C_1v90 | chain_lo_high |
+| Same, ten seeds | 1.2 or more, ss_085C_1v70 | 1.64 | ss_085C_1v70 seed 7 | chain_lo_high |
 
 The low-gain state reads 14.4 to 17.6 dB of conversion gain over the corners, and M1's current rises with `mid` in it, which shows as 0.48 mW more supply power at tt (21.70 against 21.22 mW, `chain_low_gain`). The steering device costs high gain 0.90 dB at tt and the noise estimate 0.73 dB at ss_085C_1v70 (5.75 against 5.02 dB on the run at 7a15302). In low gain the DSB noise estimate is 17.2 dB at tt, with 14.8 dB of conversion gain and a front-end noise figure of 11.7 dB: a seventh of M1's current reaches the balun, so the mixer's noise is referred through 15.7 dB less gain (`noise_low` bench, `make curves` at 85f1f3c, extracted core).
 
