@@ -106,7 +106,7 @@ BALUN_POINTS = 32              # steps each way
 
 # QUAD
 COARSE_STEP = mismatch.COARSE_STEP
-FINE_STEP = 0.5e-3             # pin volts: the limiting LO buffer takes a pair from |k| 0.8 to -0.8 in about 8 mV
+FINE_STEP = mismatch.FINE_STEP   # the limiting LO buffer takes a pair from |k| 0.8 to -0.8 in about 8 mV of pin
 FINE_LIMIT = 0.9               # the fine sweep spans the pin levels where |k| stays under this
 TANH_LIMIT = 0.8
 TANH_TOLERANCE = 0.03          # the quad law is sharper than tanh and misses by about 0.02 at |k| = 0.8
