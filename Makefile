@@ -66,6 +66,8 @@ test: $(PYTHON) layout
 		start=$$(date +%s); \
 		signoff run $$config || status=1; \
 		echo "$$config took $$(( $$(date +%s) - start )) s"; \
+		echo "== CPU time by bench, $$config"; \
+		$(PYTHON) -m capsiro.cputime build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
 	exit $$status
 

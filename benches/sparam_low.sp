@@ -63,5 +63,6 @@ ac dec 200 0.1e9 10e9
 let z12 = 1*v(rf)
 let z22 = v(xdut.rfp) - v(xdut.rfn)
 write sparam.raw z12 z22
+rusage time
 .endc
 .end

@@ -1,5 +1,4 @@
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -8,7 +7,7 @@ from pathlib import Path
 import numpy as np
 from scipy.optimize import brentq, least_squares
 
-from capsiro import chainbench, gain, mismatch, model, netlist, shared
+from capsiro import chainbench, cputime, gain, mismatch, model, netlist
 from capsiro.chainbench import parameter, source_node_terms, trace
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
 from capsiro.rawfile import read_raw
@@ -945,17 +944,6 @@ def measure(chain):
     return {name: float(figures[name]) for name in NAMES}
 
 
-# SHARED SWEEPS
-
-def measure_shared(chain):
-    """measure() once for each set of inputs: the model benches of one corner and seed share it."""
-    key = shared.inputs_key(chain.root, chain.header, chain.netlist, {"vdd": chain.vdd})
-    try:
-        return shared.once(chain.root, "blocks", key, NAMES, lambda: measure(chain), chain.work)
-    except shared.SharedError as error:
-        raise BenchError(str(error)) from None
-
-
 def write_table(path, figures, corner):
     lines = ["# Block parameters", "",
              f"These were measured at {corner} on decks of the whole capsiro_i, with the mixer core as simulated "
@@ -970,8 +958,7 @@ def main():
     began = time.monotonic()
     try:
         figures = measure(chain)
-    except (BenchError, chainbench.BenchError, netlist.NetlistError, ValueError,
-            subprocess.TimeoutExpired, OSError) as error:
+    except (BenchError, chainbench.BenchError, netlist.NetlistError, ValueError, OSError) as error:
         print(f"blocks bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -986,4 +973,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cputime.run(main))

@@ -10,8 +10,8 @@ RAW_NAME = "chain.raw"
 RF_POWER_DBM = -45.0
 RF_MHZ = 2150.0
 LO_MHZ = 2140.0
-WINDOW_START_NS = 200.0
-WINDOW_STOP_NS = 400.0
+WINDOW_START_NS = 40.0
+WINDOW_STOP_NS = 140.0
 
 
 def parse_arguments(argv):

@@ -1,4 +1,4 @@
-"""Chain bench of the I channel: gain, power and the mixer core's operating figures, its devices found by their nets."""
+"""Chain bench of the I channel: gain, power, the gain step, the LO drive and the mixer core's operating figures."""
 
 import argparse
 import os
@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from capsiro import chain, gain, netlist, ngspicelog, shared
+from capsiro import chain, cputime, gain, netlist, ngspicelog
 from capsiro.chaindeck import print_figures
 from capsiro.rawfile import RawFileError, find_plot, read_raw, vector
 
@@ -19,10 +19,20 @@ TOP = Path("circuits") / "capsiro_i.spice"
 RAW_NAME = "chain.raw"
 NODE_RAW = "source_node.raw"
 LO_POWER_DBM = 0.0
-SETTLED_POINTS = 20090         # 200 ns at 10 ps, less a few points
-FIGURES = ("power_mw", "quad_ma", "quad_low_ma", "quad_high_ma", "follow_margin", "tc_sat_margin_v",
+LO_LOW_DBM, LO_HIGH_DBM = -5.0, 5.0
+STEP = 10e-12
+# From .op the IF gain read over 20 to 120 ns is within 0.0001 dB of that over 200 to 400 ns (tt,
+# runs/run_cost.md), so the gain window is one IF period after 40 ns.
+SETTLE = 40e-9
+WINDOW = 100e-9
+# The operating figures read no IF tone, only some 60 LO periods after the same settling.
+OPERATING_SETTLE = 20e-9
+OPERATING_WINDOW = 30e-9
+WORKERS = 2
+OPERATING_FIGURES = ("power_mw", "quad_ma", "quad_low_ma", "quad_high_ma", "follow_margin", "tc_sat_margin_v",
            "inj_sat_margin_v", "cas_sat_margin_v", "sink_sat_margin_v", "quad_vds_min_v", "tc_ma", "inj_ma", "lo_swing_v",
-           "out_cm_v", "c_node_ff", "gain_db", "if_phase_deg")
+           "out_cm_v", "c_node_ff")
+FIGURES = OPERATING_FIGURES + ("gain_db", "if_phase_deg")
 
 
 class BenchError(RuntimeError):
@@ -97,8 +107,9 @@ def check_source(text, rf_dbm=chain.RF_POWER_DBM):
         raise BenchError(f"the RF source's EMF is {found:.6g} V, not the {expected:.6g} V of {rf_dbm:g} dBm available")
 
 
-def saves(groups):
-    lines = [".save v(ifp) v(ifn) v(xdut.rfp) v(xdut.rfn) v(xdut.lop) v(xdut.lon) v(vdd)",
+def saves(groups, gain_window=True):
+    rf = " v(xdut.rfp) v(xdut.rfn)" if gain_window else ""
+    lines = [f".save v(ifp) v(ifn){rf} v(xdut.lop) v(xdut.lon) v(vdd)",
              ".save " + " ".join(node(net) for net in ("sp", "sn", "degp", "degn", "injp", "injn")),
              ".save i(vdd) i(vref)"]
     wanted = [(name, "id") for name in netlist.QUADS + ("injp", "injn")]
@@ -108,7 +119,8 @@ def saves(groups):
     return lines
 
 
-def deck(root, header, cells_path, groups, lo_dbm=LO_POWER_DBM, gain_pin="{vdd}"):
+def deck(root, header, cells_path, groups, lo_dbm=LO_POWER_DBM, gain_pin="{vdd}", settle=SETTLE, window=WINDOW,
+         gain_window=True):
     node_vectors, node_lines = {}, []
     for net in ("sp", "sn"):
         names = []
@@ -123,14 +135,13 @@ def deck(root, header, cells_path, groups, lo_dbm=LO_POWER_DBM, gain_pin="{vdd}"
              f".include {cells_path}",
              f".include {root / TOP}",
              *stimulus(lo_dbm=lo_dbm, gain_pin=gain_pin),
-             *saves(groups),
+             *saves(groups, gain_window),
              ".control",
              "set num_threads=1",
              "op",
              *node_lines,
              f"write {NODE_RAW} {' '.join(every)}",
-             "* 200 ns to settle, then 200 ns for the FFT (2 IF and 428 LO periods)",
-             "tran 10p 400n 199n 10p",
+             f"tran {STEP:g} {settle + window:.6g} {settle - 1e-9:.6g} {STEP:g}",
              f"write {RAW_NAME}",
              "let slope_p = vecmax(-deriv(v(xdut.lop)))",
              "let slope_n = vecmax(-deriv(v(xdut.lon)))",
@@ -166,16 +177,16 @@ def trace(plot, name):
     return values
 
 
-def group_sum(plot, groups, name, quantity):
-    return sum(trace(plot, parameter(element, quantity)) for element in groups[name])
+def group_sum(settled, groups, name, quantity):
+    return sum(settled(parameter(element, quantity)) for element in groups[name])
 
 
-def least_margin(plot, groups, names, high, low):
+def least_margin(settled, groups, names, high, low):
     """Least over the fingers and the transient of v(high) - v(low) - |vdsat|, low None for ground."""
     margins = []
     for name, (high_net, low_net) in zip(names, zip(high, low)):
-        headroom = trace(plot, high_net) - (0 if low_net is None else trace(plot, low_net))
-        margins += [np.min(headroom - np.abs(trace(plot, parameter(element, "vdsat")))) for element in groups[name]]
+        headroom = settled(high_net) - (0 if low_net is None else settled(low_net))
+        margins += [np.min(headroom - np.abs(settled(parameter(element, "vdsat")))) for element in groups[name]]
     return min(margins)
 
 
@@ -193,7 +204,7 @@ def gate_slope(log):
     return max(slopes)
 
 
-def figures(work, groups, node_vectors, wiring, slope):
+def figures(work, groups, node_vectors, wiring, slope, settle=SETTLE, window=WINDOW, gain_window=True):
     node_plot = read_raw(work / NODE_RAW)[0]
     capacitance = {net: sum(float(np.real(vector(node_plot, name))[0]) for name in names) + wiring[net]
                    for net, names in node_vectors.items()}
@@ -201,17 +212,23 @@ def figures(work, groups, node_vectors, wiring, slope):
 
     plot = find_plot(read_raw(work / RAW_NAME), "transient")
     time = trace(plot, plot.scale)
-    if len(time) < SETTLED_POINTS:
-        raise BenchError(f"transient window holds {len(time)} points, fewer than {SETTLED_POINTS}")
+    # the window at the fixed step, less a few points
+    inside = time >= settle
+    least = int(round(window / STEP)) - 10
+    if np.count_nonzero(inside) < least:
+        raise BenchError(f"transient window holds {np.count_nonzero(inside)} points, fewer than {least}")
+
+    def settled(name):
+        return trace(plot, name)[inside]
 
     result = {}
-    result["power_mw"] = -1000 * np.mean(trace(plot, "v(vdd)") * (trace(plot, "i(vdd)") + trace(plot, "i(vref)")))
+    result["power_mw"] = -1000 * np.mean(settled("v(vdd)") * (settled("i(vdd)") + settled("i(vref)")))
 
     # QUAD CURRENT AND SOURCE NODE
     # [id] is positive in the conducting direction, also on a finger with drain and source swapped.
-    result["inj_ma"] = np.mean(group_sum(plot, groups, "injp", "id") + group_sum(plot, groups, "injn", "id")) / 2 * 1e3
-    quad_p = np.mean(group_sum(plot, groups, "q1", "id") + group_sum(plot, groups, "q2", "id")) * 1e3
-    quad_n = np.mean(group_sum(plot, groups, "q3", "id") + group_sum(plot, groups, "q4", "id")) * 1e3
+    result["inj_ma"] = np.mean(group_sum(settled, groups, "injp", "id") + group_sum(settled, groups, "injn", "id")) / 2 * 1e3
+    quad_p = np.mean(group_sum(settled, groups, "q1", "id") + group_sum(settled, groups, "q2", "id")) * 1e3
+    quad_n = np.mean(group_sum(settled, groups, "q3", "id") + group_sum(settled, groups, "q4", "id")) * 1e3
     result["quad_ma"] = (quad_p + quad_n) / 2
     result["quad_low_ma"], result["quad_high_ma"] = min(quad_p, quad_n), max(quad_p, quad_n)
     result["tc_ma"] = result["quad_ma"] + result["inj_ma"]
@@ -219,13 +236,13 @@ def figures(work, groups, node_vectors, wiring, slope):
     result["c_node_ff"] = c_node * 1e15
     result["follow_margin"] = result["quad_low_ma"] * 1e-3 / (c_node * slope)
 
-    result["tc_sat_margin_v"] = least_margin(plot, groups, ("tcp", "tcn"), (node("sp"), node("sn")),
+    result["tc_sat_margin_v"] = least_margin(settled, groups, ("tcp", "tcn"), (node("sp"), node("sn")),
                                              (node("degp"), node("degn")))
-    result["inj_sat_margin_v"] = least_margin(plot, groups, ("injp", "injn"), ("v(vdd)", "v(vdd)"),
+    result["inj_sat_margin_v"] = least_margin(settled, groups, ("injp", "injn"), ("v(vdd)", "v(vdd)"),
                                               (node("injp"), node("injn")))
-    result["cas_sat_margin_v"] = least_margin(plot, groups, ("casp", "casn"), (node("injp"), node("injn")),
+    result["cas_sat_margin_v"] = least_margin(settled, groups, ("casp", "casn"), (node("injp"), node("injn")),
                                               (node("sp"), node("sn")))
-    result["sink_sat_margin_v"] = least_margin(plot, groups, ("skp", "skn"), (node("degp"), node("degn")),
+    result["sink_sat_margin_v"] = least_margin(settled, groups, ("skp", "skn"), (node("degp"), node("degn")),
                                                (None, None))
 
     minima = []
@@ -235,17 +252,19 @@ def figures(work, groups, node_vectors, wiring, slope):
         if len(drains) != 1:
             raise BenchError(f"{name} fingers reach {', '.join(sorted(drains))} from {source}")
         drain = drains.pop()
-        drain_trace = trace(plot, f"v({drain})" if drain in ("ifp", "ifn") else node(drain))
-        minima.append(np.min(drain_trace - trace(plot, node(source))))
+        drain_trace = settled(f"v({drain})" if drain in ("ifp", "ifn") else node(drain))
+        minima.append(np.min(drain_trace - settled(node(source))))
     print("quad drain-source minima " + " ".join(f"{value:.6g}" for value in minima))
     result["quad_vds_min_v"] = min(minima)
 
-    lo = trace(plot, "v(xdut.lop)") - trace(plot, "v(xdut.lon)")
+    lo = settled("v(xdut.lop)") - settled("v(xdut.lon)")
     result["lo_swing_v"] = (np.max(lo) - np.min(lo)) / 2
-    result["out_cm_v"] = np.mean(trace(plot, "v(ifp)") + trace(plot, "v(ifn)")) / 2
+    result["out_cm_v"] = np.mean(settled("v(ifp)") + settled("v(ifn)")) / 2
+    if not gain_window:
+        return result
 
     gain_db, phase = chain.measure(work / RAW_NAME, chain.RF_POWER_DBM, chain.RF_MHZ, chain.LO_MHZ,
-                                   chain.WINDOW_START_NS, chain.WINDOW_STOP_NS)
+                                   settle * 1e9, (settle + window) * 1e9)
     # A swapped output prints no figure, so that its gain cannot pass.
     if gain.polarity_swapped(phase):
         raise BenchError(f"IF output is {phase:.1f} degrees from the commutated gate signal, "
@@ -255,14 +274,15 @@ def figures(work, groups, node_vectors, wiring, slope):
 
 
 # RUNS
-# The chain bench's run (0 dBm of LO, high gain) is shared through capsiro.shared, so that the
-# variants below hold their own run to it without a second transient at the same corner and seed.
+# One bench runs the nominal transient (0 dBm of LO, high gain) beside the low-gain and LO-drive
+# transients of the same die, and prints their differences. The operating runs serve the seed rows.
 
 GAIN_PINS = {"high": "{vdd}", "low": "0"}
-VARIANT_FIGURES = {
-    "gain": ("gain_high_db", "gain_step_db"),
-    "lo": ("gain_nominal_db", "lo_difference_db", "lo_difference_signed_db"),
-}
+VARIANTS = {"low_gain": (LO_POWER_DBM, "low"), "lo_low": (LO_LOW_DBM, "high"), "lo_high": (LO_HIGH_DBM, "high")}
+VARIANT_FIGURES = ("gain_low_db", "gain_step_db", "power_low_gain_mw",
+                   "gain_lo_low_db", "lo_low_difference_db", "lo_low_difference_signed_db", "lo_swing_lo_low_v",
+                   "gain_lo_high_db", "lo_high_difference_db", "lo_high_difference_signed_db", "lo_swing_lo_high_v",
+                   "follow_margin_lo_high")
 
 
 class Setup:
@@ -274,40 +294,41 @@ class Setup:
         self.groups = netlist.mixer_groups(cells)
         self.wiring = {net: netlist.capacitance_on(cells, netlist.MIXER, net) for net in ("sp", "sn")}
 
-    def run(self, folder, lo_dbm, gain_pin):
+    def run(self, folder, lo_dbm=LO_POWER_DBM, gain_pin="high", operating=False):
+        settle, window = (OPERATING_SETTLE, OPERATING_WINDOW) if operating else (SETTLE, WINDOW)
         folder.mkdir(parents=True, exist_ok=True)
         (folder / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
-        text, node_vectors = deck(self.root, self.header, self.cells_path, self.groups, lo_dbm, GAIN_PINS[gain_pin])
+        text, node_vectors = deck(self.root, self.header, self.cells_path, self.groups, lo_dbm, GAIN_PINS[gain_pin],
+                                  settle, window, gain_window=not operating)
         log = simulate(folder, text)
-        return figures(folder, self.groups, node_vectors, self.wiring, gate_slope(log))
-
-    def nominal(self, folder):
-        """The chain bench's figures at this corner and seed, run here only if no bench has run them."""
-        key = shared.inputs_key(self.root, self.header, self.cells_path,
-                                {"lo_dbm": LO_POWER_DBM, "gain": "high"})
-        return shared.once(self.root, "chain", key, FIGURES,
-                           lambda: self.run(folder, LO_POWER_DBM, "high"), self.work)
+        return figures(folder, self.groups, node_vectors, self.wiring, gate_slope(log), settle, window,
+                       gain_window=not operating)
 
 
-def variant_figures(own, nominal, gain_pin, lo_dbm):
-    """The variant's own figures, with its gain held to the nominal run's."""
-    result = dict(own)
-    if gain_pin == "low":
-        result["gain_high_db"] = nominal["gain_db"]
-        result["gain_step_db"] = nominal["gain_db"] - own["gain_db"]
-    if lo_dbm != LO_POWER_DBM:
-        signed = own["gain_db"] - nominal["gain_db"]
-        result.update(gain_nominal_db=nominal["gain_db"], lo_difference_signed_db=signed,
-                      lo_difference_db=abs(signed))
+def variant_figures(nominal, variants):
+    """The nominal figures with the gain step and the LO-drive differences against the nominal gain."""
+    result = dict(nominal)
+    low_gain = variants["low_gain"]
+    result.update(gain_low_db=low_gain["gain_db"], gain_step_db=nominal["gain_db"] - low_gain["gain_db"],
+                  power_low_gain_mw=low_gain["power_mw"])
+    for name in ("lo_low", "lo_high"):
+        signed = variants[name]["gain_db"] - nominal["gain_db"]
+        result.update({f"gain_{name}_db": variants[name]["gain_db"], f"{name}_difference_signed_db": signed,
+                       f"{name}_difference_db": abs(signed), f"lo_swing_{name}_v": variants[name]["lo_swing_v"]})
+    result["follow_margin_lo_high"] = variants["lo_high"]["follow_margin"]
     return result
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--root", default=os.getcwd(), help="folder that holds circuits/capsiro_i.spice")
-    parser.add_argument("--lo-dbm", type=float, default=LO_POWER_DBM, help="available LO power")
-    parser.add_argument("--gain-pin", choices=sorted(GAIN_PINS), default="high", help="gain pin at vdd or 0 V")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--nominal", action="store_true", help="the 0 dBm, high-gain transient alone")
+    mode.add_argument("--operating", action="store_true", help="a short transient for the operating figures alone")
+    parser.add_argument("--lo-dbm", type=float, default=LO_POWER_DBM, help="available LO power of an operating run")
     arguments = parser.parse_args(argv)
+    if arguments.lo_dbm != LO_POWER_DBM and not arguments.operating:
+        parser.error("--lo-dbm sets the operating run's drive; the whole bench runs every drive itself")
     try:
         work = Path(os.environ["SIGNOFF_DIR"])
         header, source = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
@@ -315,25 +336,20 @@ def main(argv=None):
         print(f"chain bench: {missing} is not set", file=sys.stderr)
         return 1
 
-    nominal_run = arguments.lo_dbm == LO_POWER_DBM and arguments.gain_pin == "high"
-    names = FIGURES
-    if arguments.gain_pin == "low":
-        names += VARIANT_FIGURES["gain"]
-    if arguments.lo_dbm != LO_POWER_DBM:
-        names += VARIANT_FIGURES["lo"]
     try:
         setup = Setup(Path(arguments.root).resolve(), work, header, source)
-        if nominal_run:
-            result = setup.nominal(work)
+        if arguments.operating:
+            result, names = setup.run(work, arguments.lo_dbm, operating=True), OPERATING_FIGURES
+        elif arguments.nominal:
+            result, names = setup.run(work), FIGURES
         else:
-            # the bench's own run goes beside the nominal one, which another bench may be running
-            with ThreadPoolExecutor(max_workers=1) as pool:
-                own_job = pool.submit(setup.run, work, arguments.lo_dbm, arguments.gain_pin)
-                nominal = setup.nominal(work / "nominal")
-                own = own_job.result()
-            result = variant_figures(own, nominal, arguments.gain_pin, arguments.lo_dbm)
-    except (BenchError, netlist.NetlistError, RawFileError, gain.MeasurementError, shared.SharedError,
-            OSError) as error:
+            with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+                nominal = pool.submit(setup.run, work)
+                jobs = {name: pool.submit(setup.run, work / name, lo_dbm, gain_pin)
+                        for name, (lo_dbm, gain_pin) in VARIANTS.items()}
+                result = variant_figures(nominal.result(), {name: job.result() for name, job in jobs.items()})
+            names = FIGURES + VARIANT_FIGURES
+    except (BenchError, netlist.NetlistError, RawFileError, gain.MeasurementError, OSError) as error:
         print(f"chain bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -341,4 +357,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cputime.run(main))

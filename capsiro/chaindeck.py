@@ -69,11 +69,11 @@ class ChainDecks:
         # bench DC block, as in the chain bench
         return f"vlo losrc 0 dc 0 sin(0 {emf:.6g} {LO_FREQUENCY})\nrlo losrc lob 50\nclo lob lo 10p"
 
-    def run(self, name, body, control, timeout=1200):
+    def run(self, name, body, control):
         deck = self.work / f"{name}.sp"
         deck.write_text(f"* {self.title} {name}\n{body}\n.control\n{control}\n.endc\n.end\n")
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work,
-                                capture_output=True, text=True, timeout=timeout)
+                                capture_output=True, text=True)
         log = result.stdout + result.stderr
         (self.work / f"{name}.log").write_text(log)
         message = failure(log)

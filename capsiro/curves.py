@@ -12,7 +12,7 @@ from pathlib import Path
 
 import numpy as np
 
-from capsiro import chain, gain, sparam
+from capsiro import chain, cputime, gain, sparam
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks
 from capsiro.rawfile import RawFileError, find_plot, read_raw, vector
 
@@ -137,8 +137,6 @@ def guarded(task, *arguments):
         return task(*arguments), ""
     except (BenchError, RawFileError, gain.MeasurementError, sparam.SparamError, OSError) as error:
         return None, str(error)
-    except subprocess.TimeoutExpired as error:
-        return None, f"ngspice ran past {error.timeout:g} s"
 
 
 # TABLES
@@ -311,4 +309,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cputime.run(main))

@@ -2,13 +2,12 @@ import argparse
 import csv
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from capsiro import gain, mismatch, twotone
+from capsiro import cputime, gain, mismatch, twotone
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
 from capsiro.linearity import run_pool
 from capsiro.netlist import NetlistError, mixer_groups, subcircuits
@@ -177,7 +176,7 @@ def two_tone(chain, name, before="", extra=""):
     start, stop = twotone.SETTLE, twotone.SETTLE + twotone.RECORD
     control = (f"{before}option reltol={twotone.RELTOL}\nsave {' '.join(SAVES)}\n"
                f"tran {twotone.STEP:.6g} {stop:.12g} {start - 1e-9:.12g} {twotone.MAX_STEP:.6g}\nwrite {name}.raw")
-    chain.run(name, chain.fixture(chain.running_lo(), rf=rf, extra=extra), control, timeout=1800)
+    chain.run(name, chain.fixture(chain.running_lo(), rf=rf, extra=extra), control)
     plot = read_raw(chain.work / f"{name}.raw")[0]
     time = np.real(vector(plot, plot.scale))
     output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
@@ -192,7 +191,7 @@ def guarded(job):
     def run():
         try:
             return job()
-        except (BenchError, RawFileError, gain.MeasurementError, subprocess.TimeoutExpired) as error:
+        except (BenchError, RawFileError, gain.MeasurementError) as error:
             return error
     return run
 
@@ -408,8 +407,7 @@ def main(argv=None):
             figures["probed"] = 1
         else:
             figures, failures = decomposition(chain)
-    except (BenchError, NetlistError, RawFileError, gain.MeasurementError, DecompositionError,
-            subprocess.TimeoutExpired) as error:
+    except (BenchError, NetlistError, RawFileError, gain.MeasurementError, DecompositionError) as error:
         print(f"decomposition bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -420,4 +418,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cputime.run(main))

@@ -1,11 +1,10 @@
 import resource
-import subprocess
 import sys
 import time
 
 import numpy as np
 
-from capsiro import gain, model, modelbench, twotone
+from capsiro import cputime, gain, model, modelbench, twotone
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
 from capsiro.netlist import NetlistError
 from capsiro.rawfile import RawFileError
@@ -67,12 +66,11 @@ def main():
     chain = ChainDecks.from_environment(BENCH)
     try:
         transistor, modelled = measure(chain)
-    except (BenchError, NetlistError, RawFileError, gain.MeasurementError, KeyError,
-            subprocess.TimeoutExpired, OSError) as error:
+    except (BenchError, NetlistError, RawFileError, gain.MeasurementError, KeyError, OSError) as error:
         print(f"{BENCH} failed: {error}", file=sys.stderr)
         return 1
     return report(transistor, modelled)
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cputime.run(main))

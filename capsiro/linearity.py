@@ -1,11 +1,10 @@
 import argparse
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from capsiro import chain, gain, model, modelbench, shared, twotone
+from capsiro import chain, chainbench, cputime, gain, model, modelbench, twotone
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
 from capsiro.netlist import NetlistError
 from capsiro.rawfile import RawFileError, read_raw, vector
@@ -13,16 +12,16 @@ from capsiro.rawfile import RawFileError, read_raw, vector
 # TWO TONES
 TONE_DBM = twotone.TONE_DBM
 TONE_OFFSETS = (twotone.LOW_OFFSET, twotone.HIGH_OFFSET)
-TWO_TONE_SETTLE = twotone.SETTLE
+TWO_TONE_SETTLE = chainbench.SETTLE
 TWO_TONE_RECORD = twotone.RECORD
 
 # COMPRESSION
 SMALL_SIGNAL_DBM = -45.0
 COMPRESSION_DBM = (-30.0, -27.0, -24.0, -21.0)
 COMPRESSION_OFFSET = 10e6
-COMPRESSION_SETTLE = 200e-9
-COMPRESSION_WINDOW = 200e-9    # two IF periods, as the chain bench
-COMPRESSION_STEP = 10e-12
+COMPRESSION_SETTLE = chainbench.SETTLE
+COMPRESSION_WINDOW = chainbench.WINDOW
+COMPRESSION_STEP = chainbench.STEP
 COMPRESSION_DROP_DB = 1.0
 
 WORKERS = 3
@@ -155,7 +154,7 @@ def transistor_two_tone(chain_decks):
     control = (f"option reltol={twotone.RELTOL}\nsave v(ifp) v(ifn) v(xdut.rfp) v(xdut.rfn)\n"
                f"tran {twotone.STEP:.6g} {stop:.12g} {start - 1e-9:.12g} {twotone.MAX_STEP:.6g}\n"
                "write linearity_twotone.raw")
-    chain_decks.run("linearity_twotone", chain_decks.fixture(chain_decks.running_lo(), rf=rf), control, timeout=1200)
+    chain_decks.run("linearity_twotone", chain_decks.fixture(chain_decks.running_lo(), rf=rf), control)
     plot = read_raw(chain_decks.work / "linearity_twotone.raw")[0]
     time = np.real(vector(plot, plot.scale))
     output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
@@ -173,40 +172,24 @@ def two_tone_figures(chain_decks):
     return figures
 
 
-def shared_two_tone(chain_decks):
-    """The high-gain two-tone once for each corner and seed: the linearity and low-gain benches share it."""
-    key = shared.inputs_key(chain_decks.root, chain_decks.header, chain_decks.netlist,
-                            {"run": "linearity two-tone", "gain_pin": chain_decks.gain_pin})
-    return shared.once(chain_decks.root, "twotone", key, TWO_TONE_NAMES,
-                       lambda: two_tone_figures(chain_decks), chain_decks.work)
+LOW_GAIN_FIGURES = ("gain_low_db", "iip3_low_gain_dbm", "iip3_rise_db")
 
 
 def transistor_reference(chain_decks):
-    """Two tones and the compression sweep on the transistor chain, one deck each."""
-    jobs = {"twotone": lambda: shared_two_tone(chain_decks)}
+    """Two tones in both gain states and the compression sweep on the transistor chain, one deck each."""
+    low_decks = chain_decks.low_gain()
+    jobs = {"twotone": lambda: two_tone_figures(chain_decks), "twotone_low": lambda: two_tone_figures(low_decks)}
     for level in (SMALL_SIGNAL_DBM,) + COMPRESSION_DBM:
         jobs[level] = lambda level=level: compression_gain(chain_decks, level)
     results = run_pool(jobs)
 
-    two_tone = results.pop("twotone")
+    two_tone, low = results.pop("twotone"), results.pop("twotone_low")
     figures = reference_figures(results, two_tone)
     figures.update({name: two_tone[name] for name in ("gate_im3_dbc", "gate_iip3_dbm")})
+    # IIP3 in low gain less IIP3 in high gain, the same two tones on the same die
+    figures.update(gain_low_db=low["gain_db"], iip3_low_gain_dbm=low["iip3_dbm"],
+                   iip3_rise_db=low["iip3_dbm"] - two_tone["iip3_dbm"])
     return figures
-
-
-LOW_GAIN_FIGURES = ("gain_low_db", "gain_high_db", "iip3_low_gain_dbm", "iip3_high_gain_dbm", "iip3_rise_db")
-
-
-def low_gain_figures(chain_decks):
-    """IIP3 in low gain less IIP3 in high gain, the same two tones on the same die."""
-    low_decks = chain_decks.low_gain()
-    with ThreadPoolExecutor(max_workers=1) as pool:
-        low_job = pool.submit(two_tone_figures, low_decks)
-        high = shared_two_tone(chain_decks)
-        low = low_job.result()
-    return {"gain_low_db": low["gain_db"], "gain_high_db": high["gain_db"],
-            "iip3_low_gain_dbm": low["iip3_dbm"], "iip3_high_gain_dbm": high["iip3_dbm"],
-            "iip3_rise_db": low["iip3_dbm"] - high["iip3_dbm"]}
 
 
 def model_reference(decks):
@@ -224,18 +207,8 @@ def model_reference(decks):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python -m capsiro.linearity")
-    parser.add_argument("--low-gain", action="store_true", help="transistor IIP3 with the gain pin at 0 V against vdd")
-    arguments = parser.parse_args(argv)
+    argparse.ArgumentParser(prog="python -m capsiro.linearity").parse_args(argv)
     chain_decks = ChainDecks.from_environment("linearity bench")
-    if arguments.low_gain:
-        try:
-            figures = low_gain_figures(chain_decks)
-        except (BenchError, NetlistError, RawFileError, gain.MeasurementError, shared.SharedError,
-                subprocess.TimeoutExpired, OSError) as error:
-            print(f"low-gain linearity bench failed: {error}", file=sys.stderr)
-            return 1
-        return print_figures(figures, LOW_GAIN_FIGURES, "low-gain linearity bench")
 
     # the model's sweeps and runs go beside the transistor transients
     try:
@@ -244,8 +217,7 @@ def main(argv=None):
             transistor = transistor_reference(chain_decks)
             modelled = modelled_job.result()
         differences = compare(transistor, modelled)
-    except (BenchError, NetlistError, RawFileError, gain.MeasurementError, LinearityError, shared.SharedError,
-            subprocess.TimeoutExpired, OSError) as error:
+    except (BenchError, NetlistError, RawFileError, gain.MeasurementError, LinearityError, OSError) as error:
         print(f"linearity bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -255,9 +227,9 @@ def main(argv=None):
     figures["gate_iip3_difference_signed_db"] = modelled["gate_iip3_dbm"] - transistor["gate_iip3_dbm"]
     shown = FIGURES + GATE_FIGURES
     names = (shown + tuple(f"model_{name}" for name in shown) + tuple(sorted(differences))
-             + ("gate_iip3_difference_signed_db",))
+             + ("gate_iip3_difference_signed_db",) + LOW_GAIN_FIGURES)
     return print_figures(figures, names, "linearity bench")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cputime.run(main))

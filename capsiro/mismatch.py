@@ -1,10 +1,9 @@
 import re
-import subprocess
 import sys
 
 import numpy as np
 
-from capsiro import gain
+from capsiro import cputime, gain
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
 from capsiro.netlist import NetlistError, mixer_groups, subcircuits
 from capsiro.rawfile import RawFileError, read_raw, vector
@@ -212,8 +211,7 @@ def main():
 
         point = operating_point(chain, levels[0], groups, loads)
         offset, drift = output_offset(chain)
-    except (BenchError, NetlistError, RawFileError, gain.MeasurementError,
-            subprocess.TimeoutExpired) as error:
+    except (BenchError, NetlistError, RawFileError, gain.MeasurementError) as error:
         print(f"mismatch bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -242,4 +240,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cputime.run(main))

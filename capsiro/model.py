@@ -44,7 +44,7 @@ def compile_model(work, source=SOURCE):
     work.mkdir(parents=True, exist_ok=True)
     target = work / f"{MODULE}.osdi"
     result = subprocess.run(["openvaf", str(source), "-o", str(target)],
-                            capture_output=True, text=True, timeout=300)
+                            capture_output=True, text=True)
     (work / "openvaf.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not target.exists():
         raise BenchError(f"openvaf failed on {source}, see {work / 'openvaf.log'}")
@@ -105,12 +105,12 @@ class ModelDecks:
             self.card,
         ])
 
-    def run(self, name, tones, stop, start=0.0, max_step=None, timeout=900):
+    def run(self, name, tones, stop, start=0.0, max_step=None):
         """Transient of the differential output; returns time and v(ifp) - v(ifn)."""
-        time, vectors = self.run_vectors(name, tones, stop, start, max_step, timeout)
+        time, vectors = self.run_vectors(name, tones, stop, start, max_step)
         return time, vectors["v(ifp)"] - vectors["v(ifn)"]
 
-    def run_vectors(self, name, tones, stop, start=0.0, max_step=None, timeout=900, probes=()):
+    def run_vectors(self, name, tones, stop, start=0.0, max_step=None, probes=()):
         """Transient with the outputs and the probes saved; returns time and each vector by name."""
         from capsiro.rawfile import read_raw, vector
         max_step = max_step or MAX_STEP
@@ -123,7 +123,7 @@ class ModelDecks:
         deck = self.work / f"{name}.sp"
         deck.write_text(f"* {self.title} {name}\n{self.deck(tones)}\n.control\n{control}\n.endc\n.end\n")
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work,
-                                capture_output=True, text=True, timeout=timeout)
+                                capture_output=True, text=True)
         log = result.stdout + result.stderr
         (self.work / f"{name}.log").write_text(log)
         if result.returncode != 0 or ngspicelog.failure(log):

@@ -1,12 +1,11 @@
 """Model benches: the model built from block sweeps at the corner, run, and held to the transistors."""
 
 import argparse
-import subprocess
 import sys
 
 import numpy as np
 
-from capsiro import blocks, gain, mismatch, model
+from capsiro import blocks, cputime, gain, mismatch, model
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
 from capsiro.netlist import NetlistError
 from capsiro.rawfile import RawFileError, read_raw, vector
@@ -35,7 +34,7 @@ FIGURES = {
 
 
 def build(chain):
-    parameters = blocks.measure_shared(chain)
+    parameters = blocks.measure(chain)
     work = chain.work / "model"
     osdi = model.compile_model(work)
     return parameters, model.ModelDecks(work, osdi, parameters)
@@ -140,12 +139,11 @@ def main(argv=None):
     chain = ChainDecks.from_environment(f"model {arguments.figure} bench")
     try:
         figures = BENCHES[arguments.figure](chain)
-    except (BenchError, NetlistError, RawFileError, gain.MeasurementError, KeyError,
-            subprocess.TimeoutExpired) as error:
+    except (BenchError, NetlistError, RawFileError, gain.MeasurementError, KeyError) as error:
         print(f"model {arguments.figure} bench failed: {error}", file=sys.stderr)
         return 1
     return print_figures(figures, FIGURES[arguments.figure], f"model {arguments.figure} bench")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cputime.run(main))

@@ -3,14 +3,13 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from capsiro import chain, gain, netlist, noise
+from capsiro import chain, cputime, gain, netlist, noise
 from capsiro.chaindeck import LO_EMF, LO_FREQUENCY, BenchError, ChainDecks
 from capsiro.rawfile import RawFileError, read_raw, vector
 
@@ -431,8 +430,7 @@ def main(argv=None):
             write_density(bench.work / DENSITY_CSV, [
                 (frequencies, *density(devices, frequencies, targets, gain_db, f_fe)),
                 (wide_frequencies, *density(wide_devices, wide_frequencies, targets, gain_db, f_fe))])
-    except (BenchError, netlist.NetlistError, RawFileError, noise.NoiseError, gain.MeasurementError,
-            subprocess.TimeoutExpired) as error:
+    except (BenchError, netlist.NetlistError, RawFileError, noise.NoiseError, gain.MeasurementError) as error:
         print(f"noise bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -463,4 +461,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cputime.run(main))

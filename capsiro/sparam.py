@@ -4,10 +4,12 @@ from pathlib import Path
 
 import numpy as np
 
+from capsiro.cputime import CostError, analysis_seconds
 from capsiro.rawfile import RawFileError, read_raw
 from capsiro.twoport import TwoPortError, delta, rollett_k, z_matrix, z_to_s
 
 RAW_NAME = "sparam.raw"
+DECK_LOG = "run.log"
 S11_CSV = "s11.csv"
 BAND_HZ = (2110e6, 2170e6)
 STABILITY_HZ = (0.1e9, 10e9)
@@ -126,7 +128,8 @@ def main(argv=None):
         plots = read_raw(folder / RAW_NAME)
         values = figures(plots)
         write_s11(folder / S11_CSV, plots)
-    except (RawFileError, SparamError, TwoPortError, OSError) as error:
+        values["cpu_s"] = analysis_seconds((folder / DECK_LOG).read_text())
+    except (RawFileError, SparamError, TwoPortError, CostError, OSError) as error:
         print(f"sparam: {error}", file=sys.stderr)
         return 1
     for name, value in values.items():

@@ -1,9 +1,8 @@
-import subprocess
 import sys
 
 import numpy as np
 
-from capsiro import gain
+from capsiro import cputime, gain
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
 from capsiro.rawfile import RawFileError, read_raw, vector
 
@@ -66,7 +65,7 @@ def run(chain):
     # The record keeps ngspice's own time points, which tone_phasor integrates exactly.
     control = (f"option reltol={RELTOL}\nsave v(ifp) v(ifn)\n"
                f"tran {STEP:.6g} {stop:.12g} {SETTLE - 1e-9:.12g} {MAX_STEP:.6g}\nwrite twotone.raw")
-    chain.run("twotone", chain.fixture(chain.running_lo(), rf=rf), control, timeout=1200)
+    chain.run("twotone", chain.fixture(chain.running_lo(), rf=rf), control)
     plot = read_raw(chain.work / "twotone.raw")[0]
     time = np.real(vector(plot, plot.scale))
     output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
@@ -78,7 +77,7 @@ def main():
 
     try:
         figures = intercepts(run(chain))
-    except (BenchError, RawFileError, gain.MeasurementError, subprocess.TimeoutExpired) as error:
+    except (BenchError, RawFileError, gain.MeasurementError) as error:
         print(f"two-tone bench failed: {error}", file=sys.stderr)
         return 1
 
@@ -86,4 +85,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(cputime.run(main))

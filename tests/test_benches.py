@@ -74,7 +74,7 @@ def test_deck_saves_every_finger(core):
         assert f"@m.xdut.xmix.{name}.msky130_fd_pr__" in text
     assert "x5." not in text
     assert len(vectors["sp"]) == 8 and len(vectors["sn"]) == 6
-    assert "tran 10p 400n 199n 10p" in text
+    assert "tran 1e-11 1.4e-07 3.9e-08 1e-11" in text
 
 
 def test_gate_slope_must_be_echoed():
@@ -150,14 +150,26 @@ def test_chain_stimulus_sets_the_lo_power_and_gain_pin():
     assert "vgain gain 0 {vdd}" in "\n".join(chainbench.stimulus()).splitlines()
 
 
-def test_variant_figures_hold_the_gain_to_the_nominal_run():
-    own, nominal = {"gain_db": 14.0, "follow_margin": 1.3}, {"gain_db": 30.0}
-    step = chainbench.variant_figures(own, nominal, "low", chainbench.LO_POWER_DBM)
-    assert step["gain_step_db"] == pytest.approx(16.0) and step["gain_high_db"] == 30.0
-    drive = chainbench.variant_figures({"gain_db": 28.5}, nominal, "high", -5.0)
-    assert drive["lo_difference_signed_db"] == pytest.approx(-1.5)
-    assert drive["lo_difference_db"] == pytest.approx(1.5)
-    assert "gain_step_db" not in drive
+def test_variant_figures_hold_each_gain_to_the_nominal_run():
+    nominal = {"gain_db": 30.0, "power_mw": 21.0, "follow_margin": 1.6}
+    variants = {"low_gain": {"gain_db": 14.0, "power_mw": 21.5, "lo_swing_v": 0.3, "follow_margin": 1.5},
+                "lo_low": {"gain_db": 28.5, "power_mw": 21.0, "lo_swing_v": 0.25, "follow_margin": 1.7},
+                "lo_high": {"gain_db": 30.25, "power_mw": 21.0, "lo_swing_v": 0.35, "follow_margin": 1.4}}
+    result = chainbench.variant_figures(nominal, variants)
+    assert result["gain_db"] == 30.0 and result["gain_low_db"] == 14.0
+    assert result["gain_step_db"] == pytest.approx(16.0)
+    assert result["power_low_gain_mw"] == 21.5
+    assert result["lo_low_difference_signed_db"] == pytest.approx(-1.5)
+    assert result["lo_low_difference_db"] == pytest.approx(1.5)
+    assert result["lo_high_difference_signed_db"] == pytest.approx(0.25)
+    assert result["follow_margin_lo_high"] == 1.4 and result["follow_margin"] == 1.6
+    assert set(chainbench.VARIANT_FIGURES) <= set(result)
+
+
+def test_lo_drive_is_only_for_the_operating_run(monkeypatch, tmp_path):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    with pytest.raises(SystemExit):
+        chainbench.main(["--lo-dbm", "5"])
 
 
 def test_low_gain_sparam_deck_is_the_committed_one():

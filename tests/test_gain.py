@@ -219,7 +219,7 @@ def test_chain_fails_on_unreadable_input(tmp_path, capsys):
     assert chain.main(["--raw", str(path)]) == 1
     assert "cut" in capsys.readouterr().err
 
-    write_chain_raw(tmp_path, stop=300e-9)
+    write_chain_raw(tmp_path, stop=120e-9)
     assert chain.main(["--raw", str(path)]) == 1
     assert "outside the record" in capsys.readouterr().err
 

@@ -75,7 +75,7 @@ def test_stimuli_match_the_two_tone_bench():
     assert linearity.TONE_OFFSETS == (10e6, 12e6)
     assert linearity.TONE_DBM == -45.0
     assert linearity.SMALL_SIGNAL_DBM == -45.0
-    assert linearity.COMPRESSION_WINDOW * linearity.COMPRESSION_OFFSET == pytest.approx(2.0)
+    assert linearity.COMPRESSION_WINDOW * linearity.COMPRESSION_OFFSET == pytest.approx(1.0)
 
 
 # COMPARISON

@@ -136,11 +136,19 @@ def write_case(folder, plots):
 def test_main_prints_figures(tmp_path, capsys):
     port1, port2 = stability_plots(ATTENUATOR_S, ATTENUATOR_S)
     write_case(tmp_path, [band_plot([-12, -11, -13]), port1, port2])
+    (tmp_path / sparam.DECK_LOG).write_text("Total analysis time (seconds) = 2.5\n")
     assert sparam.main([str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["s11_db"]) == pytest.approx(-11, abs=1e-3)
     assert float(printed["k_min"]) == pytest.approx(2.125, abs=1e-3)
     assert float(printed["delta_max"]) == pytest.approx(0.25, abs=1e-3)
+    assert float(printed["cpu_s"]) == pytest.approx(2.5)
+
+
+def test_main_fails_without_deck_time(tmp_path):
+    port1, port2 = stability_plots(ATTENUATOR_S, ATTENUATOR_S)
+    write_case(tmp_path, [band_plot([-12, -11, -13]), port1, port2])
+    assert sparam.main([str(tmp_path)]) == 1
 
 
 def test_main_fails_on_missing_file(tmp_path):
