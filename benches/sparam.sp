@@ -34,7 +34,9 @@ save v(rf) v(xdut.rfp) v(xdut.rfn)
 * S11 IN BAND
 ac lin 121 2.11e9 2.17e9
 let s11 = 2*v(rf) - 1
-write sparam.raw s11
+let balun_p = 1*v(xdut.rfp)
+let balun_n = 1*v(xdut.rfn)
+write sparam.raw s11 balun_p balun_n
 set appendwrite
 
 * S11 FROM 1.5 TO 3 GHZ

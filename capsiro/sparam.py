@@ -59,6 +59,17 @@ def worst_s11_db(frequency, s11):
     return float(np.max(20 * np.log10(np.abs(np.asarray(s11)[inside]))))
 
 
+def balance(frequency, positive, negative):
+    """Worst amplitude imbalance (dB) and phase error from antiphase (degrees) of the balun's outputs in band."""
+    inside = _inside(np.asarray(frequency, dtype=float), BAND_HZ)
+    ratio = np.asarray(positive)[inside] / np.asarray(negative)[inside]
+    if not np.all(np.isfinite(ratio)) or np.any(ratio == 0):
+        raise SparamError("a balun output is zero in band")
+    imbalance = np.abs(20 * np.log10(np.abs(ratio)))
+    phase_error = np.abs(180 - np.abs(np.degrees(np.angle(ratio))))
+    return float(np.max(imbalance)), float(np.max(phase_error))
+
+
 def stability(frequency, z11, z12, z21, z22):
     inside = _inside(np.asarray(frequency, dtype=float), STABILITY_HZ)
     s = z_to_s(z_matrix(z11, z12, z21, z22)[inside], PORT_IMPEDANCES)
@@ -68,6 +79,7 @@ def stability(frequency, z11, z12, z21, z22):
 def figures(plots):
     band = _plot_with(plots, "s11")
     s11_db = worst_s11_db(_frequency(band), _vector(band, "s11"))
+    imbalance_db, phase_error_deg = balance(_frequency(band), _vector(band, "balun_p"), _vector(band, "balun_n"))
 
     port1 = _plot_with(plots, "z11")
     port2 = _plot_with(plots, "z22")
@@ -76,7 +88,8 @@ def figures(plots):
         raise SparamError("the two injection sweeps use different frequencies")
     k_min, delta_max = stability(frequency, _vector(port1, "z11"), _vector(port2, "z12"),
                                  _vector(port1, "z21"), _vector(port2, "z22"))
-    return {"s11_db": s11_db, "k_min": k_min, "delta_max": delta_max}
+    return {"s11_db": s11_db, "k_min": k_min, "delta_max": delta_max,
+            "balun_imbalance_db": imbalance_db, "balun_phase_error_deg": phase_error_deg}
 
 
 def write_s11(path, plots):

@@ -98,11 +98,43 @@ def stability_plots(first, second):
     return port1, port2
 
 
-def band_plot(s11_db):
+def band_plot(s11_db, balun_n=None):
     frequency = np.linspace(2110e6, 2170e6, len(s11_db))
     s11 = 10 ** (np.asarray(s11_db) / 20) * np.exp(1j * 0.3)
+    positive = np.full(len(s11_db), 2.0 * np.exp(0.2j))
+    negative = -positive if balun_n is None else np.asarray(balun_n, dtype=complex)
     return Plot(name="AC Analysis", scale="frequency",
-                vectors={"frequency": frequency, "s11": s11})
+                vectors={"frequency": frequency, "s11": s11, "balun_p": positive, "balun_n": negative})
+
+
+# BALUN BALANCE
+
+def test_balance_of_antiphase_outputs_is_zero():
+    frequency = np.linspace(2110e6, 2170e6, 3)
+    assert sparam.balance(frequency, np.ones(3), -np.ones(3)) == pytest.approx((0.0, 0.0), abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_balance_takes_the_worst_point_in_both_orders(order):
+    frequency = np.linspace(2110e6, 2170e6, 3)
+    positive, negative = np.ones(3), np.array([-1.0, -0.5 * np.exp(0.1j), -1.0])
+    if order:
+        positive, negative = negative, positive
+    imbalance, phase_error = sparam.balance(frequency, positive, negative)
+    assert imbalance == pytest.approx(20 * np.log10(2), rel=1e-6)
+    assert phase_error == pytest.approx(np.degrees(0.1), rel=1e-6)
+
+
+def test_balance_sees_outputs_in_phase():
+    frequency = np.linspace(2110e6, 2170e6, 3)
+    assert sparam.balance(frequency, np.ones(3), np.ones(3))[1] == pytest.approx(180.0)
+
+
+def test_balance_fails_on_a_dead_output_or_short_sweep():
+    with pytest.raises(sparam.SparamError):
+        sparam.balance(np.linspace(2110e6, 2170e6, 3), np.ones(3), np.zeros(3))
+    with pytest.raises(sparam.SparamError):
+        sparam.balance(np.linspace(2120e6, 2170e6, 3), np.ones(3), -np.ones(3))
 
 
 ATTENUATOR_S = z_to_s(ATTENUATOR_Z)
@@ -142,6 +174,7 @@ def test_main_prints_figures(tmp_path, capsys):
     assert float(printed["s11_db"]) == pytest.approx(-11, abs=1e-3)
     assert float(printed["k_min"]) == pytest.approx(2.125, abs=1e-3)
     assert float(printed["delta_max"]) == pytest.approx(0.25, abs=1e-3)
+    assert float(printed["balun_imbalance_db"]) == pytest.approx(0.0, abs=1e-3)
     assert float(printed["cpu_s"]) == pytest.approx(2.5)
 
 
