@@ -4,6 +4,7 @@ import argparse
 import csv
 import json
 import os
+import subprocess
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -573,6 +574,27 @@ def build(arguments):
     out.write_text("\n".join(text) + "\n")
 
 
+def committed_tree(root, outputs):
+    """Refuse a tree with uncommitted changes, apart from the datasheet's own files.
+
+    The datasheet names the run and the records that it reads, and those only describe the committed
+    design, so a changed source or record would put figures beside a design that no run made.
+    """
+    result = subprocess.run(["git", "-C", str(root), "status", "--porcelain", "--untracked-files=no"],
+                            capture_output=True, text=True)
+    if result.returncode != 0:
+        raise DatasheetError(f"git status failed in {root}: {result.stderr.strip()}")
+    owned = [Path(root, path).resolve() for path in outputs]
+    changed = []
+    for line in result.stdout.splitlines():
+        path = Path(root, line[3:].split(" -> ")[-1]).resolve()
+        if not any(path == place or path.is_relative_to(place) for place in owned):
+            changed.append(line[3:])
+    if changed:
+        raise DatasheetError(f"the tree has uncommitted changes ({', '.join(changed)}); commit them and rerun "
+                             "the signoff run first")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--run", default="", help="folder of a signoff run, such as build/signoff/capsiro")
@@ -582,8 +604,10 @@ def main(argv=None):
     parser.add_argument("--core", default="doc/mixer_core.png")
     parser.add_argument("--out", default="doc/datasheet.md")
     parser.add_argument("--figures", default="doc/datasheet")
+    parser.add_argument("--tree", default=".", help="the git work tree whose committed state the datasheet describes")
     arguments = parser.parse_args(argv)
     try:
+        committed_tree(arguments.tree, (arguments.out, arguments.figures))
         if not arguments.run:
             raise DatasheetError("no run is named; give RUN=build/signoff/capsiro or another signoff run folder")
         build(arguments)

@@ -1,5 +1,6 @@
 import csv
 import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -10,12 +11,31 @@ from capsiro import curves, datasheet, noise, noisebench
 CASE = Path(__file__).parent / "cases" / "datasheet"
 
 
+def git(tree, *words):
+    subprocess.run(["git", "-C", str(tree), *words], check=True, capture_output=True)
+
+
+def committed(tmp_path):
+    tree = tmp_path / "tree"
+    (tree / "circuits").mkdir(parents=True)
+    (tree / "circuits" / "lna.spice").write_text("* lna\n")
+    (tree / "doc").mkdir()
+    (tree / "doc" / "datasheet.md").write_text("# Datasheet\n")
+    git(tree, "init", "-q")
+    git(tree, "add", ".")
+    git(tree, "-c", "user.name=ci", "-c", "user.email=ci@localhost", "commit", "-q", "-m", "tree")
+    return tree
+
+
 def arguments(tmp_path, **changes):
+    tree = tmp_path / "tree"
+    if not tree.exists():
+        committed(tmp_path)
     twotone = tmp_path / "twotone.csv"
     twotone.write_text("frequency_hz,level_dbv\n2e6,-90\n10e6,-20\n12e6,-20\n14e6,-85\n22e6,-95\n")
     values = {"run": str(CASE / "run"), "config": str(CASE / "config.toml"), "curves": str(CASE / "curves"),
               "twotone": str(twotone), "core": "doc/mixer_core.png", "out": str(tmp_path / "datasheet.md"),
-              "figures": str(tmp_path / "datasheet")}
+              "figures": str(tmp_path / "datasheet"), "tree": str(tree)}
     values.update(changes)
     return [item for key, value in values.items() for item in (f"--{key}", value)]
 
@@ -173,3 +193,26 @@ def test_record_names_a_missing_csv(tmp_path, capsys):
         assert [row["file"] for row in csv.DictReader(stream)] == ["curves.csv", "s11_gain_pin.csv", "s11.csv"]
     assert "noise_density.csv" in (tmp_path / "note.md").read_text()
     assert "noise_density.csv is missing" in capsys.readouterr().err
+
+
+# COMMITTED TREE
+
+def test_writer_refuses_a_changed_tree(tmp_path, capsys):
+    tree = committed(tmp_path)
+    (tree / "circuits" / "lna.spice").write_text("* lna, changed\n")
+    assert datasheet.main(arguments(tmp_path)) == 1
+    assert "uncommitted changes (circuits/lna.spice)" in capsys.readouterr().err
+    assert not (tmp_path / "datasheet.md").exists()
+
+
+def test_writer_ignores_its_own_files(tmp_path):
+    tree = committed(tmp_path)
+    (tree / "doc" / "datasheet.md").write_text("# Datasheet, earlier draft\n")
+    datasheet.committed_tree(tree, (tree / "doc" / "datasheet.md", tree / "doc" / "datasheet"))
+    with pytest.raises(datasheet.DatasheetError):
+        datasheet.committed_tree(tree, (tree / "doc" / "other.md",))
+
+
+def test_writer_fails_outside_a_work_tree(tmp_path):
+    with pytest.raises(datasheet.DatasheetError, match="git status failed"):
+        datasheet.committed_tree(tmp_path / "nowhere", ())
