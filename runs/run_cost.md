@@ -1,0 +1,36 @@
+# Run cost
+
+Each bench prints its own processor time (`cpu_s`, user plus system of the bench and of every ngspice it waited for), and `make test` sums it by bench after each configuration. `.ci/run` prints the whole run's processor time at its end.
+
+## Shortened transients
+
+From its operating point the chain settles within 20 ns. In a 400 ns record at tt (chain deck with the transient from 0, extracted core) the 10 MHz IF gain read over one IF period starting anywhere from 20 to 300 ns is within 0.0001 dB of the gain over 200 to 400 ns, and the quad current averaged over 20 ns windows moves by under 1 uA from the first window on. The gain transients therefore run 40 ns to settle and one IF period (100 ns) for the FFT, and the operating runs for the seed rows run 20 ns to settle and 30 ns (64 LO periods) of LO, with no IF window.
+
+Chain bench at tt_027C_1v80, extracted core, long (200 ns settle, 200 ns window, commit e2c8d23's benches `chain`, `chain_low_gain`, `chain_lo_low` and `chain_lo_high`) against short (40 ns and 100 ns, one `chain` bench), `signoff sim signoff/capsiro.toml BENCH --corner tt_027C_1v80 --samples 0`:
+
+| Figure | Long | Short |
+|---|---|---|
+| gain_db | 30.4892 | 30.4891 |
+| power_mw | 21.5146 | 21.5144 |
+| quad_low_ma | 0.570275 | 0.570241 |
+| follow_margin | 1.95596 | 1.95586 |
+| tc_sat_margin_v | 0.353561 | 0.353562 |
+| sink_sat_margin_v | 0.0845055 | 0.0845056 |
+| gain_step_db | 15.6821 | 15.6822 |
+| lo_low_difference_signed_db | -0.191098 | -0.1911 |
+| lo_high_difference_signed_db | +0.0196214 | +0.019622 |
+| follow_margin_lo_high | 1.84375 | 1.8437 |
+| power_low_gain_mw | 21.9969 | 21.997 |
+
+Seed rows at tt, ten seeds, long (`chain` at e2c8d23, 200 ns settle and 200 ns window) against short (`operating`, 20 ns settle and 30 ns window), `signoff sim signoff/capsiro.toml BENCH --corner tt_027C_1v80 --samples 10`, extracted core. Over the ten seeds the short run moves the quad current of either side by 0.5 uA at most, the follow margin by 0.002, the transconductor and sink saturation margins by 1.0 and 0.1 mV, the injection cascode's by 3.5 mV (always higher, as a shorter window holds fewer extremes), and power by 0.002 mW. At seed 1:
+
+| Figure | Long | Short |
+|---|---|---|
+| quad_low_ma | 0.55050 | 0.55089 |
+| quad_high_ma | 0.56087 | 0.56073 |
+| follow_margin | 1.9561 | 1.9575 |
+| tc_sat_margin_v | 0.35275 | 0.35339 |
+| sink_sat_margin_v | 0.081498 | 0.081512 |
+| cas_sat_margin_v | 0.19604 | 0.19765 |
+
+The chain bench's four transients cost 214 CPU-seconds at tt (3.6 CPU-minutes), against about 13 CPU-minutes for the four benches they replace, and an operating run about 21 CPU-seconds against 3.3 CPU-minutes for the chain run that the seed rows read before.
