@@ -64,9 +64,7 @@ test: $(PYTHON) layout
 	$(PYTHON) -m pytest -q tests
 	status=0; \
 	for config in signoff/mixer_core.toml $(CONFIG); do \
-		start=$$(date +%s); \
-		signoff run $$config || status=1; \
-		echo "$$config took $$(( $$(date +%s) - start )) s"; \
+		/usr/bin/time -f "$$config took %e s, %U s user and %S s system" signoff run $$config || status=1; \
 		echo "== CPU time by bench, $$config"; \
 		$(PYTHON) -m capsiro.cputime build/signoff/$$(basename $$config .toml) || status=1; \
 	done; \
