@@ -94,38 +94,42 @@ FRONT_FREQUENCY = 2.15e9
 
 # LAWS
 LAW_SPAN = 0.1
-LAW_STEP = 5e-3
+LAW_STEP = 10e-3
 LAW_DEGREE = 7
-TC_SPAN = 0.6                  # differential, so each gate moves by half
-TC_STEP = 10e-3
+TC_SPAN = 0.44                 # differential, so each gate moves by half; a quad side cuts off near 0.34 V at tt
+TC_STEP = 20e-3
 TC_DEGREE = 7
 LAW_TOLERANCE = 2e-3           # worst residual over the law's peak-to-peak
 BALUN_SPAN = 0.8               # current driven into the common-gate source each way, over that device's bias
-BALUN_POINTS = 32              # steps each way
+BALUN_POINTS = 8               # steps each way
 
 # QUAD
-COARSE_STEP = mismatch.COARSE_STEP
-FINE_STEP = mismatch.FINE_STEP   # the limiting LO buffer takes a pair from |k| 0.8 to -0.8 in about 8 mV of pin
-FINE_LIMIT = 0.9               # the fine sweep spans the pin levels where |k| stays under this
+# The pin is searched in three sweeps, each over the stretch that the one before brackets.
+SEARCH_STEP = 0.1              # over the whole pin range
+CROSSING_STEP = 10e-3          # over the LO differentials that the core map covers
+FINE_STEP = 2e-3               # over the pairs' transition, about 20 points where |k| < 0.8
 TANH_LIMIT = 0.8
+FINE_LIMIT = TANH_LIMIT        # the fine sweep spans the pin levels where |k| stays under this, a crossing step wider
 TANH_TOLERANCE = 0.03          # the quad law is sharper than tanh and misses by about 0.02 at |k| = 0.8
 CLIP_FRACTION = 0.5            # fit where the quad side carries under half its bias current
 HELD_FRACTION = 0.5            # the transconductor law is fitted where the quad carries over half of it
 CLIP_TOLERANCE = 0.05
 
 # CORE MAP
+# The third-order term changes fast with the LO level near the crossing, so the levels stay dense
+# (six levels in place of eleven moved the map's IIP3 by 1.2 dB at tt) and each level's sweep is short.
 MAP_LEVELS = 11
 MAP_SWING = 0.4                # LO differential covered, beyond the largest measured swing
 MAP_SPAN = 0.08                # gate differential, each way
-MAP_STEP = 10e-3
+MAP_STEP = 20e-3
 MAP_DEGREE = 5
 
 # VK LAW
-CURRENT_RATIOS = (0.1, 0.2, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0)   # side p over its bias, side n moves the other way
+CURRENT_RATIOS = (0.1, 0.35, 1.0, 2.0)   # side p over its bias, side n moves the other way
 CURRENT_SPAN = 0.6             # gate differential of the side current sweep at the crossing, each way
-CURRENT_STEP = 10e-3
+CURRENT_STEP = 40e-3
 CURRENT_PIN_LIMIT = 0.97       # the LO sweeps span the pin levels where |k| at the bias stays under this
-CURRENT_PIN_STEP = 2e-3
+CURRENT_PIN_STEP = 2e-3        # a 4 mV step moved quad_vk_power by 3% at tt
 CURRENT_DECKS = 2
 CURRENT_TANH_TOLERANCE = 0.05  # the tanh fit misses by 0.03 at twice the bias
 VK_LAW_TOLERANCE = 0.03
@@ -134,8 +138,8 @@ CUBIC_SCALE_RANGE = (0.05, 50.0)
 FIT_RATIO_FLOOR = 0.9           # of the lowest ratio, for a side that lands just under it
 
 # LO
-SETTLE = 10e-9
-LO_PERIODS = 20
+SETTLE = 5e-9                  # the LO fundamental at the gates reads 5e-4 over its value after 10 ns
+LO_PERIODS = 5
 
 # forced nets as tag, net under xdut and share of v(sweep)
 FORCED = (("gate", "xlna.gate", 1), ("gcs", "xbalun.gcs", 1), ("scg", "xbalun.scg", 1),
@@ -229,19 +233,43 @@ def taylor(x, y, degree=LAW_DEGREE):
     return coefficients[:4], float(np.max(np.abs(fitted(x) - y)) / spread)
 
 
+def crossing(differential, share):
+    """Differential at which the share passes zero, from a cubic through the four points about its sign change."""
+    differential, share = np.asarray(differential, dtype=float), np.asarray(share, dtype=float)
+    if len(share) < 4:
+        raise BenchError(f"only {len(share)} points about the pair's crossing")
+    linear = mismatch.equal_current_point(differential, share, np.zeros_like(share))
+    changes = np.nonzero(np.signbit(share[:-1]) != np.signbit(share[1:]))[0]
+    index = changes[np.argmin(np.abs(differential[changes] - linear))]
+    first = int(np.clip(index - 1, 0, len(share) - 4))
+    near = slice(first, first + 4)
+    roots = np.roots(np.polyfit(differential[near] - linear, share[near], 3))
+    step = abs(differential[index + 1] - differential[index])
+    roots = roots[np.isreal(roots)].real
+    roots = roots[np.abs(roots) <= step]
+    if len(roots) == 0:
+        raise BenchError(f"the share's cubic has no zero within {step:.3g} V of its crossing at {linear:.4g} V")
+    return float(linear + roots[np.argmin(np.abs(roots))])
+
+
 def fit_tanh(differential, share, limit=TANH_LIMIT):
-    """Vk and offset of share = tanh((v - offset) / Vk) over the points where |share| < limit."""
+    """Vk and offset of share = tanh((v - offset) / Vk) over the points where |share| < limit.
+
+    The offset is the crossing itself, where the pair's currents are equal, and only Vk is fitted.
+    The quad law is sharper than tanh, so a fitted offset follows where the sweep's points happen to
+    fall (0.02 mV at tt, where the crossing moves 0.002 mV from a 0.5 to a 2 mV pin step).
+    """
     differential, share = np.asarray(differential, dtype=float), np.asarray(share, dtype=float)
     inside = np.abs(share) < limit
     if inside.sum() < 5:
         raise BenchError(f"only {inside.sum()} sweep points lie where |k| < {limit}")
     v, k = differential[inside], share[inside]
-    offset = mismatch.equal_current_point(differential, share, np.zeros_like(share))
-    slope = np.polyfit(v, np.arctanh(k), 1)[0]
-    result = least_squares(lambda p: np.tanh((v - p[1]) / p[0]) - k, [1 / slope, offset])
-    vk, offset = result.x
+    offset = crossing(differential, share)
+    slope = np.polyfit(v - offset, np.arctanh(k), 1)[0]
+    result = least_squares(lambda p: np.tanh((v - offset) / p[0]) - k, [1 / slope])
+    vk = float(result.x[0])
     worst = float(np.max(np.abs(np.tanh((v - offset) / vk) - k)))
-    return float(vk), float(offset), worst
+    return vk, offset, worst
 
 
 def fit_beta(differential, split, vk, offset, limit=TANH_LIMIT):
@@ -609,21 +637,46 @@ def pair_share(currents, pair):
 
 
 def fine_span(level, currents):
-    """Pin levels that hold every pair's |k| under FINE_LIMIT, widened by two coarse steps."""
+    """Pin levels that hold every pair's |k| under FINE_LIMIT, widened by a crossing step."""
     inside = np.zeros(len(level), dtype=bool)
     for pair in mismatch.PAIRS:
         inside |= np.abs(pair_share(currents, pair)) < FINE_LIMIT
     if not inside.any():
-        raise BenchError("the coarse sweep never finds the quad between its states")
+        raise BenchError("the crossing sweep never finds the quad between its states")
     chosen = level[inside]
-    return max(level[0], chosen.min() - 2 * COARSE_STEP), min(level[-1], chosen.max() + 2 * COARSE_STEP)
+    return max(level[0], chosen.min() - CROSSING_STEP), min(level[-1], chosen.max() + CROSSING_STEP)
 
 
-def quad_coarse(chain, core):
+def on_grid(start, stop, step):
+    return max(np.floor(start / step) * step, 0.0), np.ceil(stop / step) * step
+
+
+def crossing_span(search):
+    """Pin levels about the crossing out to the search points where the LO differential passes MAP_SWING."""
+    level, differential, _ = search
+    centre = int(np.argmin(np.abs(level - np.mean(mismatch.crossing_levels(search)))))
+    low = high = centre
+    while low > 0 and differential[low] > -MAP_SWING:
+        low -= 1
+    while high < len(level) - 1 and differential[high] < MAP_SWING:
+        high += 1
+    return on_grid(level[low], level[high], CROSSING_STEP)
+
+
+def quad_search(chain, core):
+    """The held-LO pin over its whole range, then at a finer step over the crossing.
+
+    Returns both sweeps, the crossing sweep, which the fine sweep, the core map's levels and the
+    Vk law's span are taken from, last.
+    """
     top = chain.vdd + mismatch.PIN_OVERDRIVE
-    coarse = mismatch.sweep(chain, "quad_coarse", 0.0, top, COARSE_STEP, core.quad, before=f"{NO_OP_ITERATION}\n")
-    finished(coarse[0], 0.0, top, COARSE_STEP)
-    return coarse
+    search = mismatch.sweep(chain, "quad_search", 0.0, top, SEARCH_STEP, core.quad, before=f"{NO_OP_ITERATION}\n")
+    finished(search[0], 0.0, top, SEARCH_STEP)
+    start, stop = crossing_span(search)
+    swept = mismatch.sweep(chain, "quad_crossing", start, stop, CROSSING_STEP, core.quad,
+                           before=f"{NO_OP_ITERATION}\n")
+    finished(swept[0], start, stop, CROSSING_STEP)
+    return search, swept
 
 
 def pair_tanh(differential, currents, pair, tolerance, sweep):
@@ -637,9 +690,8 @@ def pair_tanh(differential, currents, pair, tolerance, sweep):
     return share, fit
 
 
-def quad_switching(chain, core, coarse):
-    start, stop = fine_span(coarse[0], coarse[2])
-    start, stop = np.floor(start / FINE_STEP) * FINE_STEP, np.ceil(stop / FINE_STEP) * FINE_STEP
+def quad_switching(chain, core, swept):
+    start, stop = on_grid(*fine_span(swept[0], swept[2]), FINE_STEP)
     # each finger's conductance from its source, for the small-signal split
     conductances = [f"@m.{path}[{quantity}]" for signed in core.quad.values() for path, _ in signed
                     for quantity in ("gm", "gmbs", "gds")]
@@ -664,8 +716,10 @@ def quad_switching(chain, core, coarse):
 # A DC map of the whole core, the gate differential swept at held LO levels across the swing, whose
 # third-order conversion over the measured LO is printed beside the model's core law.
 
-def map_levels(coarse):
-    level, differential, _ = coarse
+def map_levels(sweeps):
+    """Pin levels that put the LO differential at MAP_LEVELS points across the swing, from the pin sweeps."""
+    level = np.concatenate([sweep[0] for sweep in sweeps])
+    differential = np.concatenate([sweep[1] for sweep in sweeps])
     order = np.argsort(differential)
     low, high = max(-MAP_SWING, differential.min()), min(MAP_SWING, differential.max())
     targets = np.linspace(low, high, MAP_LEVELS)
@@ -683,16 +737,18 @@ def gate_forcing():
     return extra, control, [tag for tag, _, _ in forced]
 
 
-def core_map(chain, core, levels, crossing):
+def core_map(chain, core, levels, crossing, third_order=True):
     """First- and third-order coefficients of I(ifp) - I(ifn) against the gate differential at each level.
 
-    The same deck sweeps the gates over a wide span with the LO pin at the crossing, for the Vk law's levels.
+    The same deck sweeps the gates over a wide span with the LO pin at the crossing, for the Vk law's
+    levels, which is all that it runs without third_order.
     """
+    mapped = levels if third_order else ()
     quad_saves = [f"@m.{path}[id]" for side in SIDES for path, _ in core.quad_fingers[side]]
     extra, control, tags = gate_forcing()
     control += [f"save v(xdut.lop) v(xdut.lon) v(ifp) v(ifn) v(xdut.xmix.sp) v(xdut.xmix.sn) {' '.join(quad_saves)}"]
     control += engaged(tags, True) + [NO_OP_ITERATION]
-    for index, level in enumerate(levels):
+    for index, level in enumerate(mapped):
         control += [f"alter vlo dc = {level:.6f}", f"dc vsweep {-MAP_SPAN:.6g} {MAP_SPAN:.6g} {MAP_STEP:.6g}",
                     f"write core_map_{index}.raw"]
     control += [f"alter vlo dc = {crossing:.6f}",
@@ -700,7 +756,7 @@ def core_map(chain, core, levels, crossing):
     chain.run("core_map", chain.fixture(chain.held_lo(levels[0]), extra="\n".join(extra)), "\n".join(control))
 
     differentials, first, third = [], [], []
-    for index in range(len(levels)):
+    for index in range(len(mapped)):
         plot = read_raw(chain.work / f"core_map_{index}.raw")[0]
         gate = swept(plot, -MAP_SPAN, MAP_SPAN, MAP_STEP)
         output = 0
@@ -786,13 +842,16 @@ def current_levels(work, core, ratios=CURRENT_RATIOS):
     return np.interp(targets, current, differential)
 
 
-def law_span(coarse, limit=CURRENT_PIN_LIMIT):
-    """Pin levels about the crossing where every pair's |k| at the bias stays under the limit, a coarse step wider."""
-    level, _, currents = coarse
+def law_span(swept, limit=CURRENT_PIN_LIMIT):
+    """Pin levels about the crossing where every pair's |k| at the bias stays under the limit, half a step wider.
+
+    Vk is at most 1.4 times its bias value over the ratios, so a pair's |k| still passes 0.8 inside.
+    """
+    level, _, currents = swept
     inside = np.ones(len(level), dtype=bool)
     for pair in mismatch.PAIRS:
         inside &= np.abs(pair_share(currents, pair)) < limit
-    centre = int(np.argmin(np.abs(level - np.mean(mismatch.crossing_levels(coarse)))))
+    centre = int(np.argmin(np.abs(level - np.mean(mismatch.crossing_levels(swept)))))
     if not inside[centre]:
         raise BenchError("the pairs are not between their states at the crossing")
     low = high = centre
@@ -800,9 +859,7 @@ def law_span(coarse, limit=CURRENT_PIN_LIMIT):
         low -= 1
     while high < len(level) - 1 and inside[high + 1]:
         high += 1
-    start = np.floor((level[low] - COARSE_STEP) / CURRENT_PIN_STEP) * CURRENT_PIN_STEP
-    stop = np.ceil((level[high] + COARSE_STEP) / CURRENT_PIN_STEP) * CURRENT_PIN_STEP
-    return max(start, 0.0), stop
+    return on_grid(level[low] - CROSSING_STEP / 2, level[high] + CROSSING_STEP / 2, CURRENT_PIN_STEP)
 
 
 def current_sweeps(chain, core, differentials, span):
@@ -877,9 +934,9 @@ def fit_vk_law(points, bias_index):
     return float(vk_sub), float(power), float(np.max(np.abs(miss(result.x))))
 
 
-def vk_law(chain, core, coarse):
+def vk_law(chain, core, swept):
     differentials = current_levels(chain.work, core)
-    points = sweep_vk(current_sweeps(chain, core, differentials, law_span(coarse)))
+    points = sweep_vk(current_sweeps(chain, core, differentials, law_span(swept)))
     vk_sub, power, worst = fit_vk_law(points, list(CURRENT_RATIOS).index(1.0))
     if worst > VK_LAW_TOLERANCE:
         raise BenchError(f"the Vk law misses the held-LO sweeps by {worst:.3f}, over {VK_LAW_TOLERANCE}")
@@ -909,8 +966,16 @@ def lo_drive(chain):
 
 # MEASURE
 
-def measure(chain):
-    """Every parameter at the chain's corner and seed, with up to three ngspice runs at once."""
+THIRD_ORDER = ("core_iip3_v", "law_iip3_v", "tc_g3_core_scale")
+
+
+def measure(chain, third_order=True):
+    """Every parameter at the chain's corner and seed, with up to three ngspice runs at once.
+
+    Without third_order the core map's levels are not swept, so the transconductor's a3 stays as its
+    own law gives it and the THIRD_ORDER parameters are left out. Only a figure of the second order
+    may be taken on such a card.
+    """
     core = Core(chain)
 
     def held():
@@ -925,23 +990,25 @@ def measure(chain):
     # and the Vk law's two decks after them.
     with ThreadPoolExecutor(max_workers=2) as pool:
         held_job = pool.submit(lambda: {**held(), **lo_drive(chain)})
-        coarse = quad_coarse(chain, core)
-        crossing = float(np.mean(mismatch.crossing_levels(coarse)))
+        search, swept = quad_search(chain, core)
+        crossing = float(np.mean(mismatch.crossing_levels(swept)))
         with ThreadPoolExecutor(max_workers=1) as side:
-            map_job = side.submit(core_map, chain, core, map_levels(coarse), crossing)
-            figures = quad_switching(chain, core, coarse)
+            map_job = side.submit(core_map, chain, core, map_levels((search, swept)), crossing, third_order)
+            figures = quad_switching(chain, core, swept)
             mapped = map_job.result()
-        figures.update(vk_law(chain, core, coarse))
+        figures.update(vk_law(chain, core, swept))
         figures.update(held_job.result())
-    figures.update(core_cubic_scale(figures, mapped))
+    if third_order:
+        figures.update(core_cubic_scale(figures, mapped))
     # The core map is DC, so the RF scale comes after the core's a3 is matched to it.
     for side in SIDES:
         for order, unit in ((1, "s"), (2, "a_per_v2"), (3, "a_per_v3")):
             figures[f"tc_g{order}_{side}_{unit}"] *= figures["tc_rf_scale"]
-    missing = [name for name in NAMES if name not in figures]
+    names = [name for name in NAMES if third_order or name not in THIRD_ORDER]
+    missing = [name for name in names if name not in figures]
     if missing:
         raise BenchError(f"no value for {', '.join(missing)}")
-    return {name: float(figures[name]) for name in NAMES}
+    return {name: float(figures[name]) for name in names}
 
 
 def write_table(path, figures, corner):

@@ -54,7 +54,7 @@ def measure(chain):
     are up at once (the sweeps take three)."""
     began = time.monotonic()
     transistor = twotone.intercepts(twotone.run(chain))
-    _, decks = modelbench.build(chain)
+    _, decks = modelbench.build(chain, third_order=False)
     modelled = twotone.intercepts(model_levels(decks))
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"{BENCH} took {time.monotonic() - began:.0f} s, {usage.ru_utime + usage.ru_stime:.0f} s of processor time",

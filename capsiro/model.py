@@ -294,6 +294,8 @@ def intercept_pair(decks, order, levels_dbm, low=TONE_LOW, high=TONE_HIGH, recor
 
 COMPRESSION_OFFSET = 1.0e6
 COMPRESSION_LEVELS = tuple(np.arange(-45.0, -7.5, 1.0))
+COMPRESSION_PROBE = 12         # the level after the first, -33 dBm, from which the point is predicted
+COMPRESSION_STRIDE = 4         # levels stepped where the gain has fallen too little to predict from
 COMPRESSION_WORKERS = 2
 
 
@@ -319,24 +321,61 @@ def one_db_point(levels, gains, reference):
     return levels[index - 1] + share * (levels[index] - levels[index - 1])
 
 
+def next_levels(levels, gains, stride=COMPRESSION_STRIDE):
+    """Indices of the levels to run next toward the two that bracket the 1 dB point, none once it is bracketed.
+
+    gains maps the indices run so far to their gains, and index 0 is the reference. The point is
+    predicted on the drop in dB, interpolated in log between the highest level within 1 dB and the
+    first past it, or carried on from the two highest within 1 dB. One level alone is carried on as a
+    cubic law's drop, which rises as the input power.
+    """
+    drop = {index: gains[0] - gain for index, gain in gains.items()}
+    fallen = [index for index in sorted(drop) if drop[index] >= 1.0]
+    ceiling = fallen[0] if fallen else len(levels)
+    if fallen and fallen[0] - 1 in drop:
+        return []
+    held = [index for index in sorted(drop) if index < ceiling and drop[index] > 0.01]
+    top = max(index for index in drop if index < ceiling)
+    if top == len(levels) - 1:
+        return []
+    if fallen and held:
+        low, high = held[-1], fallen[0]
+        share = -np.log10(drop[low]) / (np.log10(drop[high]) - np.log10(drop[low]))
+        target = levels[low] + share * (levels[high] - levels[low])
+    elif fallen:
+        target = levels[fallen[0]] - 1
+    elif len(held) >= 2 and drop[held[-1]] > drop[held[-2]]:
+        rise = (np.log10(drop[held[-1]]) - np.log10(drop[held[-2]])) / (levels[held[-1]] - levels[held[-2]])
+        target = levels[held[-1]] - np.log10(drop[held[-1]]) / rise
+    elif held:
+        target = levels[held[-1]] - 10 * np.log10(drop[held[-1]])
+    else:
+        target = levels[min(top + stride, len(levels) - 1)]
+    ahead = int(np.ceil(target - levels[0] - 1e-9))
+    chosen = [index for index in (ahead - 1, ahead) if top < index < ceiling and index not in drop]
+    return chosen or [ceiling - 1 if fallen else top + 1]
+
+
 def compression(decks, offset=COMPRESSION_OFFSET, levels=COMPRESSION_LEVELS, settle=SETTLE, periods=1):
     """Gains over rising levels until the gain is 1 dB under the first level's; returns the P1dB and the sweep.
 
     The sweep starts well under the specification's limit, so a compression point just above it is read.
+    Only the levels that lead to the two 1 dB steps about the point are run, so it is read between the
+    same two levels as on a sweep of every level.
     """
     from concurrent.futures import ThreadPoolExecutor
-    swept, gains = [], []
+    gains = {}
+    wanted = [0, min(COMPRESSION_PROBE, len(levels) - 1)]
     with ThreadPoolExecutor(max_workers=COMPRESSION_WORKERS) as pool:
-        for first in range(0, len(levels), COMPRESSION_WORKERS):
-            batch = levels[first:first + COMPRESSION_WORKERS]
-            jobs = [pool.submit(one_tone_gain, decks, f"compression_{first + index}", offset, level, settle, periods)
-                    for index, level in enumerate(batch)]
-            swept += list(batch)
-            gains += [job.result() for job in jobs]
-            if gains[0] - min(gains) >= 1.0:
-                break
-    return {"p1db_dbm": one_db_point(swept, gains, gains[0]), "gain_db": gains[0],
-            "levels": swept, "gains": gains}
+        while wanted:
+            jobs = [(index, pool.submit(one_tone_gain, decks, f"compression_{index}", offset, levels[index], settle,
+                                        periods)) for index in wanted]
+            gains.update({index: job.result() for index, job in jobs})
+            wanted = next_levels(levels, gains)
+    swept = sorted(gains)
+    run_levels, run_gains = [levels[index] for index in swept], [gains[index] for index in swept]
+    return {"p1db_dbm": one_db_point(run_levels, run_gains, gains[0]), "gain_db": gains[0],
+            "levels": run_levels, "gains": run_gains}
 
 
 def output_offset(decks, record=20 / LO_FREQUENCY):

@@ -5,15 +5,13 @@ import sys
 
 import numpy as np
 
-from capsiro import blocks, cputime, gain, mismatch, model
+from capsiro import blocks, chainbench, cputime, gain, mismatch, model
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks, print_figures
 from capsiro.netlist import NetlistError
 from capsiro.rawfile import RawFileError, read_raw, vector
 
 GAIN_OFFSET = 10e6
 GAIN_DBM = -45.0
-CHAIN_SETTLE = 200e-9
-CHAIN_WINDOW = 200e-9
 IIP3_SLOPE = 3.0
 IIP2_LEVELS = model.IIP3_LEVELS
 IIP2_SLOPE = 2.0
@@ -33,8 +31,8 @@ FIGURES = {
 }
 
 
-def build(chain):
-    parameters = blocks.measure(chain)
+def build(chain, third_order=True):
+    parameters = blocks.measure(chain, third_order)
     work = chain.work / "model"
     osdi = model.compile_model(work)
     return parameters, model.ModelDecks(work, osdi, parameters)
@@ -43,17 +41,19 @@ def build(chain):
 # TRANSISTORS
 
 def transistor_gain(chain, offset=GAIN_OFFSET, power_dbm=GAIN_DBM):
-    """The chain bench's stimulus and window: one tone, 200 ns to settle, 200 ns measured."""
+    """The chain bench's stimulus, step and window: one tone, one IF period measured after the settling."""
     emf = 2 * gain.available_amplitude(power_dbm)
     rf = f"vrf rfsrc 0 dc 0 sin(0 {emf:.6g} {LO_FREQUENCY + offset:.10g})"
-    stop = CHAIN_SETTLE + CHAIN_WINDOW
-    control = (f"save v(ifp) v(ifn)\ntran 10p {stop:.12g} {CHAIN_SETTLE - 1e-9:.12g} 10p\n"
+    settle = chainbench.SETTLE
+    stop = settle + chainbench.WINDOW
+    step = chainbench.STEP
+    control = (f"save v(ifp) v(ifn)\ntran {step:.6g} {stop:.12g} {settle - 1e-9:.12g} {step:.6g}\n"
                "write transistor_gain.raw")
     chain.run("transistor_gain", chain.fixture(chain.running_lo(), rf=rf), control)
     plot = read_raw(chain.work / "transistor_gain.raw")[0]
     time = np.real(vector(plot, plot.scale))
     output = np.real(vector(plot, "v(ifp)") - vector(plot, "v(ifn)"))
-    return gain.conversion_gain_db(time, output, offset, power_dbm, CHAIN_SETTLE, stop)
+    return gain.conversion_gain_db(time, output, offset, power_dbm, settle, stop)
 
 
 def slope_checked(result, expected, order):
@@ -89,8 +89,11 @@ def bench_p1db(chain):
 
 
 def bench_iip2(chain):
-    """At a seed the sweeps read that die's offsets, imbalance and loads from decks of the whole chain."""
-    parameters, decks = build(chain)
+    """At a seed the sweeps read that die's offsets, imbalance and loads from decks of the whole chain.
+
+    The second-order products do not depend on the transconductor's a3, so the core map is not swept.
+    """
+    parameters, decks = build(chain, third_order=False)
     result = slope_checked(model.intercept_pair(decks, 2, IIP2_LEVELS), IIP2_SLOPE, 2)
     # ten LO periods, where the mismatch bench takes twenty, as the offset here is only set beside the model's
     chain_offset, _ = mismatch.output_offset(chain, periods=OFFSET_PERIODS)

@@ -1,9 +1,10 @@
 import numpy as np
 import pytest
 
-from capsiro.blocks import (NAMES, PARAMETERS, BenchError, bandpass, bandpass_error_db, clip_region, fit_beta,
-                            fit_bandpass, fit_softplus, fit_tanh, fit_vk_law, harmonic_phase_deg, quad_side_current,
-                            softplus, symmetric_span, taylor)
+from capsiro.blocks import (NAMES, PARAMETERS, BenchError, bandpass, bandpass_error_db, clip_region, crossing,
+                            crossing_span, fine_span, fit_beta, fit_bandpass, fit_softplus, fit_tanh, fit_vk_law,
+                            harmonic_phase_deg, law_span, map_levels, quad_side_current, softplus, symmetric_span,
+                            taylor)
 from capsiro.rawfile import Plot
 
 BAND = np.linspace(2.0e9, 2.3e9, 121)
@@ -65,6 +66,28 @@ def test_tanh_fit_returns_known_slope_and_offset(offset):
     assert vk == pytest.approx(0.127, rel=1e-6)
     assert found == pytest.approx(offset, abs=1e-8)
     assert worst < 1e-8
+
+
+@pytest.mark.parametrize("offset", [-3.7e-3, 0.0, 2.1e-3])
+def test_crossing_between_coarse_points(offset):
+    differential = np.arange(-0.3, 0.3, 12e-3) + 0.4e-3
+    assert crossing(differential, np.tanh((differential - offset) / 0.127)) == pytest.approx(offset, abs=1e-7)
+
+
+def test_crossing_of_a_sweep_that_never_crosses_fails():
+    differential = np.linspace(-0.1, 0.1, 11)
+    with pytest.raises(BenchError):
+        crossing(differential, np.full(11, 0.5))
+
+
+def test_tanh_fit_holds_the_offset_at_the_crossing():
+    # a law sharper than tanh on one side only, so a free fit would pull its offset off the crossing
+    differential = np.arange(-0.2, 0.2, 6e-3) + 1e-3
+    u = (differential - 1.5e-3) / 0.12
+    share = np.tanh(u + 0.1 * np.maximum(u, 0) ** 3)
+    vk, offset, _ = fit_tanh(differential, np.clip(share, -1, 1))
+    assert offset == pytest.approx(1.5e-3, abs=1e-6)
+    assert 0.08 < vk < 0.12
 
 
 def test_tanh_fit_refuses_a_sweep_outside_the_crossing():
@@ -177,3 +200,52 @@ def test_core_cubic_scale_returns_a_known_scale():
     assert result["tc_g3_core_scale"] == pytest.approx(2.5, rel=1e-3)
     assert result["tc_g3_p_a_per_v3"] == pytest.approx(2.5 * card["tc_g3_p_a_per_v3"], rel=1e-3)
     assert result["law_iip3_v"] > result["core_iip3_v"]
+
+
+# PIN SEARCH
+
+def held_pin(level, centre=1.32, offsets=(0.0, 0.0)):
+    """A limiting LO buffer's differential at the quad gates, and pairs that switch by tanh of it."""
+    differential = 0.55 * np.tanh((np.asarray(level, dtype=float) - centre) / 0.06)
+    currents = {}
+    for (first, second), offset in zip((("q1", "q2"), ("q3", "q4")), offsets):
+        share = np.tanh((differential - offset) / 0.127)
+        currents[first], currents[second] = 290e-6 * (1 + share), 290e-6 * (1 - share)
+    return differential, currents
+
+
+def test_crossing_span_reaches_past_the_map_swing():
+    level = np.arange(0, 2.65, 0.1)
+    differential, currents = held_pin(level)
+    start, stop = crossing_span((level, differential, currents))
+    assert held_pin(start)[0] <= -0.4 and held_pin(stop)[0] >= 0.4
+    assert stop - start < 0.45
+
+
+def test_fine_span_ends_outside_the_fit_limit():
+    level = np.arange(1.1, 1.5, 0.01)
+    differential, currents = held_pin(level, offsets=(4e-3, -4e-3))
+    start, stop = fine_span(level, currents)
+    ends = held_pin([start, stop], offsets=(4e-3, -4e-3))[1]
+    for first, second in (("q1", "q2"), ("q3", "q4")):
+        share = (ends[first] - ends[second]) / (ends[first] + ends[second])
+        assert share[0] < -0.8 and share[1] > 0.8
+    assert stop - start < 0.1
+
+
+def test_law_span_covers_a_vk_forty_percent_wider():
+    level = np.arange(1.1, 1.5, 0.01)
+    differential, currents = held_pin(level)
+    start, stop = law_span((level, differential, currents))
+    ends = 0.55 * np.tanh((np.array([start, stop]) - 1.32) / 0.06)
+    assert np.all(np.abs(np.tanh(ends / (1.4 * 0.127))) > 0.8)
+
+
+def test_map_levels_spread_the_differential_over_the_swing():
+    search = np.arange(0, 2.65, 0.1)
+    fine = np.arange(1.2, 1.44, 0.01)
+    sweeps = [(level, *held_pin(level)) for level in (search, fine)]
+    levels = map_levels(sweeps)
+    assert len(levels) == 11 and np.all(np.diff(levels) > 0)
+    reached = held_pin(levels)[0]
+    assert reached[0] == pytest.approx(-0.4, abs=0.01) and reached[-1] == pytest.approx(0.4, abs=0.01)

@@ -215,8 +215,31 @@ def test_compression_reads_a_point_just_above_the_limit(monkeypatch):
     result = model.compression(None)
     assert result["p1db_dbm"] == pytest.approx(-31.0, abs=0.02)
     assert min(calls) == -45.0
-    assert np.diff(sorted(calls)) == pytest.approx(np.ones(len(calls) - 1))
     assert max(calls) <= -29.0
+    assert len(calls) == len(set(calls)) <= 6
+    # the point is read between the same two levels as on a sweep of every level
+    assert {-32.0, -31.0} <= set(result["levels"])
+
+
+@pytest.mark.parametrize("point", [-38.4, -31.0, -24.3, -12.6])
+def test_compression_search_brackets_the_point_as_every_level_would(monkeypatch, point):
+    # a clip that compresses faster than a cubic law, so the prediction runs past the point
+    def clipped_gain(decks, name, offset, power_dbm, settle, periods):
+        return 30.0 - 10 ** ((power_dbm - point) / 5)
+
+    monkeypatch.setattr(model, "one_tone_gain", clipped_gain)
+    result = model.compression(None)
+    levels = np.array(model.COMPRESSION_LEVELS)
+    gains = [clipped_gain(None, "", 0, level, 0, 0) for level in levels]
+    every = model.one_db_point(levels, gains, gains[0])
+    assert result["p1db_dbm"] == pytest.approx(every, abs=1e-12)
+    assert len(result["levels"]) < len(levels) / 2
+
+
+def test_compression_that_never_reaches_1_db_fails(monkeypatch):
+    monkeypatch.setattr(model, "one_tone_gain", lambda *arguments: 30.0)
+    with pytest.raises(gain.MeasurementError):
+        model.compression(None)
 
 
 # VK LAW
@@ -247,3 +270,52 @@ def test_card_fails_on_a_missing_parameter():
     del partial["clip_width_a"]
     with pytest.raises(model.BenchError):
         model.card(partial)
+
+
+# BENCH DECKS
+
+class StoppedChain:
+    """Records the control of the first deck and stops there."""
+
+    work = Path("/nonexistent")
+
+    def __init__(self):
+        self.controls = []
+
+    def fixture(self, lo, rf="", extra=""):
+        return "\n".join((lo, rf, extra))
+
+    def running_lo(self):
+        return "vlo losrc 0 dc 0"
+
+    def run(self, name, body, control):
+        self.controls.append(control)
+        raise model.BenchError("stopped")
+
+
+def test_transistor_gain_takes_one_if_period_of_the_chain_bench():
+    from capsiro import chainbench, modelbench
+    chain = StoppedChain()
+    with pytest.raises(model.BenchError):
+        modelbench.transistor_gain(chain)
+    step, stop, start, largest = (float(value) for value in
+                                  re.search(r"^tran (\S+) (\S+) (\S+) (\S+)$", chain.controls[0], re.M).groups())
+    assert step == largest == chainbench.STEP
+    assert stop == pytest.approx(chainbench.SETTLE + chainbench.WINDOW)
+    assert chainbench.SETTLE - 2e-9 < start < chainbench.SETTLE
+    assert chainbench.WINDOW * modelbench.GAIN_OFFSET == pytest.approx(1.0)
+
+
+def test_iip2_bench_builds_without_the_core_map(monkeypatch):
+    from capsiro import modelbench
+    asked = []
+
+    def build(chain, third_order=True):
+        asked.append(third_order)
+        raise model.BenchError("stopped")
+
+    monkeypatch.setattr(modelbench, "build", build)
+    for bench in ("iip2", "iip3"):
+        with pytest.raises(model.BenchError):
+            modelbench.BENCHES[bench](None)
+    assert asked == [False, True]
