@@ -1,10 +1,11 @@
-"""Noise bench of the I channel: F_fe at RF, the 1 MHz IF gain, 64 frozen LO phases and the quad's offset transfers."""
+"""Noise bench of the I channel: F_fe at RF, the IF gain, 64 frozen LO phases and the quad's offset transfers."""
 
 import argparse
 import os
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -13,9 +14,7 @@ from capsiro import chain, cputime, gain, netlist, noise
 from capsiro.chaindeck import LO_EMF, LO_FREQUENCY, BenchError, ChainDecks
 from capsiro.rawfile import RawFileError, read_raw, vector
 
-IF_FREQUENCY = 1e6
 RF_POWER_DBM = -45.0
-RF_FREQUENCY = LO_FREQUENCY + IF_FREQUENCY
 RF_NOISE_FREQUENCY = 2140e6
 NOISE_SWEEP = "lin 20 100k 2meg"   # 100 kHz steps, holds 100 kHz, 1 MHz and 2 MHz
 WIDE_SWEEP = "dec 10 10k 10meg"    # for the recorded density only
@@ -24,16 +23,37 @@ OFFSET_LARGE = 10e-3
 OFFSET_SMALL = 5e-3
 KNOWN_CAPACITANCE = 50e-15
 SLOPE_STEP = 1.2               # LO drive of the second known answer, against the nominal
-SETTLE = 8e-9
-AVERAGE_PERIODS = 9
-IF_SETTLE = 200e-9             # as the chain bench
-TARGET_SETTLE = 200e-9
+SETTLE = 6e-9                  # offset transients, from .op
+AVERAGE_PERIODS = 2
+OFFSET_OPTIONS = "reltol=1e-4 chgtol=1e-18"
+OFFSET_STEP = 0.5e-12
+OFFSET_MAX_STEP = 5e-12         # 10 ps moves the known rise by 4%
+TARGET_SETTLE = 20e-9
 WORKERS = 3
 PIN_OVERDRIVE = 0.8
+COARSE_PIN_STEP = 50e-3
+FINE_PIN_STEP = 5e-3
 
 MIXER, LOAD, LO_BUFFER = "mixer_core", "mixer_load", "lo_buffer"
 FIGURES_CSV = "noise_figures.csv"
 INSTANCES = {MIXER: "xmix", LOAD: "xload", LO_BUFFER: "xlo"}
+
+
+@dataclass(frozen=True)
+class GainRun:
+    name: str
+    rf_frequency: float
+    start: float                # window, s
+    stop: float
+    analysis: str
+    options: str = ""
+
+
+# The estimate reads its gain as the chain bench does, at a 10 MHz IF over one IF period after
+# 40 ns. The 1 MHz spot reads within a few hundredths of a dB of it (runs/noise_cut.md).
+IF_GAIN = GainRun("if_gain", chain.RF_MHZ * 1e6, chain.WINDOW_START_NS * 1e-9, chain.WINDOW_STOP_NS * 1e-9,
+                  f"tran 10p {chain.WINDOW_STOP_NS:g}n {chain.WINDOW_START_NS - 1:g}n 10p", ".options interp")
+SPOT_GAIN = GainRun("if_gain_spot", LO_FREQUENCY + 1e6, 200e-9, 1200e-9, "tran 5p 1200n 0 20p")
 
 
 # NETLIST
@@ -78,20 +98,31 @@ class Bench(ChainDecks):
 
 # STEPS
 
-def lo_sweep(bench):
-    # The sweep runs past the supply because a held pin drags vblo and the reference gate with
-    # it, so the pin must go further than its running peak to reach the same quad-gate voltage.
-    control = f"dc vlo 0 {bench.vdd + PIN_OVERDRIVE} 5m\nwrite lo_sweep.raw v(xdut.lop) v(xdut.lon)"
-    bench.run("lo_sweep", bench.fixture(bench.frozen_lo()), control)
-    plot = read_raw(bench.work / "lo_sweep.raw")[0]
+def lo_sweep(bench, name, start, stop, step):
+    control = f"dc vlo {start:.6f} {stop:.6f} {step:g}\nwrite {name}.raw v(xdut.lop) v(xdut.lon)"
+    bench.run(name, bench.fixture(bench.frozen_lo()), control)
+    plot = read_raw(bench.work / f"{name}.raw")[0]
     level = np.real(vector(plot, plot.scale))
     differential = np.real(vector(plot, "v(xdut.lop)") - vector(plot, "v(xdut.lon)"))
     return level, differential
 
 
+def pin_sweep(bench, targets):
+    """Coarse sweep of the LO pin, then a fine one between the coarse points that bracket the targets.
+
+    The coarse sweep runs past the supply because a held pin drags vblo and the reference gate
+    with it, so the pin must go further than its running peak to reach the same quad-gate voltage.
+    Each coarse point is a whole number of fine steps from 0 V, so the fine sweep takes the same
+    points as one fine sweep over the whole range would.
+    """
+    level, differential = lo_sweep(bench, "lo_sweep_coarse", 0, bench.vdd + PIN_OVERDRIVE, COARSE_PIN_STEP)
+    start, stop = bracket(level, differential, targets)
+    return lo_sweep(bench, "lo_sweep", start, stop, FINE_PIN_STEP)
+
+
 def transient_control(name, stop, saves):
     """Offset transients move the output by millivolts, so they run at tight tolerances."""
-    return (f"option reltol=1e-5 chgtol=1e-18\ntran 0.5p {stop:.12g} 0 2p\n"
+    return (f"option {OFFSET_OPTIONS}\ntran {OFFSET_STEP:g} {stop:.12g} 0 {OFFSET_MAX_STEP:g}\n"
             f"write {name}.raw {' '.join(saves)}")
 
 
@@ -107,8 +138,8 @@ def output_level(bench, name, lo, before="", extra=""):
 
 
 def lo_transient(bench):
-    """Quad-gate waveform of the running LO after the chain bench's 200 ns, for the phase targets."""
-    stop = TARGET_SETTLE + AVERAGE_PERIODS / LO_FREQUENCY
+    """Quad-gate waveform of the running LO over one period after the chain has settled from .op."""
+    stop = TARGET_SETTLE + 1 / LO_FREQUENCY
     saves = ["v(xdut.lop)", "v(xdut.lon)"]
     bench.run("lo_transient", bench.fixture(bench.running_lo()),
               f"tran 5p {stop:.12g} {TARGET_SETTLE:.12g} 5p\nwrite lo_transient.raw {' '.join(saves)}")
@@ -134,8 +165,8 @@ def phase_targets(plot):
     return np.interp(instants, time, differential)
 
 
-def pin_levels(level, differential, targets):
-    """Pin levels for the targets, on the rising branch of the DC sweep that holds the crossing."""
+def rising_branch(level, differential):
+    """The rising branch of a DC sweep of the LO pin that holds the crossing, as a slice."""
     rising = np.diff(differential) > 0
     crossing = int(np.argmin(np.abs(differential)))
     low = crossing
@@ -146,7 +177,26 @@ def pin_levels(level, differential, targets):
         high += 1
     if high - low < 2:
         raise BenchError("the DC sweep of the LO pin has no rising branch through the crossing")
-    branch = slice(low, high + 1)
+    return slice(low, high + 1)
+
+
+def bracket(level, differential, targets):
+    """Pin levels of the last branch point under the lowest target and the first over the highest.
+
+    A target beyond the branch takes the branch's end, so the phase check reports the miss.
+    """
+    branch = rising_branch(level, differential)
+    level, differential = level[branch], differential[branch]
+    low = np.flatnonzero(differential <= np.min(targets))
+    high = np.flatnonzero(differential >= np.max(targets))
+    first = low[-1] if len(low) else 0
+    last = high[0] if len(high) else len(level) - 1
+    return float(level[first]), float(level[last])
+
+
+def pin_levels(level, differential, targets):
+    """Pin levels for the targets, on the rising branch of the DC sweep that holds the crossing."""
+    branch = rising_branch(level, differential)
     return np.interp(targets, differential[branch], level[branch])
 
 
@@ -293,18 +343,27 @@ def front_end(bench, level):
     return noise.front_end_factor(total, source, bench.temp)
 
 
-def if_gain(bench):
+def if_gain(bench, run=IF_GAIN):
     emf = 2 * gain.available_amplitude(RF_POWER_DBM)
-    rf = f"vrf rfsrc 0 dc 0 ac 1 sin(0 {emf:.6g} {RF_FREQUENCY})"
-    stop = IF_SETTLE + 1 / IF_FREQUENCY
+    rf = f"vrf rfsrc 0 dc 0 ac 1 sin(0 {emf:.6g} {run.rf_frequency})"
     saves = ["v(ifp)", "v(ifn)", "v(xdut.rfp)", "v(xdut.rfn)", "v(xdut.lop)", "v(xdut.lon)"]
-    control = f"tran 5p {stop:.12g} 0 20p\nwrite if_gain.raw {' '.join(saves)}"
-    bench.run("if_gain", bench.fixture(bench.running_lo(), rf=rf), control)
-    gain_db, phase = chain.measure(bench.work / "if_gain.raw", RF_POWER_DBM, RF_FREQUENCY / 1e6,
-                                   LO_FREQUENCY / 1e6, IF_SETTLE * 1e9, stop * 1e9)
+    control = f"{run.analysis}\nwrite {run.name}.raw {' '.join(saves)}"
+    bench.run(run.name, bench.fixture(bench.running_lo(), rf=rf, extra=run.options), control)
+    gain_db, phase = chain.measure(bench.work / f"{run.name}.raw", RF_POWER_DBM, run.rf_frequency / 1e6,
+                                   LO_FREQUENCY / 1e6, run.start * 1e9, run.stop * 1e9)
     if gain.polarity_swapped(phase):
         raise BenchError(f"IF output is {phase:.0f} degrees from the commutated gate signal")
     return gain_db
+
+
+def gain_flatness(bench):
+    """The estimate's 10 MHz IF gain against the gain at the 1 MHz spot, which takes a 1.2 us transient."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        short, spot = pool.submit(if_gain, bench, IF_GAIN), pool.submit(if_gain, bench, SPOT_GAIN)
+        short_db, spot_db = short.result(), spot.result()
+    print(f"if_gain_db = {short_db:.4f}")
+    print(f"if_gain_spot_db = {spot_db:.4f}")
+    print(f"if_gain_spot_difference_db = {spot_db - short_db:+.4f}")
 
 
 # ESTIMATE
@@ -386,6 +445,8 @@ def main(argv=None):
     parser.add_argument("--density", action="store_true", help="also write the output density from 10 kHz to 10 MHz")
     parser.add_argument("--gain-pin", choices=("high", "low"), default="high",
                         help="gain pin at vdd (high gain) or at 0 V (low gain)")
+    parser.add_argument("--gain-flatness", action="store_true",
+                        help="only print the estimate's 10 MHz IF gain against the gain at a 1 MHz IF")
     args = parser.parse_args(argv)
     try:
         work = Path(os.environ["SIGNOFF_DIR"])
@@ -394,6 +455,14 @@ def main(argv=None):
                       gain_pin=0.0 if args.gain_pin == "low" else None)
     except KeyError as missing:
         sys.exit(f"noise bench: {missing} is not set")
+
+    if args.gain_flatness:
+        try:
+            gain_flatness(bench)
+        except (BenchError, RawFileError, gain.MeasurementError) as error:
+            print(f"noise bench failed: {error}", file=sys.stderr)
+            return 1
+        return 0
 
     try:
         netlist.check_parsed(bench.netlist, MIXER)
@@ -405,8 +474,7 @@ def main(argv=None):
 
         # phase targets from the running LO
         targets = phase_targets(lo_transient(bench))
-        level, differential = lo_sweep(bench)
-        levels = pin_levels(level, differential, targets)
+        levels = pin_levels(*pin_sweep(bench, targets), targets)
         measured, plots, wide_plots = frozen_phases(bench, levels, args.density)
         phase_error = np.max(np.abs(measured - targets))
 

@@ -1,6 +1,8 @@
 import numpy as np
 import pytest
 
+from capsiro import netlist, noisebench
+from capsiro.chaindeck import LO_FREQUENCY, BenchError
 from capsiro.noise import (Device, NoiseError, check_phases, check_transfer_rise,
                            front_end_factor, mixer_noise, noise_estimate, offset_transfer,
                            plain_average, source_noise)
@@ -176,3 +178,52 @@ def test_estimate_fails_on_unreadable_inputs():
         mixer_noise([device("load", -1e-16, 1e-15)], FREQUENCIES, TARGET)
     with pytest.raises(NoiseError, match="unknown kind"):
         mixer_noise([device("cascode", 1e-16, 1e-15)], FREQUENCIES, TARGET)
+
+
+# LO PIN SWEEP
+
+def held_gate(level):
+    """A held pin's quad-gate differential: a dip, then a rise through the crossing to a plateau."""
+    return np.where(level < 0.2, -1.4 - 0.1 * level, -1.42 + 1.9 * np.clip(level - 0.2, 0, 1))
+
+
+def test_fine_sweep_lies_between_the_coarse_points_that_bracket_the_targets():
+    coarse = np.arange(0, 2.6 + 1e-9, noisebench.COARSE_PIN_STEP)
+    targets = np.array([-0.31, 0.0, 0.32])
+    start, stop = noisebench.bracket(coarse, held_gate(coarse), targets)
+    assert (start, stop) == pytest.approx((0.75, 1.15))
+    assert held_gate(np.array([start]))[0] <= -0.31 and held_gate(np.array([stop]))[0] >= 0.32
+
+    # the fine sweep from there lands on the points of one fine sweep from 0 V
+    assert start / noisebench.FINE_PIN_STEP == pytest.approx(round(start / noisebench.FINE_PIN_STEP))
+    fine = np.arange(start, stop + 1e-9, noisebench.FINE_PIN_STEP)
+    levels = noisebench.pin_levels(fine, held_gate(fine), targets)
+    assert levels == pytest.approx(0.2 + (targets + 1.42) / 1.9)
+
+
+def test_targets_beyond_the_branch_take_its_ends():
+    coarse = np.arange(0, 2.6 + 1e-9, noisebench.COARSE_PIN_STEP)
+    start, stop = noisebench.bracket(coarse, held_gate(coarse), np.array([-1.6, 0.6]))
+    assert (start, stop) == pytest.approx((0.2, 1.2))
+
+
+def test_sweep_without_a_rising_branch_fails():
+    level = np.arange(0, 2.6 + 1e-9, noisebench.COARSE_PIN_STEP)
+    with pytest.raises(BenchError, match="no rising branch"):
+        noisebench.bracket(level, -held_gate(level), np.array([-0.3, 0.3]))
+    garbled = held_gate(level)
+    garbled[:] = np.nan
+    with pytest.raises(BenchError, match="no rising branch"):
+        noisebench.pin_levels(level, garbled, np.array([-0.3, 0.3]))
+
+
+# IF GAIN WINDOWS
+
+@pytest.mark.parametrize("run,if_frequency,settle", [(noisebench.IF_GAIN, 10e6, 40e-9),
+                                                      (noisebench.SPOT_GAIN, 1e6, 200e-9)])
+def test_gain_windows_hold_one_if_period_after_settling(run, if_frequency, settle):
+    assert run.rf_frequency - LO_FREQUENCY == pytest.approx(if_frequency)
+    assert run.start == pytest.approx(settle)
+    assert (run.stop - run.start) * if_frequency == pytest.approx(1.0)
+    stop = netlist.value(run.analysis.split()[2])
+    assert stop == pytest.approx(run.stop)
