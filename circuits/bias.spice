@@ -70,8 +70,8 @@ xncinj2 vbinj iref ninj vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.
 xncinj3 vbinj iref ninj vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xncinj4 vbinj iref ninj vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * 12 of the injection's 58 fingers at 200 uA, so the quad keeps near 0.56 mA, the middle of its window
-* Fingers 4% wider than the core's, trimmed on the chain bench to centre the quad current.
-xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44.98 l=1 nf=12 ad=6.42 as=8.03 pd=47.8 ps=59.7
+* Fingers 2.3% wider than the core's, trimmed so the seeds at ss_m20C_1v70 and ff_m20C_1v90 sit as far inside the window.
+xpinj pinj vbinj vdd vdd sky130_fd_pr__pfet_01v8_lvt w=44.2 l=1 nf=12 ad=6.31 as=7.89 pd=47 ps=58.7
 * cascode replica at the cascode's current density
 xpcinj vbinj vbinjc pinj pinj sky130_fd_pr__pfet_01v8_lvt w=24.8 l=0.35 nf=4 ad=3.6 as=5.4 pd=27.4 ps=39.6
 

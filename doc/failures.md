@@ -11,6 +11,7 @@ Each entry gives what failed, the cause and the fix. Figures are schematic simul
 
 - With the sinks, the transconductor current is set by the sinks, while the injection still followed a copy of the transconductor replica (two 1.4 um units over their degeneration strings). The errors of those small devices moved the injection alone, and no longer cancelled against the transconductor current, so the quad current spread from 0.530 to 0.627 mA over ten seeds at ss_085C_1v70 and from 0.517 to 0.601 mA over the corners. The injection replica now takes 200 uA from the NMOS reference (four L 2 mirror units), so the sinks and the injection are both mirrors of iref. The quad current holds 0.567 to 0.585 mA over the corners and 0.520 to 0.612 mA over the seeds at tt and ss_085C_1v70 (chain bench, schematic).
 - The sink gate's replica was first one transconductor unit over one sink unit. Its own mismatch moves both sides' sinks together, and the quad current three times larger, so it is now four units of each at 400 uA.
+- With the seed rows run at the fast and cold corner as well (extracted core, `operating` bench, ten seeds), the quad current of the higher side read 0.6302 mA at ff_m20C_1v90 seed 10, over the 0.63 mA bound, while the lowest, at ss_m20C_1v70 seed 9, kept 29 uA above 0.49 mA. The injection replica had been trimmed to the middle of the window at tt alone, and the seeds spread a side by about 30 uA on top of the corners' spread. The replica is now 1.7% narrower (W 44.2), which moves the quad current about 13 uA down: the seeds at the four seed corners read 0.504 to 0.617 mA, 14 and 13 uA inside the bounds, and the gain at tt rose 0.04 dB (signoff sim of `operating` and `chain` at those corners, extracted core).
 
 ## LO buffer
 
