@@ -79,7 +79,7 @@ The continuous-time model (`model/capsiro_model.va`, Verilog-A compiled by OpenV
 - Each quad pair switches by tanh((v - offset) / Vk). Vk follows the side current as floor + (Vk at the bias - floor) x (I / I_bias)^power, which stays finite at cut-off, with the floor and power fitted from held-LO sweeps that set the side from 0.1 to 2 times its bias.
 - The LO enters as its measured differential and common-mode waveform at the quad gates, and the loads at their values at the corner.
 
-`capsiro/blocks.py` makes every parameter from decks of the whole `capsiro_i` at the corner and seed of the run, and prints them with their units (`blocks.md` in the run folder). The model benches of one corner and seed (`model_gain`, `model_iip3`, `model_p1db` and `linearity`) share one set of block sweeps: the first to start sweeps under a lock in `build/shared`, keyed by a hash of the corner's header, the cells, the top, the project's Python sources, the supply and the seed, and the others read its parameters and say so in `blocks_source.txt` in their run folders. Each model bench then compiles the model and runs it, and `model_gain` also runs the transistor chain itself. `make model` writes the card at typical to `build/model/capsiro_card.spice`, records its parameters in `runs/model/blocks.md` and its two-tone output in `runs/model/twotone.csv`.
+`capsiro/blocks.py` makes every parameter from decks of the whole `capsiro_i` at the corner and seed of the run, and prints them with their units (`blocks.md` in the run folder). Benches share no results, so each model bench (`model_gain`, `model_iip3`, `model_p1db`, `model_iip2` and `linearity`) sweeps the blocks in its own run folder, compiles the model and runs it, and `model_gain` also runs the transistor chain itself. The build finds each pair's crossing by a 100, 10 and 2 mV search of the held LO pin, takes the pair's offset at its crossing and fits only Vk there, and `model_iip2` leaves out the core map, which only sets the third order (`runs/model_cut.md`). `make model` writes the card at typical to `build/model/capsiro_card.spice`, records its parameters in `runs/model/blocks.md` and its two-tone output in `runs/model/twotone.csv`.
 
 At tt_027C_1v80 the model is held to the transistor chain under the same stimuli (`linearity` bench, same run). Its own rows bound the IIP3 and P1dB differences at 2 dB on either side, and the figures at the transconductor gates are printed beside them:
 
