@@ -970,7 +970,7 @@ THIRD_ORDER = ("core_iip3_v", "law_iip3_v", "tc_g3_core_scale")
 
 
 def measure(chain, third_order=True):
-    """Every parameter at the chain's corner and seed, with up to three ngspice runs at once.
+    """Every parameter at the chain's corner and seed.
 
     Without third_order the core map's levels are not swept, so the transconductor's a3 stays as its
     own law gives it and the THIRD_ORDER parameters are left out. Only a figure of the second order

@@ -3,14 +3,13 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from capsiro import chain, cputime, gain, netlist, ngspicelog
+from capsiro import chain, cputime, gain, netlist, ngspicelog, simulator
 from capsiro.chaindeck import print_figures
 from capsiro.rawfile import RawFileError, find_plot, read_raw, vector
 
@@ -155,7 +154,7 @@ def simulate(work, text):
     check_source(text)
     path = work / "chain.sp"
     path.write_text(text)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
+    result = simulator.run(["ngspice", "-b", path.name], cwd=work, capture_output=True, text=True)
     log = result.stdout + result.stderr
     (work / "chain.log").write_text(log)
     if (result.returncode != 0 or ngspicelog.failure(log)

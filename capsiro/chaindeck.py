@@ -1,13 +1,12 @@
 """Decks of the whole capsiro_i with the chain bench's sources, shared by the command benches."""
 
 import os
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from capsiro import gain, netlist
+from capsiro import gain, netlist, simulator
 from capsiro.ngspicelog import failure
 
 LO_FREQUENCY = 2140e6
@@ -72,7 +71,7 @@ class ChainDecks:
     def run(self, name, body, control):
         deck = self.work / f"{name}.sp"
         deck.write_text(f"* {self.title} {name}\n{body}\n.control\n{control}\n.endc\n.end\n")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work,
+        result = simulator.run(["ngspice", "-b", deck.name], cwd=self.work,
                                 capture_output=True, text=True)
         log = result.stdout + result.stderr
         (self.work / f"{name}.log").write_text(log)

@@ -1,11 +1,10 @@
 """The chain's Verilog-A model: compile, card, decks and the figures taken on it."""
 
-import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from capsiro import gain, ngspicelog
+from capsiro import gain, ngspicelog, simulator
 from capsiro.chaindeck import LO_FREQUENCY, BenchError
 
 SOURCE = Path(__file__).resolve().parents[1] / "model" / "capsiro_model.va"
@@ -43,7 +42,7 @@ def compile_model(work, source=SOURCE):
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
     target = work / f"{MODULE}.osdi"
-    result = subprocess.run(["openvaf", str(source), "-o", str(target)],
+    result = simulator.run(["openvaf", str(source), "-o", str(target)],
                             capture_output=True, text=True)
     (work / "openvaf.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or not target.exists():
@@ -122,7 +121,7 @@ class ModelDecks:
                    f"tran {SAVE_STEP:.6g} {stop:.12g} {start:.12g} {max_step:.6g}\nwrite {name}.raw")
         deck = self.work / f"{name}.sp"
         deck.write_text(f"* {self.title} {name}\n{self.deck(tones)}\n.control\n{control}\n.endc\n.end\n")
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.work,
+        result = simulator.run(["ngspice", "-b", deck.name], cwd=self.work,
                                 capture_output=True, text=True)
         log = result.stdout + result.stderr
         (self.work / f"{name}.log").write_text(log)

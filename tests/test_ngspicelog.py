@@ -34,9 +34,9 @@ def test_chain_decks_refuse_a_fallback(tmp_path, monkeypatch, message):
     def fake_run(*args, **kwargs):
         return subprocess.CompletedProcess(args, 0, stdout=CLEAN + message + "\n", stderr="")
 
-    monkeypatch.setattr(chaindeck.subprocess, "run", fake_run)
+    monkeypatch.setattr(chaindeck.simulator.subprocess, "run", fake_run)
     with pytest.raises(chaindeck.BenchError, match="ngspice failed"):
         decks.run("op", "* body", "op")
-    monkeypatch.setattr(chaindeck.subprocess, "run",
+    monkeypatch.setattr(chaindeck.simulator.subprocess, "run",
                         lambda *args, **kwargs: subprocess.CompletedProcess(args, 0, stdout=CLEAN, stderr=""))
     assert decks.run("op", "* body", "op") == CLEAN
