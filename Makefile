@@ -75,11 +75,11 @@ test: $(PYTHON) layout
 curves: $(PYTHON) layout
 	# The CSVs are recorded from whatever ran, failed points included, before a failed sim stops make.
 	# The noise and sparam sims also judge their rows, so a listed miss ends them non-zero, and only
-	# their CSVs are required here. They run beside the curves bench's three workers.
+	# their CSVs are required here. They run beside the curves bench, which runs three decks at once.
 	signoff sim $(CONFIG) noise_density --corner $(TYPICAL) --out build/curves/noise & noise=$$!; \
 	signoff sim $(CONFIG) noise_low --corner $(TYPICAL) --out build/curves/noise_low & low=$$!; \
 	signoff sim $(CONFIG) sparam --corner $(TYPICAL) --out build/curves/sparam & match=$$!; \
-	signoff sim $(CONFIG) curves --corner $(TYPICAL) --out build/curves/run; curves=$$?; \
+	CAPSIRO_SIMULATIONS=3 signoff sim $(CONFIG) curves --corner $(TYPICAL) --out build/curves/run; curves=$$?; \
 	wait $$noise; wait $$low; wait $$match; \
 	$(PYTHON) -m capsiro.curves record --curves build/curves/run --noise build/curves/noise \
 		--noise-low build/curves/noise_low \

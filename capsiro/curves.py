@@ -12,12 +12,12 @@ from pathlib import Path
 
 import numpy as np
 
-from capsiro import chain, cputime, gain, sparam
+from capsiro import chain, chainbench, cputime, gain, sparam
 from capsiro.chaindeck import LO_FREQUENCY, BenchError, ChainDecks
 from capsiro.rawfile import RawFileError, find_plot, read_raw, vector
 
 RF_DBM = -45.0
-SETTLE = 200e-9
+SETTLE = chainbench.SETTLE
 RECORD_UNIT = 200e-9           # holds whole periods of every LO and IF below, in steps of 5 MHz
 LEAST_IF_PERIODS = 2
 STEP = 10e-12
