@@ -271,7 +271,7 @@ def record(runs, out, note, corner):
              "| File | Bench | Netlist |", "|---|---|---|"]
     lines += [f"| `{row['file']}` | {row['bench']} | {row['netlist']} |" for row in rows]
     lines += ["", "The curves bench runs each point as one transient of the whole chain, RF at -45 dBm, and reads "
-              "the conversion gain after 200 ns of settling over at least two IF periods."]
+              f"the conversion gain after {SETTLE * 1e9:g} ns of settling over at least two IF periods."]
     if failed:
         lines += ["", "Points that failed:", ""]
         lines += [f"- {row['sweep']}, RF {row['rf_mhz']} MHz, LO {row['lo_dbm']} dBm, gain pin {row['gain_pin']}: "

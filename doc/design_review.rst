@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed six times, by reading and hand calculation and, for the last two, with short simulations: before any circuit existed (R1 to R6), against the specification (S1, S2), against the operating points of the first netlists (T1 to T5), before the core was drawn and the model built (U1 to U8), against the first revision as built (V1 to V13) and against the second revision's plan (W1 to W5). Each finding was carried into the plan. The last column names the bench row or test that now covers the case. A row of the project's own configuration is named as ``bench.figure``.
+The plan was reviewed six times, by reading and hand calculation and, for the last two, with short simulations: before any circuit existed (R1 to R6), against the specification (S1, S2), against the operating points of the first netlists (T1 to T5), before the core was drawn and the model built (U1 to U8), against the first revision as built (V1 to V13), against the second revision's plan (W1 to W5), against the second revision's results (X1 to X6) and against the third revision's plan (Y1 to Y5). The cases of the IIP2 over mismatch (X2, X3, Y1 to Y4) are open and stand in ``signoff/pending``. Each finding was carried into the plan. The last column names the bench row or test that now covers the case. A row of the project's own configuration is named as ``bench.figure``.
 
 .. list-table::
    :header-rows: 1
@@ -206,6 +206,61 @@ The plan was reviewed six times, by reading and hand calculation and, for the la
      - tc_saturation, LO drive
      - heads from ``mrcp1`` and the contact count on every generic unit outside the core, short units widened
      - ``tests/test_heads.py`` and the chain bench's rows on those netlists
+   * - X1
+     - a CI run costs 647 CPU-minutes and its noise bench's own time-out fires under load
+     - every landing on a 2-core machine
+     - one bench for each simulation, gain transients of 40 ns settling and one IF period, seed rows on short operating transients, a cheap model build, the noise bench's IF gain at a 10 MHz IF, the balun fault on the S-parameter bench, no time-out in seconds inside a bench
+     - the CPU time that ``make test`` prints by bench and ``.ci/run`` for the whole run; ``runs/run_cost.md``, ``runs/model_cut.md`` and ``runs/noise_cut.md`` hold each cut's figures against the long bench's
+   * - X2
+     - the model has no path for the IM2 that the transistors show once the sinks block the common mode
+     - iip2
+     - open: a source node that dips at each crossing, the loads' mismatch and the sinks' output resistance in the model
+     - ``signoff/pending`` (model/im2_mechanisms)
+   * - X3
+     - the open IIP2 item named the quad's own second order, so its attempts missed the levers
+     - iip2
+     - open: the item now names the source nodes' charge, the load mismatch and the common mode that the sinks leave
+     - ``signoff/pending`` (mixer/iip2_transistor_seeds), ``runs/mismatch.md``
+   * - X4
+     - the documents carried figures that no run of the landed design made
+     - datasheet, README
+     - one CI run at the landed commit feeds the README, the datasheet and ``make corners``; the datasheet writer refuses a tree with uncommitted changes
+     - ``tests/test_datasheet.py``
+   * - X5
+     - the quad current's upper bound is not run with mismatch at the fast corner
+     - quad_current_high
+     - seed rows at ff_m20C_1v90 (upper bound) and ss_m20C_1v70 (lower bound); ff_m20C_1v90 seed 10 read 0.6302 mA, so the injection replica is 1.7% narrower
+     - ``operating.quad_high_ma`` and ``operating.quad_low_ma`` over ten seeds at those corners (``doc/failures.md``)
+   * - X6
+     - benches passed figures to each other through a cache in ``build/shared``
+     - every row that read a cached figure
+     - the cache is gone; the chain bench runs the nominal, low-gain and LO-drive transients itself, the linearity bench both gain states, and each model bench its own build
+     - ``tests/test_run_folder.py`` runs every command bench and fails on a read or write outside its run folder and the sources
+   * - Y1
+     - the IM2 levers were ranked one at a time, while the terms add as phasors
+     - iip2
+     - open: phasor decomposition at seeds 1, 5, 7, 9 and 10 before any lever is bounded
+     - ``signoff/pending`` (mixer/iip2_transistor_seeds)
+   * - Y2
+     - a narrower injection cascode breaks the quad current window and starves the injection
+     - quad_current_high
+     - open: no narrowing yet; injection and cascode saturation rows come with it
+     - ``chain.inj_sat_margin_v`` and ``chain.cas_sat_margin_v`` printed at every corner, no row yet
+   * - Y3
+     - longer or cascoded sinks do not fit the stack
+     - sink_saturation, tc_saturation
+     - open: bounded with ideal sinks first
+     - rows ``sink_saturation`` and ``tc_saturation`` and their seed rows
+   * - Y4
+     - a planted-case row can fail with an exact model and pass with a wrong one
+     - the model's planted-case rows
+     - open: plant values 20 dB above the unplanted die or compare phasors
+     - ``signoff/pending`` (model/im2_mechanisms)
+   * - Y5
+     - the listed cuts alone leave CI near 240 CPU-minutes
+     - every landing on a 2-core machine
+     - gain transients of their measured settling plus one IF period, the noise bench's IF gain from a 140 ns run once the IF response was shown flat, and a per-bench table of CPU time
+     - the CPU time by bench that ``make test`` prints
 
 Two of these cases did not hold as written once the benches ran:
 

@@ -12,7 +12,7 @@ gain o--[LNA low-gain steering, static]
 
 ## Results
 
-Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, ss_085C_1v70, ff_m20C_1v90) from `signoff run signoff/capsiro.toml` as `.ci/run` made it on a fresh clone of commit 4a06962, the run that `doc/datasheet.md` names. Every transistor bench simulates the mixer core as extracted from its layout (capacitance only) and the other blocks from their schematics, with estimated wire loads. The model rows are judged on the Verilog-A model, which each model bench builds at its corner from sweeps of those same netlists. The noise rows are estimates from .noise over 64 frozen LO phases, as ngspice has no periodic noise analysis.
+Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, ss_085C_1v70, ff_m20C_1v90) from `signoff run signoff/capsiro.toml` as `.ci/run` made it on a fresh clone of commit 5b06475, the run that `doc/datasheet.md` names. Every transistor bench simulates the mixer core as extracted from its layout (capacitance only) and the other blocks from their schematics, with estimated wire loads. The model rows are judged on the Verilog-A model, which each model bench builds at its corner from sweeps of those same netlists. The noise rows are estimates from .noise over 64 frozen LO phases, as ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -21,47 +21,50 @@ Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, 
 | S11, 2110 to 2170 MHz | -10 dB or less | -17.3 dB | ss_085C_1v70 | sparam | extracted core, schematic rest |
 | Rollett K, 0.1 to 10 GHz | above 1 | 1353 | ss_m20C_1v70 | sparam | extracted core, schematic rest |
 | \|delta\|, 0.1 to 10 GHz | below 1 | 0.959 | ss_085C_1v70 | sparam | extracted core, schematic rest |
-| DSB noise figure at a 1 MHz IF | 7 dB or less | 5.75 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
-| Noise at 100 kHz over noise at 2 MHz | 6 dB or less | 0.48 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
-| Power at 1.8 V and 27 C | 40 mW or less | 21.2 mW | tt_027C_1v80 | chain | extracted core, schematic rest |
-| IIP3, tones at LO+1.0 and LO+1.2 MHz | -22 dBm or more | -16.1 dBm | ss_085C_1v70 | model_iip3 | model |
-| Model gain against transistors at a 10 MHz IF | within 1 dB | 0.36 dB | ss_m20C_1v70 | model_gain | model, and extracted core with schematic rest |
-| IIP2 over ten seeds, stretch | +30 dBm or more | not measured: at nine seeds the IM2 fails its slope check | tt_027C_1v80 | model_iip2 | model |
-| Input P1dB, stretch | -32 dBm or more | -25.5 dBm | ss_m20C_1v70 | model_p1db | model |
+| DSB noise figure at a 1 MHz IF | 7 dB or less | 5.86 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
+| Noise at 100 kHz over noise at 2 MHz | 6 dB or less | 0.80 dB | ss_085C_1v70 | noise | extracted core, schematic rest, estimate |
+| Power at 1.8 V and 27 C | 40 mW or less | 21.5 mW | tt_027C_1v80 | chain | extracted core, schematic rest |
+| IIP3, tones at LO+1.0 and LO+1.2 MHz | -22 dBm or more | -15.9 dBm | ss_m20C_1v70 | model_iip3 | model |
+| Model gain against transistors at a 10 MHz IF | within 1 dB | 0.20 dB | ff_m20C_1v90 | model_gain | model, and extracted core with schematic rest |
+| IIP2 over ten seeds, stretch | +30 dBm or more | not measured: the model's IM2 fails its slope check | tt_027C_1v80 | model_iip2 | model |
+| Input P1dB, stretch | -32 dBm or more | -25.6 dBm | ss_m20C_1v70 | model_p1db | model |
 
-The gain pin and the LO drive have own rows, all met. The gain-pin rows come from the run above (extracted core); the LO rows come from `signoff sim` of `chain_lo_low` and `chain_lo_high` at the four corners and ten seeds on the rebuilt LO buffer (47c2c86, extracted core), as the run above predates it:
+The gain pin and the LO drive have own rows, all met in the same run. One chain bench runs the nominal transient beside the low-gain and LO-drive transients of the same die and prints their differences:
 
 | Row | Bound | Worst | Where | Bench |
 |---|---|---|---|---|
-| Gain step, high gain less low gain | 15 dB or more | 15.68 dB (15.68 to 15.80) | tt_027C_1v80 | chain_low_gain |
+| Gain step, high gain less low gain | 15 dB or more | 15.68 dB (15.68 to 15.80) | tt_027C_1v80 | chain |
 | S11 in low gain | -10 dB or less | -19.4 dB | ss_085C_1v70 | sparam_low |
-| K and \|delta\| in low gain | above 1, below 1 | 50607, 0.959 | ss_m20C_1v70, ss_085C_1v70 | sparam_low |
-| IIP3 in low gain less high gain, transistors | 6 dB or more, tt | 11.25 dB (-4.88 against -16.12 dBm) | tt_027C_1v80 | linearity_low |
-| Gain at -5 dBm of LO less 0 dBm | within 1 dB | 0.29 dB (-0.29 signed) | ss_085C_1v70 | chain_lo_low |
-| Gain at +5 dBm of LO less 0 dBm | within 1 dB | 0.04 dB (+0.04 signed) | ss_085C_1v70 | chain_lo_high |
-| Follow margin at +5 dBm of LO | 1.2 or more, ff | 1.78 | ff_m20C_1v90 | chain_lo_high |
-| Same, ten seeds | 1.2 or more, ss_085C_1v70 | 1.64 | ss_085C_1v70 seed 7 | chain_lo_high |
+| K and \|delta\| in low gain | above 1, below 1 | 50610, 0.959 | ss_m20C_1v70, ss_085C_1v70 | sparam_low |
+| IIP3 in low gain less high gain, transistors | 6 dB or more, tt | 11.43 dB (-4.77 against -16.21 dBm) | tt_027C_1v80 | linearity |
+| Gain at -5 dBm of LO less 0 dBm | within 1 dB | 0.28 dB (-0.28 signed) | ss_085C_1v70 | chain |
+| Gain at +5 dBm of LO less 0 dBm | within 1 dB | 0.03 dB (+0.03 signed) | ss_085C_1v70 | chain |
+| Follow margin at +5 dBm of LO | 1.2 or more, ff | 1.74 | ff_m20C_1v90 | chain |
+| Same, ten seeds | 1.2 or more, ss_085C_1v70 | 1.60 | ss_085C_1v70 seed 7 | operating_lo_high |
+| Balun output balance in band | 2 dB or less | 1.10 dB | ss_085C_1v70 | sparam |
 
-The low-gain state reads 14.4 to 17.6 dB of conversion gain over the corners, and M1's current rises with `mid` in it, which shows as 0.48 mW more supply power at tt (21.70 against 21.22 mW, `chain_low_gain`). The steering device costs high gain 0.90 dB at tt and the noise estimate 0.73 dB at ss_085C_1v70 (5.75 against 5.02 dB on the run at 7a15302). In low gain the DSB noise estimate is 17.2 dB at tt, with 14.8 dB of conversion gain and a front-end noise figure of 11.7 dB: a seventh of M1's current reaches the balun, so the mixer's noise is referred through 15.7 dB less gain (`noise_low` bench, `make curves` at 85f1f3c, extracted core).
+The low-gain state reads 14.4 to 17.1 dB of conversion gain over the corners, and M1's current rises with `mid` in it, which shows as 0.48 mW more supply power at tt (22.00 against 21.51 mW, `chain`). The steering device costs high gain 0.90 dB at tt and the noise estimate 0.73 dB at ss_085C_1v70 (5.75 against 5.02 dB on the runs at 4a06962 and 7a15302). In low gain the DSB noise estimate is 17.2 dB at tt, with 14.8 dB of conversion gain and a front-end noise figure of 11.7 dB: a seventh of M1's current reaches the balun, so the mixer's noise is referred through 15.7 dB less gain (`noise_low` bench, `runs/curves`).
+
+The balun balance row watches what the sinks rely on, a gate drive in antiphase. Its planted fault, the balun bias slip, puts the outputs about 30 dB apart (`sparam`, signoff sim at the four corners on a patched copy), and also moves the model's IIP3 to -24.7 dBm at tt (`model_iip3` on the patched copy, extracted core).
 
 The mixer core's own configuration, `signoff run signoff/mixer_core.toml`, passes DRC (KLayout and Magic), LVS and the locked conversion gain with the core extracted and the rest of the chain as schematic (same fresh-clone run). Its planted fault, a quad drain strapped to the wrong output, is caught by LVS.
 
-The chain bench also holds the mixer's own operating rows, at the four corners and over ten fixed mismatch seeds at tt and at ss_085C_1v70 (same run, extracted core):
+The mixer's own operating rows are judged at the four corners on the chain bench, and over ten fixed mismatch seeds on the `operating` bench, a 50 ns transient from the operating point (same run, extracted core). The quad current's bounds run their seeds where each is tightest, the lower at ss_m20C_1v70 and the upper at ff_m20C_1v90, beside tt and ss_085C_1v70:
 
 | Row | Bound | Worst over the corners | Worst over the seeds |
 |---|---|---|---|
-| Quad current a side | 0.49 to 0.63 mA | 0.550 mA (ss_m20C_1v70), 0.597 mA (ff_m20C_1v90) | 0.537 mA (ss_085C_1v70 seed 1), 0.605 mA (tt_027C_1v80 seed 5) |
-| Follow margin of the quad's source node | 1.2 or more | 1.55 (ss_085C_1v70) | 1.39 (ss_085C_1v70 seed 8) |
-| Transconductor saturation margin over the LO period | 50 mV or more | 106 mV (ss_085C_1v70) | 55 mV (ss_085C_1v70 seed 8) |
-| Sink saturation margin over the LO period | 50 mV or more | 77 mV (ff_m20C_1v90) | 70 mV (tt_027C_1v80 seed 5) |
+| Quad current a side | 0.49 to 0.63 mA | 0.535 mA (ss_m20C_1v70), 0.583 mA (ff_m20C_1v90) | 0.504 mA (ss_m20C_1v70 seed 9), 0.617 mA (ff_m20C_1v90 seed 10) |
+| Follow margin of the quad's source node | 1.2 or more | 1.85 (ff_m20C_1v90) | 1.64 (ss_085C_1v70 seed 7) |
+| Transconductor saturation margin over the LO period | 50 mV or more | 129 mV (ss_085C_1v70) | 80 mV (ss_085C_1v70 seed 7) |
+| Sink saturation margin over the LO period | 50 mV or more | 77 mV (ff_m20C_1v90) | 72 mV (tt_027C_1v80 seed 6) |
 
-Two NMOS sinks of 1.5 mA, one at each transconductor source, fix the sum of each side's current, and the 240 ohm degeneration between the sources carries no DC. The sinks and the PMOS injection are both mirrors of the 50 uA reference, so the quad current is their difference with no replica of the transconductor in between, and it holds 0.550 to 0.597 mA over the corners. The sinks need about 0.2 V at the transconductor sources, which the LO buffer returns by holding the quad gates' common mode high enough.
+Two NMOS sinks of 1.5 mA, one at each transconductor source, fix the sum of each side's current, and the 240 ohm degeneration between the sources carries no DC. The sinks and the PMOS injection are both mirrors of the 50 uA reference, so the quad current is their difference with no replica of the transconductor in between, and it holds 0.535 to 0.583 mA over the corners. The injection replica is trimmed so that the seeds at the cold corners sit as far inside both bounds (14 and 13 uA). The sinks need about 0.2 V at the transconductor sources, which the LO buffer returns by holding the quad gates' common mode high enough.
 
 The quad's source node holds 110 to 126 fF over the corners (`c_node_ff`), of which the drawn wiring is 30.3 fF on `sp` and 29.0 fF on `sn` (extracted at ss_085C_1v70), against the 12 fF that the plan set aside (`signoff/pending`). The LO buffer's 0.45 pF from each quad gate to ground slows the edges so that the node follows them.
 
-The LO buffer holds the quad gates' crossing slope over the LO drive. A pre-amplifier pair of 0.5 mA, one gate on AC ground, limits from about -4 dBm of available LO and drives a 2 mA limiter, whose 280 ohm loads and 0.45 pF from each gate to ground make each edge a ramp of the tail current into the gate node. The crossing slope moves 4% from -5 to +5 dBm at tt (short transients of the chain netlist outside the benches, extracted core, `doc/failures.md`), and the conversion gain spans 0.15 dB from -4 to +5 dBm and falls 0.42 dB at -7 dBm and 1.2 dB at -10 dBm against 0 dBm, in both gain states (`runs/curves`, `make curves` at 85f1f3c, tt, extracted core).
+The LO buffer holds the quad gates' crossing slope over the LO drive. A pre-amplifier pair of 0.5 mA, one gate on AC ground, limits from about -4 dBm of available LO and drives a 2 mA limiter, whose 280 ohm loads and 0.45 pF from each gate to ground make each edge a ramp of the tail current into the gate node. The crossing slope moves 4% from -5 to +5 dBm at tt (short transients of the chain netlist outside the benches, extracted core, `doc/failures.md`). The gain over LO drive in both gain states is recorded in `runs/curves`.
 
-The transistor IIP2 does not reach +30 dBm at every seed. With two tones of -45 dBm at LO+10 and LO+12 MHz it reads 19.3 to 59.4 dBm over the ten seeds at tt, with six seeds under +30 dBm and the worst at seed 10 (`runs/mismatch.md`, `mismatch` and `twotone` benches on a fresh clone at 7a15302, before the LNA's steering device grew, extracted core). At seed 9 the IM2 sits under the numerical floor, so its figure is a bound. The sinks block the transconductor's common-mode second order, which the decomposition of the first core (`runs/decomposition.md`) found behind the worst seeds, and a 65 MHz high-pass ahead of the transconductor gates keeps the balun's IF products off them. What remains follows the difference of the two quad pairs' offsets through the quad's own second order: with one seed's offsets alone on a die without mismatch, ideal current sinks in place of the real ones moved IIP2 by 0.2 dB, twice the quad width by 1.2 dB and 20% more LO drive by 1.5 dB (`doc/failures.md`, schematic runs). At seeds 2 and 3 the model's IIP2 at the specification's tones reads about 19 dB above the transistors' (51.0 and 45.2 against 32.5 and 26.0 dBm), and at seed 1 1.4 dB below, because the model does not carry that mechanism, so the stretch row's figure is optimistic (`signoff/pending`).
+The transistor IIP2 does not reach +30 dBm at every seed (`runs/mismatch.md`, two tones of -45 dBm at LO+10 and LO+12 MHz, `make corners`, extracted core). The mechanisms are the source nodes' charge at each crossing, which turns the difference of the two quad pairs' offsets into IM2, the loads' mismatch, which converts the output's common-mode IM2, and the common mode that the sinks' finite output resistance leaves. The model carries none of them yet, so the stretch row gets no figure (`signoff/pending`).
 
 The flicker estimate rests on the kit's flicker model of nfet_01v8_lvt, which the quad uses. That model gives about 20 dB less gate-referred flicker at 1 MHz than nfet_01v8 of the same size and current. With nfet_01v8 in the quad and the first front end, the noise figure estimate was 9.8 dB at ss_085C_1v70 and the flicker rise 7.5 dB at tt (see `doc/failures.md`).
 
@@ -85,12 +88,12 @@ At tt_027C_1v80 the model is held to the transistor chain under the same stimuli
 
 | Figure | Transistors (extracted core) | Model | Model less transistors |
 |---|---|---|---|
-| Gain at a 10 MHz IF, -45 dBm | 30.53 dB | 30.51 dB | -0.02 dB |
-| IIP3, two tones of -45 dBm at LO+10 and LO+12 MHz | -16.12 dBm | -15.26 dBm | +0.87 dB |
-| IIP3 at the transconductor gates, same tones | -7.19 dBm | -10.62 dBm | -3.43 dB |
-| Input P1dB, one tone at LO+10 MHz | -25.69 dBm | -24.84 dBm | +0.86 dB |
+| Gain at a 10 MHz IF, -45 dBm | 30.53 dB | 30.56 dB | +0.03 dB |
+| IIP3, two tones of -45 dBm at LO+10 and LO+12 MHz | -16.21 dBm | -14.55 dBm | +1.66 dB |
+| IIP3 at the transconductor gates, same tones | -6.39 dBm | -10.61 dBm | -4.23 dB |
+| Input P1dB, one tone at LO+10 MHz | -25.42 dBm | -24.09 dBm | +1.33 dB |
 
-The model's IIP3 bench takes two levels of -56 and -50 dBm a tone, 6 dB apart, and fails unless the third-order products rise 3 dB per dB within 0.5 dB. The IIP2 bench uses the same tones and levels with a 2 dB per dB check, and prints the model's DC output offset beside the chain's at each seed. At nine of the ten seeds in the run at 4a06962 the model's IM2 at the specification's tones does not rise 2 dB per dB between the two levels, so the bench gives no figure there (`signoff/pending`). The model runs at fixed 2 ps steps and reltol 1e-9. With the steps fixed, a card with every polynomial term at zero put the third IF harmonic at -147 dBc, where the step control had put it at -75 dBc (`doc/failures.md`).
+The model's IIP3 bench takes two levels of -56 and -50 dBm a tone, 6 dB apart, and fails unless the third-order products rise 3 dB per dB within 0.5 dB. The IIP2 bench uses the same tones and levels with a 2 dB per dB check, and prints the model's DC output offset beside the chain's at each seed. At eight of the ten seeds in the same run the model's IM2 at the specification's tones does not rise 2 dB per dB between the two levels (0.33 to 5.97 dB per dB), so the bench gives no figure there, and the two seeds that pass read 44.7 and 46.7 dBm (`signoff/pending`). The model runs at fixed 2 ps steps and reltol 1e-9. With the steps fixed, a card with every polynomial term at zero put the third IF harmonic at -147 dBc, where the step control had put it at -75 dBc (`doc/failures.md`).
 
 The planted faults are `tests/faults/lna_source_coil.patch`, a dropped decimal point in the LNA's source coil, which fails `s11`, and `tests/faults/balun_bias_width.patch`, the bias block's source for the balun's common-gate replica entered at a tenth of its width. The second starves the common-gate half, and the model, which takes the balun's law from a sweep of that balun, reads an IIP3 of -26.8 to -25.3 dBm over the corners, failing `iip3`.
 
@@ -125,7 +128,7 @@ The project needs `signoff`, the sign-off command, which is installed with the m
 | `make layout` | draws the mixer core into `build/gds/mixer_core.gds` and redraws `doc/mixer_core.png` |
 | `make sizing` | prints each device group's width from its operating point beside the netlist's width |
 | `make typ` | runs the chain bench at typical and prints its rows |
-| `make corners` | runs the chain, sparam and noise benches at the four corners, the chain over ten mismatch seeds at tt and ss_085C_1v70, and the mismatch, two-tone and noise benches at each seed at tt, whose figures it writes to `runs/mismatch.md` (`JOBS` sets the parallel runs, 4 by default) |
+| `make corners` | runs the chain, sparam and noise benches at the four corners, the operating benches over ten mismatch seeds at their corners, and the mismatch, two-tone and noise benches at each seed at tt, whose figures it writes to `runs/mismatch.md` (`JOBS` sets the parallel runs, 4 by default) |
 | `make crossings` | runs the same benches at four further corners, outside CI (`runs/crossings.md`) |
 | `make model` | sweeps the blocks at typical, writes the model card to `build/model/capsiro_card.spice`, compiles the model with OpenVAF, and records the parameters and the model's two-tone output under `runs/model` |
 | `make iip2-long` | runs 10 us two-tone records on the model at each of the ten seeds and two tone levels, and writes every result, failed seeds too, to `runs/iip2_long.md` |
@@ -134,18 +137,18 @@ The project needs `signoff`, the sign-off command, which is installed with the m
 | `make datasheet` | writes `doc/datasheet.md` and its curves from one signoff run (`RUN=build/signoff/capsiro` by default) and the recorded runs |
 | `make test` | runs the pytest cases, then `signoff run signoff/mixer_core.toml` and `signoff run signoff/capsiro.toml` |
 
-CI runs `.ci/run`, which installs what it needs, builds the tables and runs `make test`. OpenVAF, like `signoff`, comes with the machine, and CI fails when it is missing. `make test` prints each configuration's time. On a fresh clone at 4a06962 with an empty HOME, `.ci/run` took 54 minutes on 8 cores (`signoff/capsiro.toml` 50 minutes, its spec stage 45), over the 30 minutes that CI aims at. The model benches of a corner now share one block sweep, which took the spec stage from 51 to 45 minutes while six benches were added; the ten model builds at the IIP2 seeds, the chain at twenty seeds and the noise bench take most of what remains.
+CI_PARAGRAPH
 
 Capsiro has no clocked logic, because the gain pin drives one static inverter inside the LNA, so no logic bench or synthesis flow applies.
 
 ## Open items
 
 `signoff/pending` lists what is still open:
-- the transistor IIP2 of +30 dBm at every seed, with its best figure and three attempts, the model's IM2 mechanisms that are not carried yet, and the row that holds the model's IIP2 within 3 dB of the transistors' at each seed, whose bench (`make iip2-agreement`) takes 12 to 16 minutes a seed and is kept out of CI;
+- the transistor IIP2 of +30 dBm at every seed, with its best figure, its attempts and the mechanisms behind it, the model's IM2 mechanisms that are not carried yet, and the row that holds the model's IIP2 within 3 dB of the transistors' at each seed, whose bench (`make iip2-agreement`) is kept out of CI for its cost;
 - the source node's wiring against its budget, with its attempts, and the drawn core's heads and gate resistance, which only an rc extraction outside the benches shows;
-- the sinks' saturation margin at the fast and hot crossing corner (44.6 mV against the own 50 mV bound, `runs/crossings.md`);
-- CI's duration, about 54 minutes on 8 cores against 30;
-- one listed miss of the noise bench, the known-answer case of the quad's offset transfer, whose premise does not hold while the source node follows the LO (`doc/design_review.rst`), and its second known answer, the transfer's scaling with the crossing slope, which is met but no longer exercised, because the limiting LO buffer holds the slope when the drive rises.
+- the blocks that are not drawn yet (LNA, balun, LO buffer, bias and loads);
+- the sinks' saturation margin at the fast and hot crossing corner (44.8 mV against the own 50 mV bound);
+PENDING_CI_LINE- one listed miss of the noise bench, the known-answer case of the quad's offset transfer, whose premise does not hold while the source node follows the LO (`doc/design_review.rst`), and its second known answer, the transfer's scaling with the crossing slope, which is met but no longer exercised, because the limiting LO buffer holds the slope when the drive rises.
 
 ## Documents
 
@@ -158,3 +161,4 @@ Capsiro has no clocked logic, because the gain pin drives one static inverter in
 - `runs/curves.md`: the recorded transistor curves at typical
 - `runs/iip2_long.md`: the long IIP2 records on the model at each seed
 - `runs/model/`: the block parameters of the model at typical and its two-tone output
+- `runs/run_cost.md`, `runs/model_cut.md` and `runs/noise_cut.md`: the CPU time of the benches and each shortened bench's figures against the long one's

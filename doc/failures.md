@@ -64,7 +64,8 @@ Each entry gives what failed, the cause and the fix. Figures are schematic simul
 - A command bench receives a netlist that holds a cell twice when two listed blocks use it (`coil`), and ngspice then misread the coil's parameters. The noise bench keeps the first copy of each subcircuit.
 - The quad offset transfer's known answer (design review T5) does not hold. 50 fF at the source node raised the transfer by 0.033 V/V at tt against 0.19 V/V from 2 C f_LO R_L. The case stays in the noise bench as a listed miss.
 - On the extracted core the mismatch bench failed at nine of ten seeds (the pair's currents never crossed in the sweep). It counted a finger whose drain and source extraction had swapped with a negative current, while ngspice gives a MOS's [id] in its conducting direction either way (checked in .op on a swapped nfet_01v8_lvt). Every finger now counts positive.
-- In the fresh-clone CI run at 42033bb the noise bench ran past its 30-minute time-out at three corners. It takes about 20 minutes at a corner beside a few other benches, and CI's full load, with the model builds' pin sweeps now four times finer, stretched it past 30. The time-out is now 60 minutes. Shortening the bench itself is still to do (`signoff/pending`, ci/duration).
+- In the fresh-clone CI run at 42033bb the noise bench ran past its 30-minute time-out at three corners. It takes about 20 minutes at a corner beside a few other benches, and CI's full load, with the model builds' pin sweeps now four times finer, stretched it past 30. The bench's own time-outs are gone, and the bench itself is shorter (`runs/noise_cut.md`): about 5 CPU-minutes a run, its IF gain from a 140 ns run at a 10 MHz IF. A bench now runs one simulation at a time under `signoff run`, because running three beside every other bench oversubscribed the machine and inflated each run's processor time by about half (`runs/run_cost.md`).
+- The recorded curves bench ran past its 60 minutes beside `make corners` and a CI run, with 28 transients of 200 ns settling each. The curves now settle 40 ns, as the chain bench does, and `make curves` runs three of their decks at once.
 - A core handed to a bench as its own netlist file reaches `$SIGNOFF_NETLIST` through an `.include` line, and the benches' netlist reader missed it ("mixer_core is not in the netlist"). The reader now follows `.include` lines.
 
 ## Model

@@ -33,4 +33,12 @@ Seed rows at tt, ten seeds, long (`chain` at e2c8d23, 200 ns settle and 200 ns w
 | sink_sat_margin_v | 0.081498 | 0.081512 |
 | cas_sat_margin_v | 0.19604 | 0.19765 |
 
-The chain bench's four transients cost 214 CPU-seconds at tt (3.6 CPU-minutes), against about 13 CPU-minutes for the four benches they replace, and an operating run about 21 CPU-seconds against 3.3 CPU-minutes for the chain run that the seed rows read before.
+The chain bench's four transients cost 214 CPU-seconds at tt (3.6 CPU-minutes), where one 400 ns transient of the same deck took 3.2 CPU-minutes and the four benches that the chain bench replaces ran four of them. An operating run costs about 21 CPU-seconds.
+
+## Linearity bench
+
+The linearity bench's transistor two-tones and compression runs settle 40 ns as the chain bench does, where they settled 200 ns. At tt (extracted core) the two-tone bench with 200 ns of settling reads an IIP3 of -16.237 dBm against -16.208 dBm in the linearity bench (`signoff sim signoff/capsiro.toml twotone --corner tt_027C_1v80 --samples 0` beside the fresh-clone CI run at 5b06475). The compression gain at -24 and -21 dBm with 200 ns of settling and a 200 ns window reads 29.108 and 27.244 dB against 29.105 and 27.240 dB in the same CI run, so the P1dB, read between those two levels, moves by under 0.01 dB.
+
+## Simulations inside a bench
+
+`signoff run` starts a bench on every core, so a bench that runs its own decks side by side oversubscribes the machine. In the fresh-clone CI run at 5b06475, with `make corners` and `make curves` running beside it, the chain bench cost 5.9 CPU-minutes a run at the corners against 3.6 on a lightly loaded machine, and the whole run 226.6 CPU-minutes. A bench therefore runs one simulation at a time (`capsiro/simulator.py`), unless `CAPSIRO_SIMULATIONS` allows more, as `make curves` does for its one long bench.
