@@ -137,7 +137,7 @@ The project needs `signoff`, the sign-off command, which is installed with the m
 | `make datasheet` | writes `doc/datasheet.md` and its curves from one signoff run (`RUN=build/signoff/capsiro` by default) and the recorded runs |
 | `make test` | runs the pytest cases, then `signoff run signoff/mixer_core.toml` and `signoff run signoff/capsiro.toml` |
 
-CI_PARAGRAPH
+CI runs `.ci/run`, which installs what it needs, builds the tables and runs `make test`. OpenVAF, like `signoff`, comes with the machine, and CI fails when it is missing. `make test` prints each configuration's processor time and a table of every bench's CPU time summed over its runs, and `.ci/run` prints the processor time of the whole run. The run must stay under 200 CPU-minutes so that a 2-core machine finishes it within CI's 120 minutes. On a fresh clone at 5b06475 with an empty HOME, `.ci/run` took 226.6 CPU-minutes and 51.8 minutes on 8 cores while `make corners` and `make curves` ran beside it, which inflated each bench's processor time by about half (`runs/run_cost.md`).
 
 Capsiro has no clocked logic, because the gain pin drives one static inverter inside the LNA, so no logic bench or synthesis flow applies.
 
@@ -148,7 +148,8 @@ Capsiro has no clocked logic, because the gain pin drives one static inverter in
 - the source node's wiring against its budget, with its attempts, and the drawn core's heads and gate resistance, which only an rc extraction outside the benches shows;
 - the blocks that are not drawn yet (LNA, balun, LO buffer, bias and loads);
 - the sinks' saturation margin at the fast and hot crossing corner (44.8 mV against the own 50 mV bound);
-PENDING_CI_LINE- one listed miss of the noise bench, the known-answer case of the quad's offset transfer, whose premise does not hold while the source node follows the LO (`doc/design_review.rst`), and its second known answer, the transfer's scaling with the crossing slope, which is met but no longer exercised, because the limiting LO buffer holds the slope when the drive rises.
+- CI's processor time and duration, until a run on an otherwise idle machine shows them under 200 CPU-minutes and 30 minutes on 8 cores;
+- one listed miss of the noise bench, the known-answer case of the quad's offset transfer, whose premise does not hold while the source node follows the LO (`doc/design_review.rst`), and its second known answer, the transfer's scaling with the crossing slope, which is met but no longer exercised, because the limiting LO buffer holds the slope when the drive rises.
 
 ## Documents
 
