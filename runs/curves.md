@@ -1,6 +1,6 @@
 # Recorded curves
 
-The curves of `doc/datasheet.md` were simulated at tt_027C_1v80 on commit 85f1f3c96aea, with `make curves`. The netlist column names the blocks that were extracted from their layout (capacitance only), and the others were simulated from their schematics.
+The curves of `doc/datasheet.md` were simulated at tt_027C_1v80 on commit 5328dd4545af with uncommitted changes, with `make curves`. The netlist column names the blocks that were extracted from their layout (capacitance only), and the others were simulated from their schematics.
 
 | File | Bench | Netlist |
 |---|---|---|
@@ -11,4 +11,4 @@ The curves of `doc/datasheet.md` were simulated at tt_027C_1v80 on commit 85f1f3
 | `noise_low.csv` | noise_low | extracted mixer_core, schematic rest |
 | `s11.csv` | sparam | extracted mixer_core, schematic rest |
 
-The curves bench runs each point as one transient of the whole chain, RF at -45 dBm, and reads the conversion gain after 200 ns of settling over at least two IF periods.
+The curves bench runs each point as one transient of the whole chain, RF at -45 dBm, and reads the conversion gain after 40 ns of settling over at least two IF periods.
