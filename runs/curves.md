@@ -1,6 +1,6 @@
 # Recorded curves
 
-The curves of `doc/datasheet.md` were simulated at tt_027C_1v80 on commit 5328dd4545af with uncommitted changes, with `make curves`. The netlist column names the blocks that were extracted from their layout (capacitance only), and the others were simulated from their schematics.
+The curves of `doc/datasheet.md` were simulated at tt_027C_1v80 on commit f633cb5a028a, with `make curves`. The netlist column names the blocks that were extracted from their layout (capacitance only), and the others were simulated from their schematics.
 
 | File | Bench | Netlist |
 |---|---|---|
