@@ -64,7 +64,7 @@ The quad's source node holds 110 to 126 fF over the corners (`c_node_ff`), of wh
 
 The LO buffer holds the quad gates' crossing slope over the LO drive. A pre-amplifier pair of 0.5 mA, one gate on AC ground, limits from about -4 dBm of available LO and drives a 2 mA limiter, whose 280 ohm loads and 0.45 pF from each gate to ground make each edge a ramp of the tail current into the gate node. The crossing slope moves 4% from -5 to +5 dBm at tt (short transients of the chain netlist outside the benches, extracted core, `doc/failures.md`). The gain over LO drive in both gain states is recorded in `runs/curves`.
 
-The transistor IIP2 does not reach +30 dBm at every seed (`runs/mismatch.md`, two tones of -45 dBm at LO+10 and LO+12 MHz, `make corners`, extracted core). The mechanisms are the source nodes' charge at each crossing, which turns the difference of the two quad pairs' offsets into IM2, the loads' mismatch, which converts the output's common-mode IM2, and the common mode that the sinks' finite output resistance leaves. The model carries none of them yet, so the stretch row gets no figure (`signoff/pending`).
+The transistor IIP2 does not reach +30 dBm at every seed. With two tones of -45 dBm at LO+10 and LO+12 MHz it reads 26.4 to 43.2 dBm over the ten seeds at tt, with seed 1 at 26.4 dBm and seed 10 at 29.6 dBm under +30 dBm (`runs/mismatch.md`, `make corners` at 3e36712, extracted core). The same record holds the noise estimate at each seed: 4.80 to 5.67 dB of DSB noise figure and a flicker rise of 0.49 to 3.94 dB, worst at seed 5, whose q3/q4 offset (5.6 mV) is the largest. The mechanisms are the source nodes' charge at each crossing, which turns the difference of the two quad pairs' offsets into IM2, the loads' mismatch, which converts the output's common-mode IM2, and the common mode that the sinks' finite output resistance leaves. The model carries none of them yet, so the stretch row gets no figure (`signoff/pending`).
 
 The flicker estimate rests on the kit's flicker model of nfet_01v8_lvt, which the quad uses. That model gives about 20 dB less gate-referred flicker at 1 MHz than nfet_01v8 of the same size and current. With nfet_01v8 in the quad and the first front end, the noise figure estimate was 9.8 dB at ss_085C_1v70 and the flicker rise 7.5 dB at tt (see `doc/failures.md`).
 
