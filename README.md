@@ -12,7 +12,7 @@ gain o--[LNA low-gain steering, static]
 
 ## Results
 
-Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, ss_085C_1v70, ff_m20C_1v90) from `signoff run signoff/capsiro.toml` as `.ci/run` made it on a fresh clone of commit 5b06475, the run that `doc/datasheet.md` names. Every transistor bench simulates the mixer core as extracted from its layout (capacitance only) and the other blocks from their schematics, with estimated wire loads. The model rows are judged on the Verilog-A model, which each model bench builds at its corner from sweeps of those same netlists. The noise rows are estimates from .noise over 64 frozen LO phases, as ngspice has no periodic noise analysis.
+Figures are the worst over the four locked corners (tt_027C_1v80, ss_m20C_1v70, ss_085C_1v70, ff_m20C_1v90) from `signoff run signoff/capsiro.toml` as `.ci/run` made it on a fresh clone of commit a5ec49e with an empty HOME, the run that `doc/datasheet.md` names. Every transistor bench simulates the mixer core as extracted from its layout (capacitance only) and the other blocks from their schematics, with estimated wire loads. The model rows are judged on the Verilog-A model, which each model bench builds at its corner from sweeps of those same netlists. The noise rows are estimates from .noise over 64 frozen LO phases, as ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure | Where | Bench | Source |
 |---|---|---|---|---|---|
@@ -93,7 +93,7 @@ At tt_027C_1v80 the model is held to the transistor chain under the same stimuli
 | IIP3 at the transconductor gates, same tones | -6.39 dBm | -10.61 dBm | -4.23 dB |
 | Input P1dB, one tone at LO+10 MHz | -25.42 dBm | -24.09 dBm | +1.33 dB |
 
-The model's IIP3 bench takes two levels of -56 and -50 dBm a tone, 6 dB apart, and fails unless the third-order products rise 3 dB per dB within 0.5 dB. The IIP2 bench uses the same tones and levels with a 2 dB per dB check, and prints the model's DC output offset beside the chain's at each seed. At eight of the ten seeds in the same run the model's IM2 at the specification's tones does not rise 2 dB per dB between the two levels (0.33 to 5.97 dB per dB), so the bench gives no figure there, and the two seeds that pass read 44.7 and 46.7 dBm (`signoff/pending`). The model runs at fixed 2 ps steps and reltol 1e-9. With the steps fixed, a card with every polynomial term at zero put the third IF harmonic at -147 dBc, where the step control had put it at -75 dBc (`doc/failures.md`).
+The model's IIP3 bench takes two levels of -56 and -50 dBm a tone, 6 dB apart, and fails unless the third-order products rise 3 dB per dB within 0.5 dB. The IIP2 bench uses the same tones and levels with a 2 dB per dB check, and prints the model's DC output offset beside the chain's at each seed. At eight of the ten seeds in that run the model's IM2 at the specification's tones does not rise 2 dB per dB between the two levels (0.33 to 5.97 dB per dB), so the bench gives no figure there, and the two seeds that pass read 44.7 and 46.7 dBm (`signoff/pending`). The model runs at fixed 2 ps steps and reltol 1e-9. With the steps fixed, a card with every polynomial term at zero put the third IF harmonic at -147 dBc, where the step control had put it at -75 dBc (`doc/failures.md`).
 
 The planted faults are `tests/faults/lna_source_coil.patch`, a dropped decimal point in the LNA's source coil, which fails `s11`, and `tests/faults/balun_bias_width.patch`, the bias block's source for the balun's common-gate replica entered at a tenth of its width. The second starves the common-gate half, and the model, which takes the balun's law from a sweep of that balun, reads an IIP3 of -26.8 to -25.3 dBm over the corners, failing `iip3`.
 
@@ -137,7 +137,7 @@ The project needs `signoff`, the sign-off command, which is installed with the m
 | `make datasheet` | writes `doc/datasheet.md` and its curves from one signoff run (`RUN=build/signoff/capsiro` by default) and the recorded runs |
 | `make test` | runs the pytest cases, then `signoff run signoff/mixer_core.toml` and `signoff run signoff/capsiro.toml` |
 
-CI runs `.ci/run`, which installs what it needs, builds the tables and runs `make test`. OpenVAF, like `signoff`, comes with the machine, and CI fails when it is missing. `make test` prints each configuration's processor time and a table of every bench's CPU time summed over its runs, and `.ci/run` prints the processor time of the whole run. The run must stay under 200 CPU-minutes so that a 2-core machine finishes it within CI's 120 minutes. On a fresh clone at 5b06475 with an empty HOME, `.ci/run` took 226.6 CPU-minutes and 51.8 minutes on 8 cores while `make corners` and `make curves` ran beside it, which inflated each bench's processor time by about half (`runs/run_cost.md`).
+CI runs `.ci/run`, which installs what it needs, builds the tables and runs `make test`. OpenVAF, like `signoff`, comes with the machine, and CI fails when it is missing. `make test` prints each configuration's processor time and a table of every bench's CPU time summed over its runs, and `.ci/run` prints the processor time of the whole run. The run must stay under 200 CPU-minutes so that a 2-core machine finishes it within CI's 120 minutes. On a fresh clone at a5ec49e with an empty HOME and nothing else running, `.ci/run` took 197.7 CPU-minutes and 46.1 minutes on 8 cores, over the 30 minutes that CI aims at: `signoff/capsiro.toml` 40 minutes (the model's ten IIP2 seeds 42.7 CPU-minutes, `linearity` 25.0, `noise` 23.2, `chain` 19.3, the seed rows 24.4, the three model benches at the corners 50.8), `signoff/mixer_core.toml` 1.6 minutes, and pytest 3.9 minutes. A bench runs one simulation at a time, so the linearity bench, which starts last, sets the tail (`runs/run_cost.md`).
 
 Capsiro has no clocked logic, because the gain pin drives one static inverter inside the LNA, so no logic bench or synthesis flow applies.
 
@@ -148,7 +148,7 @@ Capsiro has no clocked logic, because the gain pin drives one static inverter in
 - the source node's wiring against its budget, with its attempts, and the drawn core's heads and gate resistance, which only an rc extraction outside the benches shows;
 - the blocks that are not drawn yet (LNA, balun, LO buffer, bias and loads);
 - the sinks' saturation margin at the fast and hot crossing corner (44.8 mV against the own 50 mV bound);
-- CI's processor time and duration, until a run on an otherwise idle machine shows them under 200 CPU-minutes and 30 minutes on 8 cores;
+- CI's duration, 46 minutes on 8 cores against the 30 that CI aims at, and its processor time of 197.7 CPU-minutes, within 2% of the 200 that a 2-core machine allows;
 - one listed miss of the noise bench, the known-answer case of the quad's offset transfer, whose premise does not hold while the source node follows the LO (`doc/design_review.rst`), and its second known answer, the transfer's scaling with the crossing slope, which is met but no longer exercised, because the limiting LO buffer holds the slope when the drive rises.
 
 ## Documents

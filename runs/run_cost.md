@@ -42,3 +42,26 @@ The linearity bench's transistor two-tones and compression runs settle 40 ns as 
 ## Simulations inside a bench
 
 `signoff run` starts a bench on every core, so a bench that runs its own decks side by side oversubscribes the machine. In the fresh-clone CI run at 5b06475, with `make corners` and `make curves` running beside it, the chain bench cost 5.9 CPU-minutes a run at the corners against 3.6 on a lightly loaded machine, and the whole run 226.6 CPU-minutes. A bench therefore runs one simulation at a time (`capsiro/simulator.py`), unless `CAPSIRO_SIMULATIONS` allows more, as `make curves` does for its one long bench.
+
+## CI run
+
+The fresh-clone `.ci/run` at a5ec49e, with an empty HOME and nothing else running on the 8 cores, took 197.7 CPU-minutes (user 190.0, system 7.7) and 46.1 minutes. Its CPU time by bench, as `make test` printed it:
+
+| Configuration | Bench | Runs | CPU-minutes | Per run |
+|---|---|---|---|---|
+| capsiro | model_iip2 | 10 | 42.7 | 4.27 |
+| capsiro | linearity | 1 | 25.0 | 25.03 |
+| capsiro | noise | 4 | 23.2 | 5.79 |
+| capsiro | chain | 4 | 19.3 | 4.81 |
+| capsiro | operating | 40 | 19.0 | 0.47 |
+| capsiro | model_iip3 | 4 | 17.3 | 4.33 |
+| capsiro | model_p1db | 4 | 16.8 | 4.21 |
+| capsiro | model_gain | 4 | 16.7 | 4.17 |
+| capsiro | operating_lo_high | 10 | 5.4 | 0.54 |
+| capsiro | sparam, sparam_low | 8 | 0.4 | 0.05 |
+| capsiro | sparam under the two planted faults | 8 | 0.4 | 0.04 |
+| mixer_core | chain | 4 | 5.5 | 1.38 |
+
+The benches sum to 191.5 CPU-minutes. The rest is signoff's own work (extraction, DRC, LVS), pytest, the tables and the Python environment. The corners cost more than tt: the chain bench's four transients take 3.6 CPU-minutes at tt and 4.8 on average over the corners.
+
+The next cut, not applied, is the linearity bench's two-tones at a 10 ps step. At tt they read the high-gain IIP3 at -16.213 dBm against -16.208 dBm at 5 ps, the low-gain IIP3 at -4.783 against -4.775 dBm, and the rise at 11.430 against 11.433 dB, in half the time (two-tone decks of the linearity bench with the step changed, outside the benches, extracted core).
