@@ -22,8 +22,8 @@ LO_LOW_DBM, LO_HIGH_DBM = -5.0, 5.0
 STEP = 10e-12
 # From .op the IF gain read over 20 to 120 ns is within 0.0001 dB of that over 200 to 400 ns (tt,
 # runs/run_cost.md), so the gain window is one IF period after 40 ns.
-SETTLE = 40e-9
-WINDOW = 100e-9
+SETTLE = chain.WINDOW_START_NS / 1e9
+WINDOW = (chain.WINDOW_STOP_NS - chain.WINDOW_START_NS) / 1e9
 # The operating figures read no IF tone, only some 60 LO periods after the same settling.
 OPERATING_SETTLE = 20e-9
 OPERATING_WINDOW = 30e-9
